@@ -1,0 +1,19 @@
+* Complex band-pass filter
+.subckt complex_filter inip inin inqp inqn outip outin outqp outqn vctrl bank0 bank1 bank2 cmref vdd vss
+
+* pre-amplifiers
+xpi inip inin pip pin vdd vss preamp
+xpq inqp inqn pqp pqn vdd vss preamp
+
+* biquads
+xb1 pip pin pqp pqn b1ip b1in b1qp b1qn vctrl sel0 sel1 sel2 selb0 selb1 selb2 cmref vdd vss biquad1
+xb2 b1ip b1in b1qp b1qn outip outin outqp outqn vctrl sel0 sel1 sel2 selb0 selb1 selb2 cmref vdd vss biquad2
+
+* bank drivers
+xd0 bank0 sel0 selb0 vdd vss bank_driver
+xd1 bank1 sel1 selb1 vdd vss bank_driver
+xd2 bank2 sel2 selb2 vdd vss bank_driver
+
+* trip-point reference for off groups and the input common mode
+xref cmref cmref cmref cmref vdd vss gm_unit
+.ends complex_filter
