@@ -1,0 +1,240 @@
+# Filter bench fixture and runner
+
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] measure measure.tcl]
+
+namespace eval filter {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable blocks {gm_unit cap_unit cap_switch bank_driver cap_bank preamp biquad1 biquad2 complex_filter}
+    variable target 2.5e6
+    variable source_ohm 1k
+    variable load_farad 0.5p
+    variable vctrl_ohm 10k
+    variable pins {ip in qp qn}
+}
+
+# Corner settings
+
+proc filter::setting {name} {
+    set variable SIGNOFF_$name
+    if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+        error "filter: $variable is not set; run this bench through signoff"
+    }
+    return $::env($variable)
+}
+
+proc filter::vdd {} {
+    return [setting VDD]
+}
+
+# Deck writing and running
+
+# Take each block from the sign-off netlist where it is there, else from circuit/.
+proc filter::deck {name body} {
+    variable root
+    variable blocks
+    set dir [setting DIR]
+    set netlist [setting NETLIST]
+    set channel [open $netlist r]
+    set given [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} [read $channel]]
+    close $channel
+    set lines [list "Complex filter $name" ".include [setting HEADER]" ".include $netlist"]
+    foreach block $blocks {
+        if {[lsearch -exact -nocase $given $block] < 0} {
+            lappend lines ".include [file join $root circuit $block.spice]"
+        }
+    }
+    lappend lines $body .end
+    set path [file join $dir $name.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# Run ngspice on one deck and stop on any error it reports.
+proc filter::run {name body} {
+    set path [deck $name $body]
+    set dir [file dirname $path]
+    set log [file join $dir $name.log]
+    puts "run: $name"
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $path > $log 2>@1} message]
+    cd $here
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{\merror\M} {timestep too small} {simulation interrupted} {no such vector} {singular matrix}} {
+        if {[regexp -nocase -line "^.*$pattern.*$" $text line]} {
+            error "filter: $name failed: [string trim $line] (log $log)"
+        }
+    }
+    if {$status} {
+        error "filter: ngspice failed on $name: $message (log $log)"
+    }
+    return $dir
+}
+
+proc filter::table {dir file} {
+    return [measure::read_table [file join $dir $file]]
+}
+
+# Fixture
+
+# Input sources hang on cmref, as a driving stage with a common-mode loop would.
+proc filter::fixture {args} {
+    variable source_ohm
+    variable load_farad
+    variable vctrl_ohm
+    variable pins
+    set options [dict create -code 2 -vctrl 1.65 -supply dc -inputs {} -quiet_sources 0 -bank {}]
+    foreach {name value} $args {
+        if {![dict exists $options $name]} {
+            error "filter: fixture has no option '$name'"
+        }
+        dict set options $name $value
+    }
+    set vdd [vdd]
+    set lines {}
+
+    # Supply
+    switch [dict get $options -supply] {
+        dc {
+            lappend lines "vsupply vdd 0 dc $vdd"
+        }
+        ramp {
+            lappend lines "vsupply vdd 0 pwl(0 0 1u $vdd)"
+        }
+        default {
+            error "filter: supply must be dc or ramp"
+        }
+    }
+
+    # Signal sources, 1 kOhm per pin
+    set inputs [dict get $options -inputs]
+    set noisy [expr {[dict get $options -quiet_sources] ? " noisy=0" : ""}]
+    foreach pin $pins {
+        set spec [expr {[dict exists $inputs $pin] ? [dict get $inputs $pin] : "dc 0"}]
+        lappend lines "vsrc$pin src$pin cmref $spec"
+        lappend lines "rsrc$pin src$pin in$pin $source_ohm$noisy"
+    }
+
+    # Control and bank pins
+    lappend lines "vvctrl vctrl_src 0 dc [dict get $options -vctrl]"
+    lappend lines "rvctrl vctrl_src vctrl $vctrl_ohm"
+    set bank [dict get $options -bank]
+    for {set bit 0} {$bit < 3} {incr bit} {
+        if {[dict exists $bank $bit]} {
+            lappend lines "vbank$bit bank$bit 0 [dict get $bank $bit]"
+        } else {
+            set level [expr {([dict get $options -code] >> $bit) & 1 ? $vdd : 0}]
+            if {[dict get $options -supply] eq "ramp" && $level > 0} {
+                lappend lines "vbank$bit bank$bit 0 pwl(0 0 1u $vdd)"
+            } else {
+                lappend lines "vbank$bit bank$bit 0 dc $level"
+            }
+        }
+    }
+
+    # Filter and its rated load
+    lappend lines "xfilter inip inin inqp inqn outip outin outqp outqn vctrl bank0 bank1 bank2 cmref vdd 0 complex_filter"
+    foreach pin $pins {
+        lappend lines "cload$pin out$pin 0 $load_farad"
+    }
+    return [join $lines \n]
+}
+
+# Differential AC drive of one path: I alone or Q alone.
+proc filter::ac_inputs {path} {
+    set inputs {}
+    foreach pin {ip in qp qn} {
+        set phase [expr {[string index $pin 1] eq "p" ? 0 : 180}]
+        set magnitude [expr {[string index $pin 0] eq $path ? 0.5 : 0}]
+        dict set inputs $pin "dc 0 ac $magnitude $phase"
+    }
+    return $inputs
+}
+
+# Complex response
+
+# Two AC runs, I alone and Q alone, give the response to any complex input by superposition.
+proc filter::response {name code vctrl fstart fstop points args} {
+    set body [fixture -code $code -vctrl $vctrl -inputs [ac_inputs i] {*}$args]
+    append body "\n" [string map [list @FSTART $fstart @FSTOP $fstop @POINTS $points] {
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin @POINTS @FSTART @FSTOP
+let hii = v(outip) - v(outin)
+let hqi = v(outqp) - v(outqn)
+wrdata from_i.dat hii hqi
+alter vsrcip acmag = 0
+alter vsrcin acmag = 0
+alter vsrcqp acmag = 0.5
+alter vsrcqn acmag = 0.5
+ac lin @POINTS @FSTART @FSTOP
+let hiq = v(outip) - v(outin)
+let hqq = v(outqp) - v(outqn)
+wrdata from_q.dat hiq hqq
+.endc}]
+    set dir [run $name $body]
+    set fromI [table $dir from_i.dat]
+    set fromQ [table $dir from_q.dat]
+    set freqs [measure::column $fromI scale]
+    if {$freqs ne [measure::column $fromQ scale]} {
+        error "filter: the two AC runs of $name have different frequencies"
+    }
+    return [combine $freqs [measure::column $fromI hii] [measure::column $fromI hqi] \
+                [measure::column $fromQ hiq] [measure::column $fromQ hqq]]
+}
+
+# Signal side: Q lags I by 90 degrees (phasor -j); image side: Q leads.
+proc filter::combine {freqs hii hqi hiq hqq} {
+    set result [dict create freqs $freqs]
+    foreach side {plus minus} sign {-1.0 1.0} {
+        set rotate [list 0.0 $sign]
+        foreach out {I Q} fromI [list $hii $hqi] fromQ [list $hiq $hqq] {
+            set values {}
+            foreach a $fromI b $fromQ {
+                lassign [measure::cmul $b $rotate] re im
+                lappend values [list [expr {[lindex $a 0] + $re}] [expr {[lindex $a 1] + $im}]]
+            }
+            dict set result H$out$side $values
+        }
+    }
+    return $result
+}
+
+proc filter::centre_of {response} {
+    return [dict get [measure::centre [dict get $response freqs] [measure::magnitudes [dict get $response HIplus]]] centre]
+}
+
+# Tuning
+
+proc filter::tune {name args} {
+    variable target
+    set command [list [namespace current]::tune_point $name $args]
+    set result [measure::tune $command $target -start_v [expr {[vdd] / 2.0}] {*}[tune_options]]
+    puts [format "tune: chosen code %d vctrl %.3f V centre %.4f MHz" [dict get $result code] \
+              [dict get $result vctrl] [expr {[dict get $result centre] / 1e6}]]
+    return $result
+}
+
+proc filter::tune_options {} {
+    return {-max_runs 12}
+}
+
+proc filter::tune_point {name fixture_args code vctrl} {
+    set tag [format "%s_tune_c%d_v%.4f" $name $code $vctrl]
+    set response [response $tag $code $vctrl 0.4e6 5.2e6 97 {*}$fixture_args]
+    return [centre_of $response]
+}
+
+# Figures
+
+proc filter::figure {name value} {
+    if {![measure::finite $value]} {
+        error "filter: figure $name is not a finite number: $value"
+    }
+    puts "$name = $value"
+}
