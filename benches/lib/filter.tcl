@@ -87,7 +87,7 @@ proc filter::fixture {args} {
     variable load_farad
     variable vctrl_ohm
     variable pins
-    set options [dict create -code 2 -vctrl 1.65 -supply dc -inputs {} -quiet_sources 0 -bank {}]
+    set options [dict create -code 2 -vctrl 1.65 -supply dc -inputs {} -tones {} -quiet_sources 0 -bank {}]
     foreach {name value} $args {
         if {![dict exists $options $name]} {
             error "filter: fixture has no option '$name'"
@@ -115,7 +115,15 @@ proc filter::fixture {args} {
     set noisy [expr {[dict get $options -quiet_sources] ? " noisy=0" : ""}]
     foreach pin $pins {
         set spec [expr {[dict exists $inputs $pin] ? [dict get $inputs $pin] : "dc 0"}]
-        lappend lines "vsrc$pin src$pin cmref $spec"
+        set node cmref
+        set index 0
+        foreach phase [tone_phases $pin [dict get $options -tones]] {
+            lassign $phase frequency amplitude degrees delay
+            lappend lines "vtone$pin$index tone$pin$index $node dc 0 sin(0 $amplitude $frequency $delay 0 $degrees)"
+            set node tone$pin$index
+            incr index
+        }
+        lappend lines "vsrc$pin src$pin $node $spec"
         lappend lines "rsrc$pin src$pin in$pin $source_ohm$noisy"
     }
 
@@ -142,6 +150,26 @@ proc filter::fixture {args} {
         lappend lines "cload$pin out$pin 0 $load_farad"
     }
     return [join $lines \n]
+}
+
+# Complex tones: {frequency differential_peak side ?delay?}, side +1 for Q lagging I, -1 for Q leading.
+proc filter::tone_phases {pin tones} {
+    set result {}
+    foreach tone $tones {
+        lassign $tone frequency peak side delay
+        if {$delay eq ""} {
+            set delay 0
+        }
+        if {$side ni {1 -1 +1}} {
+            error "filter: tone side must be +1 or -1, not '$side'"
+        }
+        set degrees [dict get {ip 90 in 270 qp 0 qn 180} $pin]
+        if {[string index $pin 0] eq "q" && $side < 0} {
+            set degrees [expr {($degrees + 180) % 360}]
+        }
+        lappend result [list $frequency [expr {$peak / 2.0}] $degrees $delay]
+    }
+    return $result
 }
 
 # Differential AC drive of one path: I alone or Q alone.
