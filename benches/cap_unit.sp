@@ -1,5 +1,5 @@
 Capacitor unit differential capacitance
-.param vcm=1.6
+.param vcm=1.2
 
 * differential drive at the output common mode
 vp p 0 dc {vcm} ac 0.5

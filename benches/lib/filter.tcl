@@ -43,12 +43,60 @@ proc filter::deck {name body} {
             lappend lines ".include [file join $root circuit $block.spice]"
         }
     }
+    set fix [join [lmap model [well_diode_models $lines] {set model "altermod $model tlevc=1"}] \n]
+    if {![regsub -line {^\.control$} $body ".control\n$fix" body]} {
+        error "filter: deck $name has no .control block"
+    }
     lappend lines $body .end
     set path [file join $dir $name.sp]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
     return $path
+}
+
+# The kit's varactor well diode has vj = 0.1 V, which ngspice's default temperature equations
+# drive negative above about 50 C, so its capacitance and every node voltage in AC and transient
+# become NaN once vctrl has a source resistance. Level 1 keeps vj at its nominal value and uses
+# the model's own cta; the diode's bottom capacitance is about 1e-25 F either way.
+proc filter::well_diode_models {includes} {
+    set definitions [dict create]
+    foreach line $includes {
+        if {[regexp {^\.include (.+)$} $line -> file] && [file tail $file] ne "header.spice"} {
+            set channel [open $file r]
+            set text [string tolower [read $channel]]
+            close $channel
+            set current ""
+            foreach row [split $text \n] {
+                if {[regexp {^\s*\.subckt\s+(\S+)} $row -> current]} {
+                    dict set definitions $current {}
+                } elseif {[regexp {^\s*\.ends} $row]} {
+                    set current ""
+                } elseif {$current ne "" && [regexp {^\s*(x\S*)\s+(.*)$} $row -> instance rest]} {
+                    set words [lmap word [split [string trim $rest]] {expr {$word eq "" || [string match *=* $word] ? [continue] : $word}}]
+                    dict lappend definitions $current [list $instance [lindex $words end]]
+                }
+            }
+        }
+    }
+    set models [walk_varactors $definitions complex_filter xfilter]
+    if {[llength $models] == 0} {
+        error "filter: found no varactor in the netlist"
+    }
+    return $models
+}
+
+proc filter::walk_varactors {definitions cell path} {
+    set models {}
+    foreach child [dict get $definitions $cell] {
+        lassign $child instance subckt
+        if {$subckt eq "sg13_hv_svaricap"} {
+            lappend models "$path.$instance:dsubw"
+        } elseif {[dict exists $definitions $subckt]} {
+            lappend models {*}[walk_varactors $definitions $subckt $path.$instance]
+        }
+    }
+    return $models
 }
 
 # Run ngspice on one deck and stop on any error it reports.
@@ -233,6 +281,24 @@ proc filter::combine {freqs hii hqi hiq hqq} {
     return $result
 }
 
+# One AC run with the complex drive gives the signal-side response alone.
+proc filter::centre_plus {name code vctrl fstart fstop points args} {
+    set inputs {ip {dc 0 ac 0.5 0} in {dc 0 ac 0.5 180} qp {dc 0 ac 0.5 -90} qn {dc 0 ac 0.5 90}}
+    set body [fixture -code $code -vctrl $vctrl -inputs $inputs {*}$args]
+    append body "\n" [string map [list @FSTART $fstart @FSTOP $fstop @POINTS $points] {
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin @POINTS @FSTART @FSTOP
+let hiplus = v(outip) - v(outin)
+wrdata plus.dat hiplus
+.endc}]
+    set dir [run $name $body]
+    set plus [table $dir plus.dat]
+    set edges [measure::centre [measure::column $plus scale] [measure::magnitudes [measure::column $plus hiplus]]]
+    return [dict get $edges centre]
+}
+
 proc filter::centre_of {response} {
     return [dict get [measure::centre [dict get $response freqs] [measure::magnitudes [dict get $response HIplus]]] centre]
 }
@@ -254,8 +320,7 @@ proc filter::tune_options {} {
 
 proc filter::tune_point {name fixture_args code vctrl} {
     set tag [format "%s_tune_c%d_v%.4f" $name $code $vctrl]
-    set response [response $tag $code $vctrl 0.4e6 5.2e6 97 {*}$fixture_args]
-    return [centre_of $response]
+    return [centre_plus $tag $code $vctrl 0.2e6 8.2e6 161 {*}$fixture_args]
 }
 
 # Figures
