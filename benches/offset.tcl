@@ -1,0 +1,65 @@
+# Output offset bench
+source [file join [file dirname [file normalize [info script]]] lib filter.tcl]
+
+# Average a waveform over a window
+proc window_average {times values tstart tstop} {
+    measure::require_record $times $values $tstart $tstop
+    set area 0.0
+    set previous_t $tstart
+    set previous_v [measure::interp $times $values $tstart]
+    foreach t $times value $values {
+        if {$t <= $tstart} {
+            continue
+        }
+        if {$t >= $tstop} {
+            break
+        }
+        set area [expr {$area + 0.5 * ($t - $previous_t) * ($value + $previous_v)}]
+        set previous_t $t
+        set previous_v $value
+    }
+    set last [measure::interp $times $values $tstop]
+    set area [expr {$area + 0.5 * ($tstop - $previous_t) * ($last + $previous_v)}]
+    return [expr {$area / ($tstop - $tstart)}]
+}
+
+# Tune the centre
+set tuned [filter::tune offset]
+set code [dict get $tuned code]
+set vctrl [dict get $tuned vctrl]
+
+# Start up with the inputs at the common mode
+set stop 8e-6
+set body [filter::fixture -code $code -vctrl $vctrl -supply ramp]
+append body "\n" [string map [list @STOP $stop] {
+* Loosen abstol to 100 pA, because at the default 1 pA the Newton loop takes about 14 iterations a step on this netlist instead of 2 or 3.
+.options method=gear reltol=1e-4 abstol=1e-10 klu
+.save v(outip) v(outin) v(outqp) v(outqn)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n @STOP 0 20n
+let vi = v(outip) - v(outin)
+let vq = v(outqp) - v(outqn)
+wrdata outputs.dat vi vq
+.endc}]
+set start [clock milliseconds]
+set dir [filter::run offset_idle $body]
+puts [format "offset: transient took %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+
+# Average the last microsecond
+set outputs [filter::table $dir outputs.dat]
+set times [measure::column $outputs scale]
+set offsets {}
+foreach path {I Q} name {vi vq} {
+    set values [measure::column $outputs $name]
+    set first [measure::interp $times $values [expr {$stop - 1e-6}]]
+    set average [window_average $times $values [expr {$stop - 1e-6}] $stop]
+    puts [format "offset: %s output %.3f mV, %.3f mV 1 us before the end" $path [expr {1e3 * $average}] [expr {1e3 * $first}]]
+    lappend offsets [expr {abs($average)}]
+}
+
+# Report
+filter::figure code $code
+filter::figure vctrl_v $vctrl
+filter::figure offset_mv [expr {1e3 * [tcl::mathfunc::max {*}$offsets]}]
