@@ -1,5 +1,5 @@
 Capacitor switch on-resistance and parasitics
-.param vref=1.6
+.param vref=1.2
 
 vs vdd 0 {vdd}
 vr ref 0 {vref}
