@@ -1,9 +1,10 @@
 * Second complex biquad
 .subckt biquad2 inip inin inqp inqn outip outin outqp outqn vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss
 
-* I input, n1 = 2
+* I input, n1 = 3, gain 3/5
 xini_1 inip inin v1ip v1in vdd vss gm_unit
 xini_2 inip inin v1ip v1in vdd vss gm_unit
+xini_3 inip inin v1ip v1in vdd vss gm_unit
 
 * I damping, n2 = 2
 xdampi_1 v1ip v1in v1in v1ip vdd vss gm_unit
@@ -44,9 +45,10 @@ xx2i_8 outqp outqn outin outip vdd vss gm_unit
 xc1i v1ip v1in vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
 xc2i outip outin vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
 
-* Q input, n1 = 2
+* Q input, n1 = 3
 xinq_1 inqp inqn v1qp v1qn vdd vss gm_unit
 xinq_2 inqp inqn v1qp v1qn vdd vss gm_unit
+xinq_3 inqp inqn v1qp v1qn vdd vss gm_unit
 
 * Q damping, n2 = 2
 xdampq_1 v1qp v1qn v1qn v1qp vdd vss gm_unit

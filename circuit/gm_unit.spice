@@ -2,24 +2,26 @@
 .subckt gm_unit inp inn outp outn vdd vss
 
 * signal inverters
-* n twice as wide as p: trip near 1.3 V, nmos near moderate inversion for gm per current
-* L 5u: gate area for matching, gate load under 10% of the integrator
-xn1 outn inp vss vss sg13_hv_nmos w=1.0u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp1 outn inp vdd vdd sg13_hv_pmos w=0.5u l=5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xn2 outp inn vss vss sg13_hv_nmos w=1.0u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp2 outp inn vdd vdd sg13_hv_pmos w=0.5u l=5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* nmos twice as wide as the pmos: trip near 1.19 V with both devices well in strong inversion
+* A stronger n skew gains gm per current but costs about 10 dB of IM3.
+* L 5u: gate area for matching
+xn1 outn inp vss vss sg13_hv_nmos w=1.17u l=5u as=0.398p ad=0.398p ps=3.02u pd=3.02u
+xp1 outn inp vdd vdd sg13_hv_pmos w=0.585u l=5u as=0.199p ad=0.199p ps=1.85u pd=1.85u
+xn2 outp inn vss vss sg13_hv_nmos w=1.17u l=5u as=0.398p ad=0.398p ps=3.02u pd=3.02u
+xp2 outp inn vdd vdd sg13_hv_pmos w=0.585u l=5u as=0.199p ad=0.199p ps=1.85u pd=1.85u
 
-* common-mode diodes, 0.65 of the signal inverter
-xn3 outn outn vss vss sg13_hv_nmos w=0.65u l=5u as=0.22p ad=0.22p ps=1.98u pd=1.98u
-xp3 outn outn vdd vdd sg13_hv_pmos w=0.33u l=5u as=0.11p ad=0.11p ps=1.34u pd=1.34u
-xn5 outp outp vss vss sg13_hv_nmos w=0.65u l=5u as=0.22p ad=0.22p ps=1.98u pd=1.98u
-xp5 outp outp vdd vdd sg13_hv_pmos w=0.33u l=5u as=0.11p ad=0.11p ps=1.34u pd=1.34u
+* common-mode diodes, 0.55 of the signal inverter
+* Below about 0.5 the common-mode loop gain around each biquad reaches one.
+xn3 outn outn vss vss sg13_hv_nmos w=0.644u l=5u as=0.219p ad=0.219p ps=1.97u pd=1.97u
+xp3 outn outn vdd vdd sg13_hv_pmos w=0.322u l=5u as=0.109p ad=0.109p ps=1.32u pd=1.32u
+xn5 outp outp vss vss sg13_hv_nmos w=0.644u l=5u as=0.219p ad=0.219p ps=1.97u pd=1.97u
+xp5 outp outp vdd vdd sg13_hv_pmos w=0.322u l=5u as=0.109p ad=0.109p ps=1.32u pd=1.32u
 
-* cross pair, a little stronger than the diodes to cancel the output conductance
-xn4 outn outp vss vss sg13_hv_nmos w=0.66u l=5u as=0.22p ad=0.22p ps=2.0u pd=2.0u
-xp4 outn outp vdd vdd sg13_hv_pmos w=0.33u l=5u as=0.11p ad=0.11p ps=1.34u pd=1.34u
-xn6 outp outn vss vss sg13_hv_nmos w=0.66u l=5u as=0.22p ad=0.22p ps=2.0u pd=2.0u
-xp6 outp outn vdd vdd sg13_hv_pmos w=0.33u l=5u as=0.11p ad=0.11p ps=1.34u pd=1.34u
+* cross pair, 1.5 % stronger than the diodes to cancel the output conductance
+xn4 outn outp vss vss sg13_hv_nmos w=0.654u l=5u as=0.222p ad=0.222p ps=1.99u pd=1.99u
+xp4 outn outp vdd vdd sg13_hv_pmos w=0.322u l=5u as=0.109p ad=0.109p ps=1.32u pd=1.32u
+xn6 outp outn vss vss sg13_hv_nmos w=0.654u l=5u as=0.222p ad=0.222p ps=1.99u pd=1.99u
+xp6 outp outn vdd vdd sg13_hv_pmos w=0.322u l=5u as=0.109p ad=0.109p ps=1.32u pd=1.32u
 
 * wire load
 cwp outp vss 2f
