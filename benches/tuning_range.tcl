@@ -6,7 +6,7 @@ set ends {}
 foreach code {0 1 2 3 4 5 6 7} {
     foreach vctrl {0.3 3.0} {
         set tag [format "range_c%d_v%.1f" $code $vctrl]
-        set centre [filter::centre_plus $tag $code $vctrl 0.2e6 9.0e6 89]
+        set centre [filter::centre_plus $tag $code $vctrl 0.2e6 14.0e6 139]
         dict set ends $code $vctrl $centre
         puts [format "range: code %d vctrl %.1f centre %.3f MHz" $code $vctrl [expr {$centre / 1e6}]]
     }

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and a second reading added four cases.
+Each finding below is listed with the fix that was made and the test or run that covers it.
+The runs named here are the benches of signoff/complex_filter.toml under ``signoff run`` or ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Noise and power do not close with a balanced unit. The first cut (unit of 7.6 uS at 15 uA) gave 68 uVrms at tt and 94 uVrms at slow_cold 85 C, against 80.
+     - high
+     - Noise sizes the unit. The balanced biquad1 set, a preamp of nine input units over one load unit, and an n-skewed unit (0.79 /V against 0.51 /V) at the same power. See the design notes.
+     - noise and noise_hot rows, power row, doc/design_notes.md
+   * - R2
+     - Dividing the I output noise by abs(H(+f))^2 reads 3 dB low, because half of each input's noise falls on the image side.
+     - medium
+     - The noise figure sums S_outI / abs(H_I(+f))^2 and S_outQ / abs(H_Q(+f))^2 over 1.3 to 3.7 MHz.
+     - measurement test with a noiseless complex filter and noisy source resistors
+   * - R3
+     - The output pin load detunes the last integrator and the gain budget sits on its limit.
+     - high
+     - Rated load 0.5 pF per pin in every filter bench. The preamp carries the gain (nine to one), biquad2 gives 2/5, biquad1 0 dB.
+     - gain row of the response bench, function_typical row
+   * - R4
+     - Prototype edges and ideal rejection misstated in the first plan.
+     - low
+     - Synthetic test spectra are generated from the prototype's poles.
+     - measurement tests
+   * - R5
+     - The tuning range misses the fast cold extreme.
+     - high
+     - Typical sits at code 2 near vctrl = vdd/2, and every node's parasitics count in its fixed part.
+     - tuning row at -40, 27 and 85 C at every corner
+   * - R6
+     - The fine range may fall under the 1.29x bank step.
+     - high
+     - Varactor gate length 0.8 um, half of every unit a varactor, measured at code 0 with the switches and load in place.
+     - fine_range row of the tuning_range bench
+   * - R7
+     - A secant tuning search can leave 0.3 to 3.0 V and has no exit.
+     - medium
+     - The search brackets vctrl within 0.3 to 3.0 V at each code, refines inside the bracket, moves to the neighbouring code when the bracket fails, and always prints its best point.
+     - tuning search tests, including an unreachable target
+   * - R8
+     - An input common-mode step cannot show the biquads' common-mode stability.
+     - medium
+     - A common-mode current step through kit resistors into each section's output nodes.
+     - cm_step bench, its four rows
+   * - R9
+     - Switched-off capacitor groups float, and the bank path stresses the gate oxide.
+     - medium
+     - Off groups are held at the trip point (cmref) by small switches. The function bench prints the largest gate-oxide voltages of the bank path.
+     - function bench with a code change under power
+   * - R10
+     - The varicap density of the process specification is not per gate area.
+     - low
+     - Every varactor is sized from the model's C(V).
+     - cap_unit bench
+   * - R11
+     - CI time closes only if the instance count stays low.
+     - low
+     - gm is scaled by device width inside the unit, transients stay near 20 us, and only the nodes a figure needs are saved.
+     - CI wall time in the README
+   * - R12
+     - Noise is never checked at its worst corner: the slow process at 3.135 V and 85 C reads about 1.3 times typical.
+     - high
+     - The project row noise_hot runs the noise bench at 85 C at every corner against the same 80 uVrms.
+     - noise_hot row
+   * - R13
+     - A die can fall between two codes at a temperature the tuning row does not sample.
+     - medium
+     - The project row tuning_gap computes, from the end frequencies of every code, the best centre error midway across each gap between adjacent codes.
+     - tuning_gap row at -40, 27 and 85 C at every corner
+   * - R14
+     - The kit's varactor well diode makes every node NaN above about 50 C once vctrl has a source resistance.
+     - high
+     - The filter benches set the diode's temperature model to level 1, which keeps its vj. See the failure note.
+     - every filter bench at 85 C, doc/failure_varactor_well_nan.md

@@ -4,23 +4,63 @@ This IP is the channel and image-rejection filter that follows the quadrature mi
 It is a fully differential, fourth-order complex band-pass gm-C filter with eight integrators.
 It passes a 2.4 MHz channel centred on +2.5 MHz with 10 dB of gain and rejects the image at -2.5 MHz.
 Every transconductor is an array of one Nauta six-inverter unit of sg13_hv devices on a fixed 3.3 V rail.
-The centre frequency is tuned by the capacitors only, a 3-bit bank for coarse steps and MOS varactors on one control voltage (vctrl) for the fine range.
+The centre frequency is tuned by the capacitors only, with a 3-bit bank for coarse steps and MOS varactors on one control voltage (vctrl) for the fine range.
 
 ## Block diagram
 
 ```
- inI --> preamp I --> biquad1 I --> biquad2 I --> outI
-                        | cross gm |   | cross gm |
- inQ --> preamp Q --> biquad1 Q --> biquad2 Q --> outQ
+ inI --> preamp I (x9) --> biquad1 I (x2/3) --> biquad2 I (x3/5) --> outI
+                             | crossing gm |      | crossing gm |
+ inQ --> preamp Q (x9) --> biquad1 Q (x2/3) --> biquad2 Q (x3/5) --> outQ
 
  bank[2:0] --> bank_driver --> cap_switch of every cap_bank
  vctrl -----> varactor wells of all eight integrators
+ cmref <----- trip-point reference (hold level of idle capacitor groups)
 ```
 
-## Status
+biquad1 has its poles at 0.9471 MHz and Q 0.6188, and biquad2 at 1.3839 MHz and Q 2.1829, both shifted to 2.5 MHz by the crossing arrays.
+The design reasons are in doc/design_notes.md.
 
-The filter is being built. Only the transconductor unit exists as a first cut, and no row of the specification has a figure yet.
-Every open row and part is listed in signoff/pending, which CI prints.
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| inip, inin, inqp, inqn | input | I and Q differential inputs, common mode at cmref, from a 1 kOhm per pin source |
+| outip, outin, outqp, outqn | output | I and Q differential outputs, rated load 0.5 pF per pin |
+| vctrl | input | varactor control, 0.3 to 3.0 V, from a 10 kOhm source |
+| bank0, bank1, bank2 | input | coarse tuning code, binary, 3.3 V CMOS levels |
+| cmref | output | trip-point reference, about 1.19 V at tt; bias the driving stage's output common mode to it |
+| vdd, vss | supply | 3.135 to 3.465 V, -40 to 85 C |
+
+The signal side is the input where Q lags I by 90 degrees.
+The centre is set by a tuning search that picks the bank code and vctrl, as a master tuning loop would.
+
+## Results
+
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads), from the run `signoff run signoff/complex_filter.toml` of 2026-12-22 on this design, worst case over the corners tt, slow_cold and fast_hot, their temperatures where the row asks for them, and 8 mismatch samples for image rejection and offset.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| tuning, centre error after tuning | 3 % max | 0.15 % | fast_hot, -40 C |
+| fine_range | 1.29 min | 1.40 | slow_cold |
+| gain at 2.5 MHz | 8.5 to 11.5 dB | 10.35 to 10.62 dB | all corners |
+| image rejection, mismatch, no trim | 30 dB min | 31.9 dB | slow_cold, sample 3 |
+| attenuation at 7.5 MHz | 30 dB min | 54.2 dB | slow_cold |
+| input-referred noise, 1.3 to 3.7 MHz | 80 uVrms max | 75.5 uVrms | fast_hot |
+| IM3, 2 x 15 mV tones | -35 dBc max | -41.0 dBc | slow_cold |
+| power | 7.5 mW max (tt) | 7.26 mW | tt |
+| function_typical, gain from a supply ramp | 8.5 to 11.5 dB | 10.45 dB | tt |
+| function, rejection from a supply ramp | 30 dB min | 50.8 dB | fast_hot |
+| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 7.9, 33.7, 36.3 ns | fast_hot, fast_hot, tt |
+| common-mode overshoot | 20 % max | 2.4 % | fast_hot |
+| start-up after a supply ramp | 10 us max | 6.2 us | fast_hot |
+| noise_hot (project row), noise at 85 C | 80 uVrms max | 92.6 uVrms, unmet | slow_cold, 85 C |
+| tuning_gap (project row), worst gap | 3 % max | 0 % | every corner |
+| image rejection stretch | 40 dB | 31.9 dB, unmet | slow_cold, sample 3 |
+| offset stretch | 10 mV | 13.5 mV, unmet | tt, sample 1 |
+
+The real-number model and its agreement row are later work.
+Every open item is listed in signoff/pending, which CI prints.
 
 ## Required tools
 
@@ -32,7 +72,19 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 | Command | What it does |
 |---|---|
 | `make test` | all of CI: the measurement tests, then `signoff run signoff/complex_filter.toml` |
-| `make test-measure` | the measurement tests alone |
+| `make test-measure` | the measurement tests alone, in seconds |
 | `make sim BENCH=name CORNER=tt` | one bench at one corner |
 
 The test command of this project is `make test`, and .ci/run calls it.
+A whole CI run took about 16 minutes of wall time on 8 cores (the sign-off step took 895 s of it); expect about four times that on 2 cores.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuit/ | one SPICE subcircuit a file, with the reason for each size beside the device |
+| benches/ | block decks and the filter's Tcl command benches; benches/lib/filter.tcl holds the fixture, the runner and the tuning call |
+| measure/ | measurement code: centre, gain, rejection, attenuation, noise, IM3, settling and the tuning search |
+| tests/ | tests of the measurement code, with their cases in tests/cases/ |
+| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| doc/ | design notes, the design review table and the notes on design failures |

@@ -7,12 +7,12 @@ The diodes set the output common mode, and the cross pair, a little stronger tha
 
 | Inverter | Role | nmos W (um) | pmos W (um) |
 |---|---|---|---|
-| 1, 2 | signal | 1.0 | 0.5 |
-| 3, 5 | common-mode diode | 0.65 | 0.33 |
-| 4, 6 | cross pair | 0.66 | 0.33 |
+| 1, 2 | signal | 1.17 | 0.585 |
+| 3, 5 | common-mode diode | 0.644 | 0.322 |
+| 4, 6 | cross pair | 0.654 | 0.322 |
 
 Every device is 5 um long.
-With the nmos twice as wide as the pmos, the trip point sits near 1.2 V, and that trip point is the common mode at every integrator node.
+With the nmos twice as wide as the pmos, the trip point sits near 1.19 V, and that trip point is the common mode at every integrator node.
 
 ## Bench
 
@@ -43,25 +43,27 @@ The table was made with `signoff sim signoff/complex_filter.toml gm_unit --corne
 
 | Corner | vdd (V) | Temp (C) | trip_v | gm_uS | gout_uS | gcm_uS | idd_uA | gm_per_i | noise_nv |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.3 | -40 | 1.227 | 9.55 | 0.0061 | 51.7 | 17.67 | 0.541 | 53.4 |
-| tt | 3.3 | 27 | 1.193 | 7.59 | 0.0075 | 40.6 | 14.98 | 0.507 | 68.5 |
-| tt | 3.3 | 85 | 1.168 | 6.31 | 0.0094 | 33.6 | 13.28 | 0.475 | 82.7 |
-| slow_cold | 3.135 | -40 | 1.201 | 7.76 | 0.0035 | 42.1 | 12.67 | 0.612 | 59.2 |
-| slow_cold | 3.135 | 27 | 1.166 | 6.26 | 0.0045 | 33.6 | 10.97 | 0.571 | 75.5 |
-| slow_cold | 3.135 | 85 | 1.140 | 5.26 | 0.0059 | 28.1 | 9.91 | 0.531 | 90.6 |
-| fast_hot | 3.465 | -40 | 1.246 | 11.51 | 0.0096 | 62.0 | 23.71 | 0.485 | 48.6 |
-| fast_hot | 3.465 | 27 | 1.214 | 9.05 | 0.0119 | 48.3 | 19.79 | 0.457 | 62.7 |
-| fast_hot | 3.465 | 85 | 1.191 | 7.45 | 0.0143 | 39.6 | 17.32 | 0.430 | 76.1 |
+| tt | 3.3 | -40 | 1.222 | 11.08 | 0.0096 | 50.8 | 18.61 | 0.595 | 47.3 |
+| tt | 3.3 | 27 | 1.189 | 8.84 | 0.0105 | 40.0 | 15.81 | 0.559 | 60.6 |
+| tt | 3.3 | 85 | 1.164 | 7.36 | 0.0119 | 33.1 | 14.05 | 0.524 | 73.0 |
+| slow_cold | 3.135 | -40 | 1.197 | 8.99 | 0.0063 | 41.4 | 13.34 | 0.674 | 52.5 |
+| slow_cold | 3.135 | 27 | 1.162 | 7.29 | 0.0068 | 33.0 | 11.58 | 0.629 | 66.8 |
+| slow_cold | 3.135 | 85 | 1.136 | 6.14 | 0.0079 | 27.6 | 10.48 | 0.585 | 80.0 |
+| fast_hot | 3.465 | -40 | 1.241 | 13.35 | 0.0140 | 61.0 | 24.97 | 0.535 | 43.0 |
+| fast_hot | 3.465 | 27 | 1.209 | 10.53 | 0.0155 | 47.5 | 20.90 | 0.504 | 55.5 |
+| fast_hot | 3.465 | 85 | 1.186 | 8.69 | 0.0175 | 39.0 | 18.31 | 0.475 | 67.2 |
 
-At the three corners at their own temperatures, gm stays between 7.45 and 7.76 uS, because the slow process and the cold temperature offset each other.
-Over all nine points gm spans 5.26 to 11.51 uS, a factor of 2.2. The specification checks tuning at -40, 27 and 85 C at every corner, so the capacitor tuning must cover that whole factor.
+At the three corners at their own temperatures, gm stays between 8.69 and 8.99 uS, because the slow process and the cold temperature offset each other.
+Over all nine points gm spans 6.14 to 13.35 uS, a factor of 2.2. The specification checks tuning at -40, 27 and 85 C at every corner, so the capacitor tuning must cover that whole factor.
 Temperature alone moves gm by a factor of about 1.5 from -40 to 85 C at each corner.
-The trip point stays between 1.14 and 1.25 V.
+The trip point stays between 1.14 and 1.24 V.
 
 gout is positive at every point and at most 0.2 % of gm, so the unit's own DC gain, gm over gout, is above 500.
-The common-mode conductance is 5.3 to 5.4 times gm at every point.
+The common-mode conductance is about 4.5 times gm at every point.
 
 ## Sizing comparison
+
+This comparison was made on the first cut of the unit (signal nmos 1.0 um, pmos 0.5 um, common-mode inverters 0.65 of it), before the common-mode ratio was lowered to 0.55.
 
 The sizings below are scratch copies of the unit with other widths. Every device stays 5 um long.
 As in the unit, the diode nmos is 0.65 and the cross-pair nmos 0.66 of the signal nmos width, and both pmos are 0.66 of the signal pmos width.
