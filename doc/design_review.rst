@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading added four cases.
+The plan was reviewed before any circuit existed (R1 to R11), a second reading of the plan added two cases (R12 and R13), and R14 was found in simulation.
 Each finding below is listed with the fix that was made and the test or run that covers it.
 The runs named here are the benches of signoff/complex_filter.toml under ``signoff run`` or ``signoff sim``.
 
@@ -17,7 +17,7 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
    * - R1
      - Noise and power do not close with a balanced unit. The first cut (unit of 7.6 uS at 15 uA) gave 68 uVrms at tt and 94 uVrms at slow_cold 85 C, against 80.
      - high
-     - Noise sizes the unit. The balanced biquad1 set, a preamp of nine input units over one load unit, and an n-skewed unit (0.79 /V against 0.51 /V) at the same power. See the design notes.
+     - Noise sizes the unit. Balanced biquad sets, a preamp of nine input units over one load unit, and a common-mode ratio of 0.55. An n-skewed unit was tried and rejected for IM3. The noise row is met (75.5 uVrms worst); noise at 85 C stays open (R12). See the design notes.
      - noise and noise_hot rows, power row, doc/design_notes.md
    * - R2
      - Dividing the I output noise by abs(H(+f))^2 reads 3 dB low, because half of each input's noise falls on the image side.
@@ -27,7 +27,7 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
    * - R3
      - The output pin load detunes the last integrator and the gain budget sits on its limit.
      - high
-     - Rated load 0.5 pF per pin in every filter bench. The preamp carries the gain (nine to one), biquad2 gives 2/5, biquad1 0 dB.
+     - Rated load 0.5 pF per pin in every filter bench, counted in the last integrator's fixed part. The preamp gives 9, biquad1 2/3 and biquad2 3/5, for 10.3 to 10.8 dB over the nine tuning points.
      - gain row of the response bench, function_typical row
    * - R4
      - Prototype edges and ideal rejection misstated in the first plan.
@@ -72,7 +72,7 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
    * - R12
      - Noise is never checked at its worst corner: the slow process at 3.135 V and 85 C reads about 1.3 times typical.
      - high
-     - The project row noise_hot runs the noise bench at 85 C at every corner against the same 80 uVrms.
+     - The project row noise_hot runs the noise bench at 85 C at every corner against the same 80 uVrms. It reads 92.6 uVrms at slow_cold and stays open with two recorded attempts.
      - noise_hot row
    * - R13
      - A die can fall between two codes at a temperature the tuning row does not sample.

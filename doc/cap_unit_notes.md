@@ -56,5 +56,5 @@ It drives the switches of all eight integrators on the largest bit, 32 cap_switc
 The selb edge follows sel by a few hundred picoseconds, so the hold gates and the main gates overlap briefly when the bank code changes.
 
 The function bench prints the largest gate-oxide voltages of the bank path.
-The bank driver inverters see the full supply across their gate oxide, up to 3.475 V at fast_hot, which is 5 % above the kit's 3.3 V rating at 27 C; a rail-to-rail inverter on this supply cannot avoid that.
-The capacitor switches stay at or below 2.65 V.
+The bank driver inverters see the full supply across their gate oxide, 3.475 V at fast_hot in the sign-off run, which is 5 % above the kit's 3.3 V rating at 27 C; a rail-to-rail inverter on this supply cannot avoid that.
+In the function bench runs of the first cut (common-mode ratio 0.65), the capacitor switches stayed at or below 2.65 V at every corner.

@@ -67,9 +67,12 @@ The slow corner at 85 C is the worst case, since the unit's gm there is 0.70 of 
 | first cut | k = 0.65, biquad gains 1 and 2/5 | 94.3 uVrms | IM3 -34.7 dBc at slow_cold | noise_hot and im3 missed |
 | 1 | n-skewed unit (nmos 3.2/5, pmos 0.4/5, trip 0.93 V), same power | 67.0 uVrms at tt 85 C | IM3 -26.4 dBc at tt | rejected: the moderate-inversion nmos costs about 11 dB of IM3 |
 | 2 | k = 0.55, 7 % more unit current, biquad gains 2/3 and 3/5 | 92.6 uVrms | IM3 -41.0 dBc at slow_cold, noise 75.5 uVrms at fast_hot | kept; noise_hot still missed |
+| 3 | attempt 2 with a mild n skew (nmos 2.13/5, pmos 0.47/5, trip 1.03 V), capacitor unit scaled with gm, 7.2 mW | 85.2 uVrms | IM3 -33.9 dBc at slow_cold | rejected: IM3 missed and noise still over 80 |
 
-The figures of attempts 1 and 2 come from `signoff sim` runs of the noise, im3 and response benches on those circuits, at the corners named.
-Noise and power trade directly through the unit, and IM3 limits both the skew and the inner swing, so noise_hot stays open in signoff/pending.
+The figures of attempts 1 to 3 come from `signoff sim` runs of the noise, im3 and response benches on those circuits, at the corners named.
+Noise and power trade directly through the unit, and IM3 limits both the skew and the inner swing.
+At slow_cold 85 C the unit's gm is 0.70 of typical while its noise density is 1.32 times typical, so the filter needs about 1.4 times the noise-power product that meets 80 uVrms at tt.
+The three attempts show that this cannot be had from the unit's skew or the gain distribution without losing IM3, so noise_hot stays open in signoff/pending with these records.
 
 ## Capacitor unit and tuning
 
