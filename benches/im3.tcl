@@ -14,28 +14,13 @@ set window_stop 14e-6
 set step 5n
 
 # Drive two signal-side tones
-set body [filter::fixture -code $code -vctrl $vctrl -tones {{2.2e6 15e-3 1} {2.8e6 15e-3 1}}]
-append body "\n" [string map [list @STOP $window_stop @STEP $step] {
-* Loosen abstol to 100 pA, because at the default 1 pA the Newton loop takes about 14 iterations a step on this netlist instead of 2 or 3.
-.options method=gear reltol=1e-4 abstol=1e-10 klu
-.save v(outip) v(outin) v(outqp) v(outqn)
-.control
-set wr_singlescale
-set wr_vecnames
-tran @STEP @STOP 0 @STEP
-let vi = v(outip) - v(outin)
-let vq = v(outqp) - v(outqn)
-wrdata outputs.dat vi vq
-.endc}]
-set start [clock milliseconds]
-set dir [filter::run im3_tones $body]
-puts [format "im3: transient took %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+set fixture [filter::fixture -code $code -vctrl $vctrl -tones {{2.2e6 15e-3 1} {2.8e6 15e-3 1}}]
+set outputs [filter::output_transient im3_tones $fixture $step $window_stop]
 
 # Compare the products with the tones
-set outputs [filter::table $dir outputs.dat]
-set times [measure::column $outputs scale]
-set vI [measure::column $outputs vi]
-set vQ [measure::column $outputs vq]
+set times [dict get $outputs times]
+set vI [dict get $outputs vi]
+set vQ [dict get $outputs vq]
 foreach path {I Q} values [list $vI $vQ] {
     set amplitudes {}
     foreach f {1.6e6 2.2e6 2.8e6 3.4e6} {

@@ -30,26 +30,10 @@ set vctrl [dict get $tuned vctrl]
 
 # Start up with the inputs at the common mode
 set stop 8e-6
-set body [filter::fixture -code $code -vctrl $vctrl -supply ramp]
-append body "\n" [string map [list @STOP $stop] {
-* Loosen abstol to 100 pA, because at the default 1 pA the Newton loop takes about 14 iterations a step on this netlist instead of 2 or 3.
-.options method=gear reltol=1e-4 abstol=1e-10 klu
-.save v(outip) v(outin) v(outqp) v(outqn)
-.control
-set wr_singlescale
-set wr_vecnames
-tran 20n @STOP 0 20n
-let vi = v(outip) - v(outin)
-let vq = v(outqp) - v(outqn)
-wrdata outputs.dat vi vq
-.endc}]
-set start [clock milliseconds]
-set dir [filter::run offset_idle $body]
-puts [format "offset: transient took %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+set outputs [filter::output_transient offset_idle [filter::fixture -code $code -vctrl $vctrl -supply ramp] 20n $stop]
 
 # Average the last microsecond
-set outputs [filter::table $dir outputs.dat]
-set times [measure::column $outputs scale]
+set times [dict get $outputs times]
 set offsets {}
 foreach path {I Q} name {vi vq} {
     set values [measure::column $outputs $name]

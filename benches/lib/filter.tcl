@@ -323,6 +323,28 @@ proc filter::tune_point {name fixture_args code vctrl} {
     return [centre_plus $tag $code $vctrl 0.2e6 8.2e6 161 {*}$fixture_args]
 }
 
+# Differential I and Q outputs over a transient, with the time as the scale.
+# Loosen abstol to 100 pA, because at the default 1 pA the Newton loop takes about 14 iterations a step on this netlist instead of 2 or 3.
+proc filter::output_transient {name fixture step stop} {
+    set body $fixture
+    append body "\n" [string map [list @STEP $step @STOP $stop] {
+.options method=gear reltol=1e-4 abstol=1e-10 klu
+.save v(outip) v(outin) v(outqp) v(outqn)
+.control
+set wr_singlescale
+set wr_vecnames
+tran @STEP @STOP 0 @STEP
+let vi = v(outip) - v(outin)
+let vq = v(outqp) - v(outqn)
+wrdata outputs.dat vi vq
+.endc}]
+    set start [clock milliseconds]
+    set dir [run $name $body]
+    puts [format "%s: transient took %.0f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
+    set outputs [table $dir outputs.dat]
+    return [dict create times [measure::column $outputs scale] vi [measure::column $outputs vi] vq [measure::column $outputs vq]]
+}
+
 # Figures
 
 proc filter::figure {name value} {

@@ -54,7 +54,7 @@ Every figure below is from the schematic (transistors with junction areas and es
 | common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 7.9, 33.7, 36.3 ns | fast_hot, fast_hot, tt |
 | common-mode overshoot | 20 % max | 2.4 % | fast_hot |
 | start-up after a supply ramp | 10 us max | 6.2 us | fast_hot |
-| noise_hot (project row), noise at 85 C | 80 uVrms max | 92.6 uVrms, unmet | slow_cold, 85 C |
+| noise_hot (project row), noise at 85 C and 3.135 V | 80 uVrms max | 92.6 uVrms, unmet, out of reach after three attempts | slow_cold, 85 C |
 | tuning_gap (project row), worst gap | 3 % max | 0 % | every corner |
 | image rejection stretch | 40 dB | 31.9 dB, unmet | slow_cold, sample 3 |
 | offset stretch | 10 mV | 13.5 mV, unmet | tt, sample 1 |
@@ -76,7 +76,7 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 | `make sim BENCH=name CORNER=tt` | one bench at one corner |
 
 The test command of this project is `make test`, and .ci/run calls it.
-A whole CI run took about 16 minutes of wall time on 8 cores (the sign-off step took 895 s of it); expect about four times that on 2 cores.
+A whole CI run (.ci/run in a fresh clone with an empty HOME) took 14.6 minutes of wall time on 8 cores, 871 s of it in the sign-off step; expect about four times that on 2 cores.
 
 ## Layout of the repository
 
