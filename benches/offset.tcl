@@ -1,28 +1,6 @@
 # Output offset bench
 source [file join [file dirname [file normalize [info script]]] lib filter.tcl]
 
-# Average a waveform over a window
-proc window_average {times values tstart tstop} {
-    measure::require_record $times $values $tstart $tstop
-    set area 0.0
-    set previous_t $tstart
-    set previous_v [measure::interp $times $values $tstart]
-    foreach t $times value $values {
-        if {$t <= $tstart} {
-            continue
-        }
-        if {$t >= $tstop} {
-            break
-        }
-        set area [expr {$area + 0.5 * ($t - $previous_t) * ($value + $previous_v)}]
-        set previous_t $t
-        set previous_v $value
-    }
-    set last [measure::interp $times $values $tstop]
-    set area [expr {$area + 0.5 * ($tstop - $previous_t) * ($last + $previous_v)}]
-    return [expr {$area / ($tstop - $tstart)}]
-}
-
 # Tune the centre
 set tuned [filter::tune offset]
 set code [dict get $tuned code]
@@ -38,7 +16,7 @@ set offsets {}
 foreach path {I Q} name {vi vq} {
     set values [measure::column $outputs $name]
     set first [measure::interp $times $values [expr {$stop - 1e-6}]]
-    set average [window_average $times $values [expr {$stop - 1e-6}] $stop]
+    set average [filter::window_average $times $values [expr {$stop - 1e-6}] $stop]
     puts [format "offset: %s output %.3f mV, %.3f mV 1 us before the end" $path [expr {1e3 * $average}] [expr {1e3 * $first}]]
     lappend offsets [expr {abs($average)}]
 }

@@ -26,26 +26,8 @@ set table [filter::table $dir power.dat]
 set times [dict get $table scale]
 set power [dict get $table supply_power]
 
-# Average over the window by trapezoids
-set energy 0.0
-set previous_time $window_start
-set previous_power [measure::interp $times $power $window_start]
-foreach time $times value $power {
-    if {$time <= $window_start} {
-        continue
-    }
-    if {$time > $window_stop} {
-        break
-    }
-    set energy [expr {$energy + 0.5 * ($time - $previous_time) * ($value + $previous_power)}]
-    set previous_time $time
-    set previous_power $value
-}
-if {$previous_time < $window_stop} {
-    set last [measure::interp $times $power $window_stop]
-    set energy [expr {$energy + 0.5 * ($window_stop - $previous_time) * ($last + $previous_power)}]
-}
-set average [expr {$energy / ($window_stop - $window_start)}]
+# Average over the window
+set average [filter::window_average $times $power $window_start $window_stop]
 puts [format "power: supply current %.1f uA at %.3f V" [expr {1e6 * $average / [filter::vdd]}] [filter::vdd]]
 
 # Report

@@ -299,9 +299,6 @@ wrdata plus.dat hiplus
     return [dict get $edges centre]
 }
 
-proc filter::centre_of {response} {
-    return [dict get [measure::centre [dict get $response freqs] [measure::magnitudes [dict get $response HIplus]]] centre]
-}
 
 # Tuning
 
@@ -343,6 +340,28 @@ wrdata outputs.dat vi vq
     puts [format "%s: transient took %.0f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
     set outputs [table $dir outputs.dat]
     return [dict create times [measure::column $outputs scale] vi [measure::column $outputs vi] vq [measure::column $outputs vq]]
+}
+
+# Average a waveform over a window by trapezoids
+proc filter::window_average {times values tstart tstop} {
+    measure::require_record $times $values $tstart $tstop
+    set area 0.0
+    set previous_t $tstart
+    set previous_v [measure::interp $times $values $tstart]
+    foreach t $times value $values {
+        if {$t <= $tstart} {
+            continue
+        }
+        if {$t >= $tstop} {
+            break
+        }
+        set area [expr {$area + 0.5 * ($t - $previous_t) * ($value + $previous_v)}]
+        set previous_t $t
+        set previous_v $value
+    }
+    set last [measure::interp $times $values $tstop]
+    set area [expr {$area + 0.5 * ($tstop - $previous_t) * ($last + $previous_v)}]
+    return [expr {$area / ($tstop - $tstart)}]
 }
 
 # Figures
