@@ -76,7 +76,7 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 | `make sim BENCH=name CORNER=tt` | one bench at one corner |
 
 The test command of this project is `make test`, and .ci/run calls it.
-A whole CI run (.ci/run in a fresh clone with an empty HOME) took 14.6 minutes (875 s) of wall time on 8 cores, 873 s of it in the sign-off step; expect about four times that on 2 cores.
+A whole CI run (.ci/run in a fresh clone with an empty HOME) took 21.9 minutes (1313 s) of wall time on 8 cores: 1002 s for the specification rows and 308 s for the two planted faults (tests/faults). Expect about four times that on 2 cores.
 
 ## Layout of the repository
 
