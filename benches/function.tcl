@@ -1,66 +1,16 @@
 # Whole-filter function bench
 source [file join [file dirname [file normalize [info script]]] lib filter.tcl]
 
-# Read every subcircuit the deck sees, the sign-off netlist first
-proc read_subcircuits {} {
-    set files [list [filter::setting NETLIST]]
-    foreach block $filter::blocks {
-        lappend files [file join $filter::root circuit $block.spice]
-    }
-    set definitions [dict create]
-    foreach path $files {
-        set channel [open $path r]
-        set text [string tolower [read $channel]]
-        close $channel
-        regsub -all {\n\+} $text " " text
-        set current ""
-        foreach line [split $text \n] {
-            set words [regexp -all -inline {\S+} $line]
-            if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
-                continue
-            }
-            switch -- [lindex $words 0] {
-                .subckt {
-                    set current [lindex $words 1]
-                    if {[dict exists $definitions $current]} {
-                        set current ""
-                        continue
-                    }
-                    set ports [lsearch -all -inline -not [lrange $words 2 end] *=*]
-                    dict set definitions $current [dict create ports $ports lines {}]
-                }
-                .ends {
-                    set current ""
-                }
-                default {
-                    if {$current ne ""} {
-                        dict with definitions $current {
-                            lappend lines $words
-                        }
-                    }
-                }
-            }
-        }
-    }
-    return $definitions
-}
-
 # List the MOS devices of the given cells with their nets in the flat deck
 proc collect_devices {definitions cell path nets cells} {
     set devices {}
     foreach words [dict get $definitions $cell lines] {
-        set name [lindex $words 0]
+        lassign [filter::instance_parts $words] name nodes model
         if {[string index $name 0] ni {x m}} {
             continue
         }
-        set nodes [lrange $words 1 end]
-        set first [lsearch $nodes *=*]
-        if {$first >= 0} {
-            set nodes [lrange $nodes 0 $first-1]
-        }
-        set model [lindex $nodes end]
         set resolved {}
-        foreach node [lrange $nodes 0 end-1] {
+        foreach node $nodes {
             if {[dict exists $nets $node]} {
                 lappend resolved [dict get $nets $node]
             } elseif {$node eq "0"} {
@@ -120,7 +70,7 @@ set fixture [filter::fixture -code $code -vctrl $vctrl -supply ramp -bank $bank 
                  -tones [list [list $tone $amplitude 1]] -inputs $inputs]
 
 # Find the bank switch and driver devices
-set definitions [read_subcircuits]
+set definitions [filter::read_subcircuits]
 if {![regexp -line {^xfilter\s+(.*)\s+complex_filter\s*$} $fixture -> pins]} {
     error "function: the fixture has no complex_filter instance"
 }

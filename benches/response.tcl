@@ -25,3 +25,4 @@ filter::figure gain_db [measure::worse_of [list \
 filter::figure rejection_db [measure::rejection_db $freqs [dict get $response HIplus] [dict get $response HQplus] \
     [dict get $response HIminus] [dict get $response HQminus] 2.5e6]
 filter::figure attenuation_db [measure::attenuation_db $freqs [dict get $response HIplus] [dict get $response HQplus] 2.5e6 7.5e6]
+filter::figure ripple_db [measure::worst_ripple_db $freqs [dict get $response HIplus] [dict get $response HQplus] 1.3e6 3.7e6]

@@ -331,6 +331,26 @@ proc measure::attenuation_db {freqs HIplus HQplus f0 f1} {
     return [worse_of $results]
 }
 
+# Passband ripple: largest minus smallest gain in dB over f1 to f2, the band ends interpolated
+proc measure::ripple_db {freqs hvals f1 f2} {
+    require_complex $hvals "complex response"
+    require_same_length $freqs $hvals "complex response"
+    if {$f2 <= $f1} {
+        error "measure: ripple band $f1 to $f2 is empty"
+    }
+    set gains [list [gain_db $freqs $hvals $f1] [gain_db $freqs $hvals $f2]]
+    foreach f $freqs value $hvals {
+        if {$f > $f1 && $f < $f2} {
+            lappend gains [db [cabs $value]]
+        }
+    }
+    return [expr {[tcl::mathfunc::max {*}$gains] - [tcl::mathfunc::min {*}$gains]}]
+}
+
+proc measure::worst_ripple_db {freqs HIplus HQplus f1 f2} {
+    return [tcl::mathfunc::max [ripple_db $freqs $HIplus $f1 $f2] [ripple_db $freqs $HQplus $f1 $f2]]
+}
+
 # Input-referred noise
 
 proc measure::input_noise_uvrms {nfreqs SoutI SoutQ hfreqs HI HQ f1 f2} {

@@ -101,6 +101,15 @@ namespace eval test_measure {
     check attenuation_q_worse {measure::attenuation_db $freqs $HIplus $tilt 2.5e6 7.5e6} 41.16 0.1
     set tilt [tilted $freqs $HIplus]
     check attenuation_i_worse {measure::attenuation_db $freqs $tilt $HQplus 2.5e6 7.5e6} 41.16 0.1
+
+    # Check the passband ripple, worse output in both orders
+    check ripple_prototype {measure::worst_ripple_db $freqs $HIplus $HQplus 1.3e6 3.7e6} 0.1 0.01
+    set tilt [tilted $freqs $HQplus]
+    check ripple_q_worse {measure::worst_ripple_db $freqs $HIplus $tilt 1.3e6 3.7e6} 9.17 0.1
+    set tilt [tilted $freqs $HIplus]
+    check ripple_i_worse {measure::worst_ripple_db $freqs $tilt $HQplus 1.3e6 3.7e6} 9.17 0.1
+    check_error ripple_empty_band {measure::ripple_db $freqs $HIplus 3.7e6 1.3e6}
+    check_error ripple_garbled {measure::ripple_db $freqs [lreplace $HIplus 5 5 {1.0 nan}] 1.3e6 3.7e6}
 }
 
 # Source resistor noise

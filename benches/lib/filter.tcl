@@ -4,7 +4,7 @@ source [file join [file dirname [file dirname [file dirname [file normalize [inf
 
 namespace eval filter {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable blocks {gm_unit cap_unit cap_switch bank_driver cap_bank preamp biquad1 biquad2 complex_filter}
+    variable blocks {gm_unit cap_unit cap_part cap_switch bank_driver cap_bank preamp biquad1 biquad2 complex_filter}
     variable target 2.5e6
     variable source_ohm 1k
     variable load_farad 0.5p
@@ -43,7 +43,7 @@ proc filter::deck {name body} {
             lappend lines ".include [file join $root circuit $block.spice]"
         }
     }
-    set fix [join [lmap model [well_diode_models $lines] {set model "altermod $model tlevc=1"}] \n]
+    set fix [join [lmap model [well_diode_models] {set model "altermod $model tlevc=1"}] \n]
     if {![regsub -line {^\.control$} $body ".control\n$fix" body]} {
         error "filter: deck $name has no .control block"
     }
@@ -55,31 +55,74 @@ proc filter::deck {name body} {
     return $path
 }
 
-# The kit's varactor well diode has vj = 0.1 V, which ngspice's default temperature equations
-# drive negative above about 50 C, so its capacitance and every node voltage in AC and transient
-# become NaN once vctrl has a source resistance. Level 1 keeps vj at its nominal value and uses
-# the model's own cta; the diode's bottom capacitance is about 1e-25 F either way.
-proc filter::well_diode_models {includes} {
+# Netlist reading
+
+# Read every subcircuit a deck sees, the sign-off netlist first, as its ports and its lines of words.
+proc filter::read_subcircuits {} {
+    variable root
+    variable blocks
+    variable definitions
+    if {[info exists definitions]} {
+        return $definitions
+    }
+    set files [list [setting NETLIST]]
+    foreach block $blocks {
+        lappend files [file join $root circuit $block.spice]
+    }
     set definitions [dict create]
-    foreach line $includes {
-        if {[regexp {^\.include (.+)$} $line -> file] && [file tail $file] ne "header.spice"} {
-            set channel [open $file r]
-            set text [string tolower [read $channel]]
-            close $channel
-            set current ""
-            foreach row [split $text \n] {
-                if {[regexp {^\s*\.subckt\s+(\S+)} $row -> current]} {
-                    dict set definitions $current {}
-                } elseif {[regexp {^\s*\.ends} $row]} {
+    foreach path $files {
+        set channel [open $path r]
+        set text [string tolower [read $channel]]
+        close $channel
+        regsub -all {\n\+} $text " " text
+        set current ""
+        foreach line [split $text \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
+                continue
+            }
+            switch -- [lindex $words 0] {
+                .subckt {
+                    set current [lindex $words 1]
+                    if {[dict exists $definitions $current]} {
+                        set current ""
+                        continue
+                    }
+                    set ports [lsearch -all -inline -not [lrange $words 2 end] *=*]
+                    dict set definitions $current [dict create ports $ports lines {}]
+                }
+                .ends {
                     set current ""
-                } elseif {$current ne "" && [regexp {^\s*(x\S*)\s+(.*)$} $row -> instance rest]} {
-                    set words [lmap word [split [string trim $rest]] {expr {$word eq "" || [string match *=* $word] ? [continue] : $word}}]
-                    dict lappend definitions $current [list $instance [lindex $words end]]
+                }
+                default {
+                    if {$current ne ""} {
+                        dict with definitions $current {
+                            lappend lines $words
+                        }
+                    }
                 }
             }
         }
     }
-    set models [walk_varactors $definitions complex_filter xfilter]
+    return $definitions
+}
+
+# Split an instance line into its name, its nodes and its model
+proc filter::instance_parts {words} {
+    set nodes [lrange $words 1 end]
+    set first [lsearch $nodes *=*]
+    if {$first >= 0} {
+        set nodes [lrange $nodes 0 $first-1]
+    }
+    return [list [lindex $words 0] [lrange $nodes 0 end-1] [lindex $nodes end]]
+}
+
+# The kit's varactor well diode has vj = 0.1 V, which ngspice's default temperature equations
+# drive negative above about 50 C, so its capacitance and every node voltage in AC and transient
+# become NaN once vctrl has a source resistance. Level 1 keeps vj at its nominal value and uses
+# the model's own cta; the diode's bottom capacitance is about 1e-25 F either way.
+proc filter::well_diode_models {} {
+    set models [walk_varactors [read_subcircuits] complex_filter xfilter]
     if {[llength $models] == 0} {
         error "filter: found no varactor in the netlist"
     }
@@ -88,8 +131,11 @@ proc filter::well_diode_models {includes} {
 
 proc filter::walk_varactors {definitions cell path} {
     set models {}
-    foreach child [dict get $definitions $cell] {
-        lassign $child instance subckt
+    foreach words [dict get $definitions $cell lines] {
+        lassign [instance_parts $words] instance nodes subckt
+        if {[string index $instance 0] ne "x"} {
+            continue
+        }
         if {$subckt eq "sg13_hv_svaricap"} {
             lappend models "$path.$instance:dsubw"
         } elseif {[dict exists $definitions $subckt]} {
