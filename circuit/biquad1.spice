@@ -44,6 +44,8 @@ xx2i_8 outqp outqn outin outip vdd vss gm_unit
 * I integrating capacitors
 xc1i v1ip v1in vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
 xc2i outip outin vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
+xf1i v1ip v1in vctrl vss cap_unit
+xf2i outip outin vctrl vss cap_unit
 
 * Q input, n1 = 2
 xinq_1 inqp inqn v1qp v1qn vdd vss gm_unit
@@ -87,14 +89,7 @@ xx2q_8 outip outin outqp outqn vdd vss gm_unit
 * Q integrating capacitors
 xc1q v1qp v1qn vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
 xc2q outqp outqn vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
+xf1q v1qp v1qn vctrl vss cap_unit
+xf2q outqp outqn vctrl vss cap_unit
 
-* wire load
-cw_v1ip v1ip vss 20f
-cw_v1in v1in vss 20f
-cw_v1qp v1qp vss 20f
-cw_v1qn v1qn vss 20f
-cw_outip outip vss 20f
-cw_outin outin vss 20f
-cw_outqp outqp vss 20f
-cw_outqn outqn vss 20f
 .ends biquad1

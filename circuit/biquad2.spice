@@ -42,8 +42,12 @@ xx2i_7 outqp outqn outin outip vdd vss gm_unit
 xx2i_8 outqp outqn outin outip vdd vss gm_unit
 
 * I integrating capacitors
+* The output's third fixed unit is a half unit, because the rated 0.5 pF per pin adds a third of a unit
+* and the half gave the flatter passband (0.65 dB of ripple at tt against 1.06 dB with two thirds).
 xc1i v1ip v1in vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
 xc2i outip outin vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
+xf1i v1ip v1in vctrl vss cap_unit
+xf2i outip outin vctrl vss cap_half
 
 * Q input, n1 = 3
 xinq_1 inqp inqn v1qp v1qn vdd vss gm_unit
@@ -88,14 +92,16 @@ xx2q_8 outip outin outqp outqn vdd vss gm_unit
 * Q integrating capacitors
 xc1q v1qp v1qn vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
 xc2q outqp outqn vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
+xf1q v1qp v1qn vctrl vss cap_unit
+xf2q outqp outqn vctrl vss cap_half
 
-* wire load
-cw_v1ip v1ip vss 20f
-cw_v1in v1in vss 20f
-cw_v1qp v1qp vss 20f
-cw_v1qn v1qn vss 20f
-cw_outip outip vss 20f
-cw_outin outin vss 20f
-cw_outqp outqp vss 20f
-cw_outqn outqn vss 20f
+* wire load: 20 fF of bus, 15 fF of bank and 2 fF for each unit output on the node
+cw_v1ip v1ip vss 71f
+cw_v1in v1in vss 71f
+cw_v1qp v1qp vss 71f
+cw_v1qn v1qn vss 71f
+cw_outip outip vss 59f
+cw_outin outin vss 59f
+cw_outqp outqp vss 59f
+cw_outqn outqn vss 59f
 .ends biquad2

@@ -1,11 +1,10 @@
 * Integrator capacitor bank
 .subckt cap_bank p n vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss
 
-* fixed part, three units
-* the node's own gate, switch and wire capacitance makes up the last half unit
+* fixed part, two units
+* The biquad adds a third unit beside the bank, or a half unit at an output with the rated load.
 xf1 p n vctrl vss cap_unit
 xf2 p n vctrl vss cap_unit
-xf3 p n vctrl vss cap_unit
 
 * bit 0, one unit
 xu0_1 g0p g0n vctrl vss cap_unit
@@ -27,7 +26,4 @@ xs2_2 p n g2p g2n sel2 selb2 ref vdd vss cap_switch
 xs2_3 p n g2p g2n sel2 selb2 ref vdd vss cap_switch
 xs2_4 p n g2p g2n sel2 selb2 ref vdd vss cap_switch
 
-* wire load
-cwp p vss 15f
-cwn n vss 15f
 .ends cap_bank

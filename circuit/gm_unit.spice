@@ -12,18 +12,15 @@ xp2 outp inn vdd vdd sg13_hv_pmos w=0.585u l=5u as=0.199p ad=0.199p ps=1.85u pd=
 
 * common-mode diodes, 0.55 of the signal inverter
 * Below about 0.5 the common-mode loop gain around each biquad reaches one.
-xn3 outn outn vss vss sg13_hv_nmos w=0.644u l=5u as=0.219p ad=0.219p ps=1.97u pd=1.97u
-xp3 outn outn vdd vdd sg13_hv_pmos w=0.322u l=5u as=0.109p ad=0.109p ps=1.32u pd=1.32u
-xn5 outp outp vss vss sg13_hv_nmos w=0.644u l=5u as=0.219p ad=0.219p ps=1.97u pd=1.97u
-xp5 outp outp vdd vdd sg13_hv_pmos w=0.322u l=5u as=0.109p ad=0.109p ps=1.32u pd=1.32u
+xn3 outn outn vss vss sg13_hv_nmos w=0.645u l=5u as=0.219p ad=0.219p ps=1.97u pd=1.97u
+xp3 outn outn vdd vdd sg13_hv_pmos w=0.32u l=5u as=0.109p ad=0.109p ps=1.32u pd=1.32u
+xn5 outp outp vss vss sg13_hv_nmos w=0.645u l=5u as=0.219p ad=0.219p ps=1.97u pd=1.97u
+xp5 outp outp vdd vdd sg13_hv_pmos w=0.32u l=5u as=0.109p ad=0.109p ps=1.32u pd=1.32u
 
 * cross pair, 1.5 % stronger than the diodes to cancel the output conductance
-xn4 outn outp vss vss sg13_hv_nmos w=0.654u l=5u as=0.222p ad=0.222p ps=1.99u pd=1.99u
-xp4 outn outp vdd vdd sg13_hv_pmos w=0.322u l=5u as=0.109p ad=0.109p ps=1.32u pd=1.32u
-xn6 outp outn vss vss sg13_hv_nmos w=0.654u l=5u as=0.222p ad=0.222p ps=1.99u pd=1.99u
-xp6 outp outn vdd vdd sg13_hv_pmos w=0.322u l=5u as=0.109p ad=0.109p ps=1.32u pd=1.32u
+xn4 outn outp vss vss sg13_hv_nmos w=0.655u l=5u as=0.222p ad=0.222p ps=1.99u pd=1.99u
+xp4 outn outp vdd vdd sg13_hv_pmos w=0.32u l=5u as=0.109p ad=0.109p ps=1.32u pd=1.32u
+xn6 outp outn vss vss sg13_hv_nmos w=0.655u l=5u as=0.222p ad=0.222p ps=1.99u pd=1.99u
+xp6 outp outn vdd vdd sg13_hv_pmos w=0.32u l=5u as=0.109p ad=0.109p ps=1.32u pd=1.32u
 
-* wire load
-cwp outp vss 2f
-cwn outn vss 2f
 .ends gm_unit

@@ -15,7 +15,7 @@ xin_9 inp inn outp outn vdd vss gm_unit
 * diode load, one unit: gain 9
 xload_1 outp outn outn outp vdd vss gm_unit
 
-* wire load
-cwp outp vss 10f
-cwn outn vss 10f
+* wire load, with 2 fF for each unit's own output wiring
+cwp outp vss 30f
+cwn outn vss 30f
 .ends preamp
