@@ -92,4 +92,22 @@ xc2q outqp outqn vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
 xf1q v1qp v1qn vctrl vss cap_unit
 xf2q outqp outqn vctrl vss cap_unit
 
+
+* dummies at the ends of the drawn rows
+xdgm_1 vdd vss gm_dummy
+xdgm_2 vdd vss gm_dummy
+xdgm_3 vdd vss gm_dummy
+xdgm_4 vdd vss gm_dummy
+xdsw_1 vdd vss switch_dummy
+xdsw_2 vdd vss switch_dummy
+xdsw_3 vdd vss switch_dummy
+xdsw_4 vdd vss switch_dummy
+xdcap_1 vss cap_dummy
+xdcap_2 vss cap_dummy
+xdcap_3 vss cap_dummy
+xdcap_4 vss cap_dummy
+xdcap_5 vss cap_dummy
+xdcap_6 vss cap_dummy
+xdcap_7 vss cap_dummy
+xdcap_8 vss cap_dummy
 .ends biquad1
