@@ -10,6 +10,7 @@ namespace eval filter {
     variable load_farad 0.5p
     variable vctrl_ohm 10k
     variable pins {ip in qp qn}
+    variable probe {outip outin}
 }
 
 # Corner settings
@@ -329,14 +330,15 @@ proc filter::combine {freqs hii hqi hiq hqq} {
 
 # One AC run with the complex drive gives the signal-side response alone.
 proc filter::centre_plus {name code vctrl fstart fstop points args} {
+    variable probe
     set inputs {ip {dc 0 ac 0.5 0} in {dc 0 ac 0.5 180} qp {dc 0 ac 0.5 -90} qn {dc 0 ac 0.5 90}}
     set body [fixture -code $code -vctrl $vctrl -inputs $inputs {*}$args]
-    append body "\n" [string map [list @FSTART $fstart @FSTOP $fstop @POINTS $points] {
+    append body "\n" [string map [list @FSTART $fstart @FSTOP $fstop @POINTS $points @P [lindex $probe 0] @N [lindex $probe 1]] {
 .control
 set wr_singlescale
 set wr_vecnames
 ac lin @POINTS @FSTART @FSTOP
-let hiplus = v(outip) - v(outin)
+let hiplus = v(@P) - v(@N)
 wrdata plus.dat hiplus
 .endc}]
     set dir [run $name $body]
