@@ -2,16 +2,18 @@
 CONFIG := signoff/complex_filter.toml
 BENCH ?= response
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: test test-measure sim signoff pending clean
+.PHONY: test test-measure sim signoff pending layout sensitivity mismatch clean
 
 test: test-measure signoff
 
 test-measure:
 	tclsh tests/run.tcl
 
-signoff: pending
+signoff: pending layout
 	signoff run $(CONFIG)
+	signoff run signoff/biquad1.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -22,3 +24,36 @@ sim:
 
 clean:
 	rm -rf build
+
+# Drawn core: GDS, then the devices by the kit's deck and the wiring by Magic
+CORE_CELLS := biquad1 gm_unit gm_dummy cap_bank cap_unit cap_dummy cap_switch switch_dummy
+
+layout: build/layout/biquad1.spice
+
+build/layout/biquad1.gds: layout/biquad1.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/biquad1.py
+
+build/layout/biquad1.schematic.spice: $(foreach cell,$(CORE_CELLS),circuit/$(cell).spice)
+	mkdir -p build/layout
+	cat $^ > $@
+
+build/layout/biquad1.spice: build/layout/biquad1.gds build/layout/biquad1.schematic.spice layout/extract.tcl
+	tclsh layout/extract.tcl build/layout/biquad1.gds biquad1 build/layout/biquad1.schematic.spice $@ build/layout/extract
+
+# Records outside CI
+RECORDS := build/records.toml
+
+$(RECORDS):
+	mkdir -p build
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "sensitivity"\ncommand = "tclsh benches/sensitivity.tcl"\ncell = "biquad1"\n' > $@
+
+sensitivity: $(RECORDS) layout
+	signoff sim $(RECORDS) sensitivity --corner tt --samples 0 --schematic
+
+mismatch: layout
+	for corner in tt slow_cold fast_hot; do \
+		for bench in response offset; do \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 40 || exit 1; \
+		done; \
+	done

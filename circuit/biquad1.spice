@@ -42,8 +42,8 @@ xx2i_7 outqp outqn outin outip vdd vss gm_unit
 xx2i_8 outqp outqn outin outip vdd vss gm_unit
 
 * I integrating capacitors
-xc1i v1ip v1in vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
-xc2i outip outin vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
+xc1i v1ip v1in c1i_g0p c1i_g0n c1i_g1p c1i_g1n c1i_g2p c1i_g2n vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
+xc2i outip outin c2i_g0p c2i_g0n c2i_g1p c2i_g1n c2i_g2p c2i_g2n vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
 xf1i v1ip v1in vctrl vss cap_unit
 xf2i outip outin vctrl vss cap_unit
 
@@ -87,8 +87,8 @@ xx2q_7 outip outin outqp outqn vdd vss gm_unit
 xx2q_8 outip outin outqp outqn vdd vss gm_unit
 
 * Q integrating capacitors
-xc1q v1qp v1qn vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
-xc2q outqp outqn vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
+xc1q v1qp v1qn c1q_g0p c1q_g0n c1q_g1p c1q_g1n c1q_g2p c1q_g2n vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
+xc2q outqp outqn c2q_g0p c2q_g0n c2q_g1p c2q_g1n c2q_g2p c2q_g2n vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
 xf1q v1qp v1qn vctrl vss cap_unit
 xf2q outqp outqn vctrl vss cap_unit
 

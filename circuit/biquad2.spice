@@ -44,8 +44,8 @@ xx2i_8 outqp outqn outin outip vdd vss gm_unit
 * I integrating capacitors
 * The output's third fixed unit is a half unit, because the rated 0.5 pF per pin adds a third of a unit
 * and the half gave the flatter passband (0.65 dB of ripple at tt against 1.06 dB with two thirds).
-xc1i v1ip v1in vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
-xc2i outip outin vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
+xc1i v1ip v1in c1i_g0p c1i_g0n c1i_g1p c1i_g1n c1i_g2p c1i_g2n vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
+xc2i outip outin c2i_g0p c2i_g0n c2i_g1p c2i_g1n c2i_g2p c2i_g2n vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
 xf1i v1ip v1in vctrl vss cap_unit
 xf2i outip outin vctrl vss cap_half
 
@@ -90,18 +90,27 @@ xx2q_7 outip outin outqp outqn vdd vss gm_unit
 xx2q_8 outip outin outqp outqn vdd vss gm_unit
 
 * Q integrating capacitors
-xc1q v1qp v1qn vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
-xc2q outqp outqn vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
+xc1q v1qp v1qn c1q_g0p c1q_g0n c1q_g1p c1q_g1n c1q_g2p c1q_g2n vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
+xc2q outqp outqn c2q_g0p c2q_g0n c2q_g1p c2q_g1n c2q_g2p c2q_g2n vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
 xf1q v1qp v1qn vctrl vss cap_unit
 xf2q outqp outqn vctrl vss cap_half
 
-* wire load: 20 fF of bus, 15 fF of bank and 2 fF for each unit output on the node
-cw_v1ip v1ip vss 71f
-cw_v1in v1in vss 71f
-cw_v1qp v1qp vss 71f
-cw_v1qn v1qn vss 71f
-cw_outip outip vss 59f
-cw_outin outin vss 59f
-cw_outqp outqp vss 59f
-cw_outqn outqn vss 59f
+* wire load as the drawn first biquad extracts it: nodes with their fixed tiles, then the bank groups
+* The output node carries half a tile less, for its half unit.
+cw_v1ip v1ip vss 447f
+cw_v1in v1in vss 483f
+cw_v1i v1ip v1in 345f
+cw_v1qp v1qp vss 447f
+cw_v1qn v1qn vss 483f
+cw_v1q v1qp v1qn 345f
+cw_outip outip vss 373f
+cw_outin outin vss 414f
+cw_outi outip outin 281f
+cw_outqp outqp vss 373f
+cw_outqn outqn vss 414f
+cw_outq outqp outqn 281f
+xw1i c1i_g0p c1i_g0n c1i_g1p c1i_g1n c1i_g2p c1i_g2n vss bank_wiring
+xw2i c2i_g0p c2i_g0n c2i_g1p c2i_g1n c2i_g2p c2i_g2n vss bank_wiring
+xw1q c1q_g0p c1q_g0n c1q_g1p c1q_g1n c1q_g2p c1q_g2n vss bank_wiring
+xw2q c2q_g0p c2q_g0n c2q_g1p c2q_g1n c2q_g2p c2q_g2n vss bank_wiring
 .ends biquad2

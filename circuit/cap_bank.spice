@@ -1,5 +1,5 @@
 * Integrator capacitor bank
-.subckt cap_bank p n vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss
+.subckt cap_bank p n g0p g0n g1p g1n g2p g2n vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss
 
 * fixed part, two units
 * The biquad adds a third unit beside the bank, or a half unit at an output with the rated load.

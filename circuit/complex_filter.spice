@@ -17,10 +17,10 @@ xd2 bank2 sel2 selb2 vdd vss bank_driver
 * trip-point reference for off groups and the input common mode
 xref cmref cmref cmref cmref vdd vss gm_unit
 
-* wire load of the first biquad's outputs, until its extraction replaces it
-cw_b1ip b1ip vss 57f
-cw_b1in b1in vss 57f
-cw_b1qp b1qp vss 57f
-cw_b1qn b1qn vss 57f
+* wire load of the route from the first biquad to the second; the first biquad's own wiring is in its extraction
+cw_b1ip b1ip vss 20f
+cw_b1in b1in vss 20f
+cw_b1qp b1qp vss 20f
+cw_b1qn b1qn vss 20f
 cw_cmref cmref vss 4f
 .ends complex_filter

@@ -15,7 +15,7 @@ xin_9 inp inn outp outn vdd vss gm_unit
 * diode load, one unit: gain 9
 xload_1 outp outn outn outp vdd vss gm_unit
 
-* wire load, with 2 fF for each unit's own output wiring
-cwp outp vss 30f
-cwn outn vss 30f
+* wire load: 8 fF of output bars in each of the ten drawn units and about 30 fF of track
+cwp outp vss 110f
+cwn outn vss 110f
 .ends preamp

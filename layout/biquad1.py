@@ -123,9 +123,14 @@ def draw_gm(layout, dummy=False):
     rect(psd, 0.895, pmos_bottom - 0.18, width - 0.895, pmos_top + 0.18)
     rect(thick_oxide, 0.44, 0.45, width - 0.44, nwell_top - 0.27)
 
-    # Draw the port bars, the signal ones left floating in the dummy
+    # Draw the port bars
     for name, y in bars.items():
         rect(metal2, 0.5, y - 0.25, width - 0.5, y + 0.25)
+
+    # Tie the dummy's signal bars to vss at both ends, because floating metal has no net to extract
+    if dummy:
+        for x in (0.5, width - 0.9):
+            rect(metal2, x, bars["vss"] - 0.25, x + 0.4, bars["inn"] + 0.25)
 
     # Drop vias from the rails onto the tap strips
     for i in range(-6, 7):
@@ -502,8 +507,10 @@ GM_ROWS = [
 CAP_ROWS = [[("2", 4), ("0", 1)], [("f", 3), ("1", 2)]]
 SWITCH_ROW = [("2", 4), ("1", 2), ("0", 1)]
 
-SIGNAL_TRACKS = ["inip", "inin", "inqp", "inqn", "v1ip", "v1in", "v1qp", "v1qn",
-                 "outip", "outin", "outqp", "outqn"]
+# A vss shield track on each side of every pair keeps the I and Q nets from coupling unequally to p and n,
+# and gives every pair the same neighbours.
+SIGNAL_TRACKS = ["shield", "inip", "inin", "shield", "inqp", "inqn", "shield", "v1ip", "v1in", "shield", "v1qp", "v1qn",
+                 "shield", "outip", "outin", "shield", "outqp", "outqn", "shield"]
 CONTROL = ["vctrl", "ref", "sel0", "selb0", "sel1", "selb1", "sel2", "selb2"]
 
 
@@ -561,8 +568,12 @@ def main(gds_path):
         tracks = {}
         for index, name in enumerate(names):
             offset = CHANNEL_GAP + TRACK / 2 + index * PITCH
-            tracks[name] = y_base + offset if upward else y_base - offset
-            box(metal2, reach_left, tracks[name] - TRACK / 2, width - reach_left, tracks[name] + TRACK / 2)
+            y_track = y_base + offset if upward else y_base - offset
+            box(metal2, reach_left, y_track - TRACK / 2, width - reach_left, y_track + TRACK / 2)
+            if name == "shield":
+                rail_y.setdefault("vss", []).append(y_track)
+            else:
+                tracks[name] = y_track
         extent = CHANNEL_GAP * 2 + (len(names) - 1) * PITCH + TRACK
         return tracks, extent
 
@@ -590,7 +601,8 @@ def main(gds_path):
         Not flipped: switch row at the bottom, channel, then the capacitor rows above.
         Flipped: the mirror image."""
         groups = [f"{tag}{path}_g{bit}{side}" for path in "iq" for bit in "012" for side in "pn"]
-        names = [f"{node}ip", f"{node}in", f"{node}qp", f"{node}qn"] + groups + CONTROL
+        names = (["shield", f"{node}ip", f"{node}in", "shield", f"{node}qp", f"{node}qn", "shield"] + groups[:6] + ["shield"]
+                 + groups[6:] + ["shield"] + CONTROL)
         channel_extent = CHANNEL_GAP * 2 + (len(names) - 1) * PITCH + TRACK
         total = switch_info["height"] + channel_extent + 2 * cap_info["height"] + ROW_GAP
         order = [("switch", switch_info["height"]), ("channel", channel_extent),
@@ -650,7 +662,7 @@ def main(gds_path):
         place(switch_dummy, switch_info, x, spots["switch"], flip)
         rails(switch_info, spots["switch"], flip, ["vdd", "vss"])
 
-        for name in names:
+        for name in tracks:
             labels.setdefault(name, (centre, tracks[name]))
         return tracks, y + total
 
@@ -678,7 +690,7 @@ def main(gds_path):
                 x += gm_info["width"]
         place(gm_dummy, gm_info, x, row_y, flip)
         rails(gm_info, row_y, flip, ["vdd", "vss"])
-    for name in SIGNAL_TRACKS:
+    for name in signal:
         labels[name] = (centre, signal[name])
     y = gm_a_y + gm_info["height"] + ROW_GAP
 
