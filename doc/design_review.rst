@@ -84,3 +84,33 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
      - high
      - The filter benches set the diode's temperature model to level 1, which keeps its vj. See the failure note.
      - every filter bench at 85 C, doc/failure_varactor_well_nan.md
+   * - R15
+     - The estimated wire loads sat inside cells that are drawn or shared (gm_unit, cap_bank, biquad1), and LVS refuses a schematic with ideal elements.
+     - high
+     - The estimates moved to the levels that are never drawn: preamp, biquad2 and complex_filter. After the first biquad was extracted, the second biquad's estimates were replaced by the extracted values of the drawn first biquad (bank_wiring and node loads), because the old 71 fF per node was far below the 800 fF that the drawing carries. See doc/failure_layout_detuning.md.
+     - lvs of biquad1; response bench at tt before and after the move (gain 10.51 and 10.53 dB, rejection 50.94 dB both, schematic)
+   * - R16
+     - Image rejection under mismatch has little margin, and the preamp was the suspect.
+     - high
+     - The sensitivity bench confirmed it: the residual output conductance of the preamp's input array gives 79 % of the image power and the preamp load 15 %. One mend (common-mode devices of twice the area) was simulated and rejected for its gain and preamp pole. The row is met; the stretch row stays open. See the design notes.
+     - sensitivity bench (make sensitivity); image_rejection row; mismatch record (make mismatch)
+   * - R17
+     - Start-up and common-mode settling at the slow process, 85 C and 3.135 V were unproven, with the filter at code 0 and one reference unit holding every idle plate.
+     - medium
+     - The startup and cm_step benches were run at that crossing; see doc/crossings.md.
+     - crossing runs in doc/crossings.md
+   * - R18
+     - CI time on a 2-core machine.
+     - medium
+     - The drawn core adds under a minute of layout, extraction, DRC and LVS; the planted layout fault is judged by lvs alone. The whole CI time is in the README.
+     - CI wall time in the README
+   * - R19
+     - The layout fault would be judged on the old drawing.
+     - high
+     - The fault cap_unit_into_i_bank has build = "make layout", so the patched copy is redrawn and re-extracted before lvs runs. The generator no longer compares netlists itself, so a patched drawing reaches signoff's lvs.
+     - faults check of signoff/biquad1.toml
+   * - R23
+     - The passband was tilted by the rated load on the last integrator, and the review table said the load was counted in its fixed part while the netlist did not.
+     - medium
+     - The output integrator of the second biquad takes a half unit in place of its third fixed unit. On the schematic the ripple from 1.3 to 3.7 MHz fell from 1.94 to 0.65 dB at tt (0.73 at -40 C, 0.78 at 85 C). With the extracted first biquad it reads 1.2 to 2.1 dB; see the design notes.
+     - ripple printed by the response bench at every corner

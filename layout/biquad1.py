@@ -563,13 +563,15 @@ def main(gds_path):
     centre = width / 2
     reach_left = margin - MARGIN_LINES * PITCH - 0.3
 
-    def channel(y_base, names, upward):
-        """Lay out tracks from y_base away from the row below (upward) or above (downward)."""
+    def channel(y_base, names, upward, ends=None):
+        """Lay out tracks from y_base away from the row below (upward) or above (downward).
+        A track in ends stops at the given x instead of the far margin."""
         tracks = {}
         for index, name in enumerate(names):
             offset = CHANNEL_GAP + TRACK / 2 + index * PITCH
             y_track = y_base + offset if upward else y_base - offset
-            box(metal2, reach_left, y_track - TRACK / 2, width - reach_left, y_track + TRACK / 2)
+            end = (ends or {}).get(name, width - reach_left)
+            box(metal2, reach_left, y_track - TRACK / 2, end, y_track + TRACK / 2)
             if name == "shield":
                 rail_y.setdefault("vss", []).append(y_track)
             else:
@@ -674,7 +676,11 @@ def main(gds_path):
     signal_extent = CHANNEL_GAP * 2 + (len(SIGNAL_TRACKS) - 1) * PITCH + TRACK
     gm_b_y = y
     gm_a_y = gm_b_y + gm_info["height"] + signal_extent
-    signal, _ = channel(gm_b_y + gm_info["height"], SIGNAL_TRACKS, upward=True)
+    # Stop the input tracks past the input units at the left end of the upper row, because the
+    # preamp's output pole sits close to the band and every femtofarad on it costs gain and noise.
+    inputs_end = row_start(2 + sum(2 * count for _, count, _, _ in GM_ROWS[0]), gm_info) + (1 + 2 * GM_ROWS[0][0][1]) * gm_info["width"]
+    signal, _ = channel(gm_b_y + gm_info["height"], SIGNAL_TRACKS, upward=True,
+                        ends={name: inputs_end for name in ("inip", "inin", "inqp", "inqn")})
     # The two rows meet in one channel, so their straps take alternate lanes.
     for row, row_y, flip in ((GM_ROWS[1], gm_b_y, True), (GM_ROWS[0], gm_a_y, False)):
         tiles = 2 + sum(2 * count for _, count, _, _ in row)
@@ -691,7 +697,7 @@ def main(gds_path):
         place(gm_dummy, gm_info, x, row_y, flip)
         rails(gm_info, row_y, flip, ["vdd", "vss"])
     for name in signal:
-        labels[name] = (centre, signal[name])
+        labels[name] = (min(centre, inputs_end - 2.0), signal[name])
     y = gm_a_y + gm_info["height"] + ROW_GAP
 
     # Draw the C1 block on top
