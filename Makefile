@@ -4,7 +4,7 @@ BENCH ?= response
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: test test-measure sim signoff pending layout sensitivity mismatch clean
+.PHONY: test test-measure sim signoff pending layout plots sensitivity mismatch clean
 
 test: test-measure signoff
 
@@ -40,6 +40,10 @@ build/layout/biquad1.schematic.spice: $(foreach cell,$(CORE_CELLS),circuit/$(cel
 
 build/layout/biquad1.spice: build/layout/biquad1.gds build/layout/biquad1.schematic.spice layout/extract.tcl
 	tclsh layout/extract.tcl build/layout/biquad1.gds biquad1 build/layout/biquad1.schematic.spice $@ build/layout/extract
+
+# Picture of the drawn core for the documents
+plots: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
 
 # Records outside CI
 RECORDS := build/records.toml

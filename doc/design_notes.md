@@ -10,11 +10,11 @@ Every capacitor follows from its crossing count, C = nx gu / wIF, so the pole po
 
 | Section | nx1 | nx2 | n1 | n2 | n3 x n4 | Gain at the centre | Units per path |
 |---|---|---|---|---|---|---|---|
-| preamp | | | 9 | | load 1 | 9 | 10 |
+| preamp | | | 10 | | load 1 | 10 | 11 |
 | biquad1 (0.9471 MHz, Q 0.6188) | 8 | 8 | 2 | 5 | 3 x 3 | 2/3 | 29 |
 | biquad2 (1.3839 MHz, Q 2.1829) | 8 | 8 | 3 | 2 | 4 x 5 | 3/5 | 30 |
 
-With the trip-point reference unit, the filter has 139 units.
+With the trip-point reference unit, the filter has 141 units.
 The balanced sets (nx1 = nx2 = 8) were chosen because they put the fewest noise units per signal unit at each node among the small integer sets.
 The pole errors of these sets are -1.0 % in w0 and +2.1 % in w0/Q for biquad1, and +1.0 % and -1.4 % for biquad2.
 The complex response at tt gives 50.9 dB of image rejection without mismatch (response bench, tt), close to the prototype's 50.8 dB.
@@ -22,7 +22,8 @@ The complex response at tt gives 50.9 dB of image rejection without mismatch (re
 ## Gain distribution
 
 Noise asks for the gain as early as possible, and IM3 asks for small swings inside the biquads.
-The preamp carries a gain of 9 (nine input units over one diode-connected unit), so the biquads' noise is divided by 81 in power.
+The preamp carries a gain of 10 (ten input units over one diode-connected unit), so the biquads' noise is divided by 100 in power.
+It had nine input units until the first biquad was drawn. The drawn core's wiring loads the preamp output, whose pole lies near 4 MHz, and the noise row at fast_hot rose from 75.5 to 82.3 uVrms (noise bench, extracted core). The tenth unit brought it back to 73.8 uVrms for 0.1 mW (power 7.35 mW at tt).
 The first cut had biquad1 at 0 dB and biquad2 at 2/5. Its biquad1 output and biquad2 input then carried about 120 mV per tone, and IM3 was -34.7 dBc at slow_cold (im3 bench).
 Moving gain from biquad1 (2/3) to biquad2 (3/5) lowers the swing at the biquad1 output and the biquad2 input by a third at the same total gain.
 
@@ -46,14 +47,14 @@ At the centre frequency, noise current at an integrator's first node is referred
 
 | Node | Units at the node | Referred factor | Contribution to the filter input (S_u) |
 |---|---|---|---|
-| preamp output | 9 input + 1 load | 10 / 9^2 | 0.123 |
-| biquad1 first node | 2 + 5 + 3 + 8 = 18 | 18 / 2^2, divided by 9^2 | 0.056 |
-| biquad1 second node | 3 + 8 = 11 | 11 (5 / (3 x 2))^2, divided by 9^2 | 0.094 |
-| biquad2 first node | 3 + 2 + 5 + 8 = 18 | 18 / 3^2, divided by 6^2 | 0.056 |
-| biquad2 second node | 4 + 8 = 12 | 12 (2 / (4 x 3))^2, divided by 6^2 | 0.009 |
-| total | | | 0.338 |
+| preamp output | 10 input + 1 load | 11 / 10^2 | 0.110 |
+| biquad1 first node | 2 + 5 + 3 + 8 = 18 | 18 / 2^2, divided by 10^2 | 0.045 |
+| biquad1 second node | 3 + 8 = 11 | 11 (5 / (3 x 2))^2, divided by 10^2 | 0.076 |
+| biquad2 first node | 3 + 2 + 5 + 8 = 18 | 18 / 3^2, divided by 6.67^2 | 0.045 |
+| biquad2 second node | 4 + 8 = 12 | 12 (2 / (4 x 3))^2, divided by 6.67^2 | 0.008 |
+| total | | | 0.284 |
 
-With S_u from the unit bench (60.6 nV/rtHz at tt), the budget gives 35 nV/rtHz per input path and 54 uVrms over 1.3 to 3.7 MHz.
+With S_u from the unit bench (60.6 nV/rtHz at tt), the budget gives 32 nV/rtHz per input path and 50 uVrms over 1.3 to 3.7 MHz.
 The noise bench reads about 1.25 times more, because the second nodes' transfer grows away from the centre and the band edges carry more noise than the centre.
 The budget is therefore used to rank choices, and the noise bench judges them.
 
@@ -79,4 +80,103 @@ The three attempts show that this cannot be had from the unit's skew or the gain
 The capacitor unit is 0.74 pF at tt, half MIM and half varactor at vctrl = 1.65 V with the plates at the trip point (cap_unit bench).
 It was sized so that the typical corner tunes at code 2 with vctrl near mid range.
 Over the nine points of the tuning row, the tuned codes run from 0 (slow, 85 C) to 5 (fast, -40 C).
-The fixed part of each bank is three units, and the node's own gate, switch, wire and load capacitance make up the remaining half unit.
+The fixed part of each integrator is three units, two inside cap_bank and one beside it in the biquad.
+The output integrator of the second biquad, which carries the rated load of 0.5 pF per pin, takes a half unit (cap_half) in place of its third unit.
+The load alone is a third of a unit, and the half unit gave the flatter passband on the schematic (0.65 against 1.06 dB of ripple at tt, response bench).
+The node's own gate, switch and wire capacitance come on top, and the drawn core shows that they are larger than first estimated (see Drawn core).
+
+## Passband shape
+
+The passband ripple is the largest minus the smallest gain of the +f response from 1.3 to 3.7 MHz, and the response bench prints it at every corner.
+On the schematic, with the rated load counted in the output integrator by a half unit, it read 0.65 dB at tt, 0.73 dB at -40 C and 0.78 dB at 85 C (`signoff sim signoff/complex_filter.toml response --corner tt --samples 0`, before the drawing).
+The same bench read 1.94 dB with a full third unit there and 1.06 dB with two thirds of one.
+On the extracted first biquad it reads 1.2 to 2.2 dB, highest at 85 C, and the README gives the sign-off figures.
+What remains is a tilt that rises towards the upper band edge, and it grows with temperature.
+The integer ratios of the synthesis sets put biquad2's Q 2.4 % high, the preamp's output pole near 4 MHz takes more at the upper edge than at the lower one, and the drawn core's wiring is not spread over its nodes as the units are, so the two sections no longer meet exactly at one centre.
+The ripple has no row of the specification, and the 1 dB goal is listed as open in signoff/pending.
+
+## Mismatch budget
+
+The sensitivity bench (`make sensitivity`, benches/sensitivity.tcl) moves one array of the I path at a time by its own sigma at tt, on the schematic with the nine-unit preamp, and reads the change of the complex image response at 2.5 MHz.
+An array of n units moves its gm by sigma_gm / sqrt(n) and its summed residual output conductance by sqrt(n) sigma_gout, with sigma_gm 0.35 % and sigma_gout 0.44 % of a unit's gm (30 samples of the gm_unit bench at tt).
+A capacitor bank moves by sigma_C / sqrt(5.5), with sigma_C 0.07 % (30 samples of the cap_unit bench at tt).
+
+| Array (I path) | Units | Quantity | Image at one sigma, dB below the signal | Share of the image power |
+|---|---|---|---|---|
+| preamp input | 9 | residual conductance | 44.9 | 79.2 % |
+| preamp load | 1 | residual conductance | 54.5 | 8.7 % |
+| preamp load | 1 | gm | 55.9 | 6.3 % |
+| biquad1 input | 2 | gm | 58.3 | 3.7 % |
+| preamp input | 9 | gm | 64.9 | 0.8 % |
+| biquad1 crossing x1 | 8 | residual conductance | 69.0 | 0.3 % |
+| every other array of biquad1, its capacitors, biquad2's input | | | 69 to 102 | 1.0 % in all |
+
+Both paths together give 40.9 dB at one sigma, so the worst of 24 samples lands near 32 dB, as the first sign-off run found.
+The preamp output node holds the residual conductance of every preamp unit against the gm of its one load unit, and nothing averages it.
+Biquad2 and the capacitors do not matter.
+
+### Mends
+
+| Mend | Units and power | Noise | Result |
+|---|---|---|---|
+| 1: common-mode and cross-pair devices of twice the area at the same W/L (L 7.07 um), in every unit | none | none | simulated, rejected |
+| two load units and eighteen input units | 20 more, 8.3 mW | biquads divided by the same 81 | not tried: power row missed |
+| preamp gain 9/2, biquads twice the gain | 12 more, 7.9 mW | biquads' input noise power times 4 | not tried: power row missed |
+
+Mend 1 lowered sigma_gout to 0.31 % (gm_unit bench, 30 samples) and raised the worst image rejection of 8 samples at tt from 32.6 to 35.8 dB.
+It also doubled the gate capacitance on every output, which put the preamp's output pole into the band: the gain at tt fell from 10.59 to 9.65 dB (9.03 dB at 85 C) and the fine range at slow_cold from 1.40 to 1.34 (response and tuning_range benches on the schematic, in a scratch copy).
+Later the drawn core's wiring took the rest of that margin, so mend 1 was not kept.
+The tenth preamp input unit, added for noise, raises the residual sum by about 5 %.
+The image rejection row is met, and the 40 dB stretch row stays open.
+
+## Drawn core
+
+The first biquad is drawn by layout/biquad1.py and extracted by layout/extract.tcl (`make layout`).
+KLayout has no Tcl binding, so the drawing script is KLayout Python with the kit's PCells.
+It draws three tiles once and places them on a fixed grid, 402.5 by 287.9 um (0.116 mm2):
+
+| Tile | Size | Contents |
+|---|---|---|
+| gm unit | 11.35 x 16.1 um | the twelve devices of gm_unit, the outp half the mirror image of the outn half |
+| capacitor unit | 26.0 x 38.59 um | the two MIM halves, the second turned by 180 degrees, over the three varactors |
+| switch | 17.72 x 13.9 um | the two transmission gates, the p side the mirror image of the n side, and the four hold devices |
+
+Every port of a tile is a horizontal Metal2 bar, and a vertical Metal3 strap joins each bar to its track in a channel of Metal2 tracks.
+The two gm rows face the signal channel from both sides, and each capacitor bank pair has its own channel between its switch row and its two capacitor rows.
+The first biquad's capacitor block sits above the gm rows and the second integrator's below, mirror images of each other, so that every riser from the signal channel to a bank channel crosses one gm row and one switch row.
+Vertical lines in the side margins carry the risers, the control nets and the rails, each I line with its Q twin at the mirrored place in the other margin.
+
+The I and Q units of every array are interleaved I Q Q I along the row, and so are the capacitor units of every group and the switches.
+Arrays of an even count per path share one centroid exactly.
+An array of an odd count (damping 5, forward 3, feedback 3, the three fixed capacitor units and bit 0) cannot on a grid of whole tiles, and its I and Q centroids lie one tile pitch divided by the count apart.
+Every row ends in a dummy tile whose devices are off on their rails (gm_dummy, cap_dummy and switch_dummy in the schematic).
+Every track pair has a vss shield on each side; doc/failure_track_coupling.md gives the reason.
+
+### Extracted wiring
+
+The extracted netlist holds the devices as the kit's KLayout deck extracts them and every wiring capacitor that Magic finds, by label name.
+On the nodes it gives the following (make layout, this revision):
+
+| Net | Old estimate | To ground, extracted | p to n, extracted | I and Q totals |
+|---|---|---|---|---|
+| first node (v1) | 71 fF to ground | 470 to 485 fF | 346 fF | 816, 831 (I) and 819, 830 fF (Q) |
+| second node (out) | 57 fF to ground | 420 to 440 fF | 313 fF | 733, 753 (I) and 740, 754 fF (Q) |
+| input (in) | none | 23 fF | 12 fF | 35, 36 (I) and 34, 35 fF (Q) |
+| bank group of four units | 15 fF to ground | 270 to 290 fF | 253 fF | |
+
+Most of it sits inside the capacitor tile: about 60 fF between the plates and 45 fF from each plate to ground a unit, from the plate straps, the varactor gate bars and the vctrl and vss bars beside them.
+The tracks add about 0.1 fF/um beside each neighbour.
+The second biquad, which is not drawn, now carries these extracted values as its estimates (bank_wiring and its node loads), and the preamp's output carries 110 fF for the output bars of its eleven units and a short track.
+
+| Budget | Value | Extracted | Met |
+|---|---|---|---|
+| Wiring per integrator node | 60 fF | 733 to 831 fF in all, 346 fF of it between p and n | no |
+| I and Q difference of a node pair | 4 fF | 3 fF (v1), 7 fF (out), 1 fF (in) | no, at the second node |
+| p and n difference of a node pair | 4 fF | 15 fF (v1), 20 fF (out), 1 fF (in) | no |
+| Area | 0.15 mm2 | 0.116 mm2 | yes |
+| Layout, DRC, LVS and extraction | 6 minutes on 8 cores | about 1 minute | yes |
+
+The 60 fF budget assumed the tile's own plates and bars were part of the unit capacitor, and they are not.
+With the extracted core the filter tunes one code lower, the fine range at slow_cold is 1.31 against 1.29, and the slow die at 85 C still reaches 2.5 MHz at code 0 with vctrl near 2.2 V.
+The p to n difference comes from the capacitor tile, whose p bar lies beside its vss bar and whose n bar lies beside its vctrl bar.
+These budgets are listed as open in signoff/pending.
