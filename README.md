@@ -9,9 +9,9 @@ The centre frequency is tuned by the capacitors only, with a 3-bit bank for coar
 ## Block diagram
 
 ```
- inI --> preamp I (x9) --> biquad1 I (x2/3) --> biquad2 I (x3/5) --> outI
-                             | crossing gm |      | crossing gm |
- inQ --> preamp Q (x9) --> biquad1 Q (x2/3) --> biquad2 Q (x3/5) --> outQ
+ inI --> preamp I (x10) --> biquad1 I (x2/3) --> biquad2 I (x3/5) --> outI
+                              | crossing gm |      | crossing gm |
+ inQ --> preamp Q (x10) --> biquad1 Q (x2/3) --> biquad2 Q (x3/5) --> outQ
 
  bank[2:0] --> bank_driver --> cap_switch of every cap_bank
  vctrl -----> varactor wells of all eight integrators
@@ -19,6 +19,7 @@ The centre frequency is tuned by the capacitors only, with a 3-bit bank for coar
 ```
 
 biquad1 has its poles at 0.9471 MHz and Q 0.6188, and biquad2 at 1.3839 MHz and Q 2.1829, both shifted to 2.5 MHz by the crossing arrays.
+biquad1 is drawn (layout/biquad1.py, doc/biquad1_layout.png) and every filter row is judged with its extracted netlist in place; the preamps, biquad2, the bank drivers and the reference stay schematic, with estimated wire loads taken from the drawn core.
 The design reasons are in doc/design_notes.md.
 
 ## Ports
