@@ -15,12 +15,14 @@ xd1 bank1 sel1 selb1 vdd vss bank_driver
 xd2 bank2 sel2 selb2 vdd vss bank_driver
 
 * trip-point reference for off groups and the input common mode
-xref cmref cmref cmref cmref vdd vss gm_unit
+* Two units charge the idle plates at start-up twice as fast as one: at code 0 they hold 56 capacitor units.
+xref_1 cmref cmref cmref cmref vdd vss gm_unit
+xref_2 cmref cmref cmref cmref vdd vss gm_unit
 
 * wire load of the route from the first biquad to the second; the first biquad's own wiring is in its extraction
 cw_b1ip b1ip vss 20f
 cw_b1in b1in vss 20f
 cw_b1qp b1qp vss 20f
 cw_b1qn b1qn vss 20f
-cw_cmref cmref vss 4f
+cw_cmref cmref vss 8f
 .ends complex_filter

@@ -50,3 +50,4 @@ The startup and cm_step benches were run there on the extracted first biquad wit
 | cm_step | settling 11.1, 29.1 and 30.0 ns for the preamp, biquad1 and biquad2; overshoot 2.8 % | 500 ns, 20 % | yes |
 
 Start-up is close to its limit there, so the case is kept as the project row startup_hot, which runs the startup bench at 85 C and 3.135 V at every corner.
+Its first sign-off run found 10.09 us at tt, 85 C and 3.135 V, and cmref got a second reference unit (doc/failure_startup_hot.md).
