@@ -1,15 +1,21 @@
 # Tuning range bench
 source [file join [file dirname [file normalize [info script]]] lib filter.tcl]
 
-# Sweep every code at both ends of vctrl
-set ends {}
+# Sweep every code at both ends of vctrl in one run
+set settings {}
 foreach code {0 1 2 3 4 5 6 7} {
     foreach vctrl {0.3 3.0} {
-        set tag [format "range_c%d_v%.1f" $code $vctrl]
-        set centre [filter::centre_plus $tag $code $vctrl 0.2e6 14.0e6 139]
-        dict set ends $code $vctrl $centre
-        puts [format "range: code %d vctrl %.1f centre %.3f MHz" $code $vctrl [expr {$centre / 1e6}]]
+        lappend settings [list $code $vctrl]
     }
+}
+set start [clock milliseconds]
+set centres [filter::centres_plus range $settings 0.2e6 14.0e6 139]
+puts [format "range: %d settings took %.0f s" [llength $settings] [expr {([clock milliseconds] - $start) / 1000.0}]]
+set ends {}
+foreach setting $settings centre $centres {
+    lassign $setting code vctrl
+    dict set ends $code $vctrl $centre
+    puts [format "range: code %d vctrl %.1f centre %.3f MHz" $code $vctrl [expr {$centre / 1e6}]]
 }
 
 # Fine ratio of each code

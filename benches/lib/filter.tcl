@@ -348,6 +348,37 @@ wrdata plus.dat hiplus
 }
 
 
+# Centres at many settings in one ngspice run, each analysis starting from the last bias point.
+# Each setting is {code vctrl}; the bank pins and vctrl are altered between the analyses.
+proc filter::centres_plus {name settings fstart fstop points} {
+    variable probe
+    set inputs {ip {dc 0 ac 0.5 0} in {dc 0 ac 0.5 180} qp {dc 0 ac 0.5 -90} qn {dc 0 ac 0.5 90}}
+    lassign [lindex $settings 0] code vctrl
+    set body [fixture -code $code -vctrl $vctrl -inputs $inputs]
+    set vdd [vdd]
+    set lines [list .control "set wr_singlescale" "set wr_vecnames"]
+    set index 0
+    foreach setting $settings {
+        lassign $setting code vctrl
+        for {set bit 0} {$bit < 3} {incr bit} {
+            lappend lines "alter vbank$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+        }
+        lappend lines "alter vvctrl dc = $vctrl" "ac lin $points $fstart $fstop" \
+            "let hiplus = v([lindex $probe 0]) - v([lindex $probe 1])" "wrdata setting$index.dat hiplus"
+        incr index
+    }
+    lappend lines .endc
+    set dir [run $name "$body\n[join $lines \n]"]
+    set centres {}
+    for {set index 0} {$index < [llength $settings]} {incr index} {
+        set plus [table $dir setting$index.dat]
+        set edges [measure::centre [measure::column $plus scale] [measure::magnitudes [measure::column $plus hiplus]]]
+        lappend centres [dict get $edges centre]
+    }
+    return $centres
+}
+
+
 # Tuning
 
 proc filter::tune {name args} {
