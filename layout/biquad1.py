@@ -526,7 +526,7 @@ def main(gds_path):
     top = layout.create_cell("biquad1")
     metal2, metal3 = layout.layer(10, 0), layout.layer(30, 0)
     via2 = layout.layer(29, 0)
-    text2, text3 = layout.layer(10, 25), layout.layer(30, 25)
+    text2 = layout.layer(10, 25)
 
     gm_tile, gm_info = draw_gm(layout)
     gm_dummy, _ = draw_gm(layout, dummy=True)
@@ -678,12 +678,12 @@ def main(gds_path):
     gm_a_y = gm_b_y + gm_info["height"] + signal_extent
     # Stop the input tracks past the input units at the left end of the upper row, because the
     # preamp's output pole sits close to the band and every femtofarad on it costs gain and noise.
-    inputs_end = row_start(2 + sum(2 * count for _, count, _, _ in GM_ROWS[0]), gm_info) + (1 + 2 * GM_ROWS[0][0][1]) * gm_info["width"]
+    inputs_end = row_start(row_tiles["gm_a"], gm_info) + (1 + 2 * GM_ROWS[0][0][1]) * gm_info["width"]
     signal, _ = channel(gm_b_y + gm_info["height"], SIGNAL_TRACKS, upward=True,
                         ends={name: inputs_end for name in ("inip", "inin", "inqp", "inqn")})
+
     # The two rows meet in one channel, so their straps take alternate lanes.
-    for row, row_y, flip in ((GM_ROWS[1], gm_b_y, True), (GM_ROWS[0], gm_a_y, False)):
-        tiles = 2 + sum(2 * count for _, count, _, _ in row)
+    for row, row_y, flip, tiles in ((GM_ROWS[1], gm_b_y, True, row_tiles["gm_b"]), (GM_ROWS[0], gm_a_y, False, row_tiles["gm_a"])):
         x = row_start(tiles, gm_info)
         place(gm_dummy, gm_info, x, row_y, flip)
         x += gm_info["width"]
