@@ -55,9 +55,11 @@ $(RECORDS):
 sensitivity: $(RECORDS) layout
 	signoff sim $(RECORDS) sensitivity --corner tt --samples 0 --schematic
 
+# Each bench and corner keeps its own folder, because a run empties the folder it writes.
 mismatch: layout
 	for corner in tt slow_cold fast_hot; do \
 		for bench in response offset; do \
-			signoff sim $(CONFIG) $$bench --corner $$corner --samples 40 || exit 1; \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 40 --out build/mismatch/$$bench.$$corner || exit 1; \
 		done; \
 	done
+	tclsh benches/mismatch_record.tcl build/mismatch

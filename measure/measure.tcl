@@ -351,6 +351,21 @@ proc measure::worst_ripple_db {freqs HIplus HQplus f1 f2} {
     return [tcl::mathfunc::max [ripple_db $freqs $HIplus $f1 $f2] [ripple_db $freqs $HQplus $f1 $f2]]
 }
 
+# Mean and sample standard deviation of a list of figures
+proc measure::statistics {values} {
+    require_reals $values "statistics values"
+    set count [llength $values]
+    if {$count < 2} {
+        error "measure: statistics need at least two values, not $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set square 0.0
+    foreach value $values {
+        set square [expr {$square + ($value - $mean) ** 2}]
+    }
+    return [dict create mean $mean sigma [expr {sqrt($square / ($count - 1))}]]
+}
+
 # Input-referred noise
 
 proc measure::input_noise_uvrms {nfreqs SoutI SoutQ hfreqs HI HQ f1 f2} {

@@ -110,6 +110,12 @@ namespace eval test_measure {
     check ripple_i_worse {measure::worst_ripple_db $freqs $tilt $HQplus 1.3e6 3.7e6} 9.17 0.1
     check_error ripple_empty_band {measure::ripple_db $freqs $HIplus 3.7e6 1.3e6}
     check_error ripple_garbled {measure::ripple_db $freqs [lreplace $HIplus 5 5 {1.0 nan}] 1.3e6 3.7e6}
+
+    # Check the sample statistics of a mismatch record
+    check statistics_mean {dict get [measure::statistics {31.0 35.0 39.0 43.0}] mean} 37.0 1e-9
+    check statistics_sigma {dict get [measure::statistics {31.0 35.0 39.0 43.0}] sigma} 5.1640 1e-3
+    check_error statistics_single {measure::statistics {31.0}}
+    check_error statistics_garbled {measure::statistics {31.0 dB 39.0}}
 }
 
 # Source resistor noise
