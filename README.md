@@ -38,54 +38,67 @@ The centre is set by a tuning search that picks the bank code and vctrl, as a ma
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads), from the run `signoff run signoff/complex_filter.toml` of 2026-12-22 on this design, worst case over the corners tt, slow_cold and fast_hot, their temperatures where the row asks for them, and 8 mismatch samples for image rejection and offset.
+Every figure below comes from the extracted first biquad (the kit's KLayout deck for the devices, Magic for the wiring capacitance) with the rest of the filter as schematic (transistors with junction areas and estimated wire loads).
+They are from one CI run, `.ci/run` in a fresh clone with an empty HOME on 2026-12-23, which ran `signoff run signoff/complex_filter.toml` and `signoff run signoff/biquad1.toml` on this design.
+Each is the worst case over the corners tt, slow_cold and fast_hot, their temperatures where the row asks for them, and 8 mismatch samples for image rejection and offset.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| tuning, centre error after tuning | 3 % max | 0.15 % | fast_hot, -40 C |
-| fine_range | 1.29 min | 1.40 | slow_cold |
-| gain at 2.5 MHz | 8.5 to 11.5 dB | 10.35 to 10.62 dB | all corners |
-| image rejection, mismatch, no trim | 30 dB min | 31.9 dB | slow_cold, sample 3 |
-| attenuation at 7.5 MHz | 30 dB min | 54.2 dB | slow_cold |
-| input-referred noise, 1.3 to 3.7 MHz | 80 uVrms max | 75.5 uVrms | fast_hot |
-| IM3, 2 x 15 mV tones | -35 dBc max | -41.0 dBc | slow_cold |
-| power | 7.5 mW max (tt) | 7.26 mW | tt |
-| function_typical, gain from a supply ramp | 8.5 to 11.5 dB | 10.45 dB | tt |
-| function, rejection from a supply ramp | 30 dB min | 50.8 dB | fast_hot |
-| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 7.9, 33.7, 36.3 ns | fast_hot, fast_hot, tt |
-| common-mode overshoot | 20 % max | 2.4 % | fast_hot |
-| start-up after a supply ramp | 10 us max | 6.2 us | fast_hot |
-| noise_hot (project row), noise at 85 C and 3.135 V | 80 uVrms max | 92.6 uVrms, unmet, out of reach after three attempts | slow_cold, 85 C |
+| tuning, centre error after tuning | 3 % max | 0.16 % | slow_cold, 85 C |
+| fine_range | 1.29 min | 1.31 | slow_cold |
+| gain at 2.5 MHz | 8.5 to 11.5 dB | 10.81 to 11.11 dB | all corners |
+| image rejection, mismatch, no trim | 30 dB min | 32.8 dB | slow_cold, sample 3 |
+| attenuation at 7.5 MHz | 30 dB min | 56.0 dB | slow_cold |
+| input-referred noise, 1.3 to 3.7 MHz | 80 uVrms max | 73.8 uVrms | fast_hot |
+| IM3, 2 x 15 mV tones | -35 dBc max | -42.4 dBc | slow_cold |
+| power | 7.5 mW max (tt) | 7.40 mW | tt |
+| function_typical, gain from a supply ramp | 8.5 to 11.5 dB | 10.92 dB | tt |
+| function, rejection from a supply ramp | 30 dB min | 50.0 dB | tt |
+| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 9.1, 37.0, 37.4 ns | fast_hot |
+| common-mode overshoot | 20 % max | 3.0 % | fast_hot |
+| start-up after a supply ramp | 10 us max | 5.7 us | fast_hot |
+| biquad1_tuning, the drawn biquad alone | 3 % max | 0.15 % | slow_cold, 85 C |
+| noise_hot (project row), noise at 85 C and 3.135 V | 80 uVrms max | 94.1 uVrms, unmet, out of reach after three attempts | slow_cold, 85 C |
 | tuning_gap (project row), worst gap | 3 % max | 0 % | every corner |
-| image rejection stretch | 40 dB | 31.9 dB, unmet | slow_cold, sample 3 |
-| offset stretch | 10 mV | 13.5 mV, unmet | tt, sample 1 |
+| startup_hot (project row), start-up at 85 C and 3.135 V | 10 us max | 6.8 us | tt, 85 C |
+| image rejection stretch | 40 dB | 32.8 dB, unmet | slow_cold, sample 3 |
+| offset stretch | 10 mV | 7.5 mV | tt, sample 8 |
 
+The drawn core passes DRC with zero errors and matches in LVS (1240 devices, 18 ports), on 0.116 mm2; the three planted faults are caught.
+The passband ripple from 1.3 to 3.7 MHz reads 0.69 to 2.21 dB over the nine tuning points of the same run, and the gain of a fast die at -40 C reads 11.51 dB, a point that the gain row does not judge.
+The 40-sample mismatch record (`make mismatch`, run of 2026-12-23 on the extracted core) gives image rejection with a mean of 41.6, 40.4 and 42.6 dB and a worst of 31.6, 30.7 and 32.1 dB at tt, slow_cold and fast_hot, and an offset with a mean of 4.7, 4.4 and 4.9 mV and a worst of 9.7, 9.2 and 10.3 mV (doc/design_notes.md).
 The real-number model and its agreement row are later work.
 Every open item is listed in signoff/pending, which CI prints.
 
 ## Required tools
 
-You need ngspice, Tcl 8.6, GNU make, the IHP SG13G2 PDK under PDK_ROOT and the sign-off command `signoff`.
+You need ngspice, Tcl 8.6, GNU make, KLayout, Magic, Python 3 with the klayout module (for the kit's LVS deck), the IHP SG13G2 PDK under PDK_ROOT and the sign-off command `signoff`.
+KLayout has no Tcl binding, so the drawing script of the core is KLayout Python with the kit's PCells; every other script is Tcl.
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
 ## Running
 
 | Command | What it does |
 |---|---|
-| `make test` | all of CI: the measurement tests, then `signoff run signoff/complex_filter.toml` |
+| `make test` | all of CI: the measurement tests, the drawn core, then `signoff run` on signoff/complex_filter.toml and signoff/biquad1.toml |
 | `make test-measure` | the measurement tests alone, in seconds |
+| `make layout` | draws biquad1 into build/layout/biquad1.gds and writes its extracted netlist, build/layout/biquad1.spice |
+| `make plots` | redraws doc/biquad1_layout.png from the drawn core (layout/plot.py) |
 | `make sim BENCH=name CORNER=tt` | one bench at one corner |
+| `make sensitivity` | the mismatch sensitivity of image rejection at tt, outside CI |
+| `make mismatch` | the response and offset benches with 40 mismatch samples at each corner, outside CI |
 
 The test command of this project is `make test`, and .ci/run calls it.
-A whole CI run (.ci/run in a fresh clone with an empty HOME) took 21.9 minutes (1313 s) of wall time on 8 cores: 1002 s for the specification rows and 308 s for the two planted faults (tests/faults). Expect about four times that on 2 cores.
+A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the results) took 25.4 minutes (1525 s) of wall time on 8 cores, with a low-priority simulation job running beside it. Expect about four times that on 2 cores.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a file, with the reason for each size beside the device |
-| benches/ | block decks and the filter's Tcl command benches; benches/lib/filter.tcl holds the fixture, the runner and the tuning call |
-| measure/ | measurement code: centre, gain, rejection, attenuation, noise, IM3, settling and the tuning search |
-| tests/ | tests of the measurement code, with their cases in tests/cases/ |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | design notes, the design review table and the notes on design failures |
+| layout/ | the drawing script of biquad1, the generator of its extracted netlist and the picture script |
+| benches/ | block decks and the filter's Tcl command benches; benches/lib/filter.tcl holds the fixture, the netlist reader, the runner and the tuning call |
+| measure/ | measurement code: centre, gain, rejection, attenuation, ripple, noise, IM3, settling and the tuning search |
+| tests/ | tests of the measurement code with their cases in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the two configurations, the copies of the locked limits and the pending list |
+| doc/ | design notes, crossing runs, the design review table, the notes on design failures and the picture of the drawn core |

@@ -130,6 +130,18 @@ Later the drawn core's wiring took the rest of that margin, so mend 1 was not ke
 The tenth preamp input unit, added for noise, raises the residual sum by about 5 %.
 The image rejection row is met, and the 40 dB stretch row stays open.
 
+### Mismatch record
+
+`make mismatch` ran the response and offset benches with 40 fixed-seed samples at each corner on the extracted first biquad (run of 2026-12-23, summarised by benches/mismatch_record.tcl).
+
+| Corner | Image rejection mean | Sigma | Worst | Offset mean | Sigma | Worst |
+|---|---|---|---|---|---|---|
+| tt | 41.6 dB | 4.7 dB | 31.6 dB | 4.7 mV | 2.3 mV | 9.7 mV |
+| slow_cold | 40.4 dB | 4.9 dB | 30.7 dB | 4.4 mV | 2.1 mV | 9.2 mV |
+| fast_hot | 42.6 dB | 4.7 dB | 32.1 dB | 4.9 mV | 2.4 mV | 10.3 mV |
+
+The worst of 120 samples is 0.7 dB above the row's 30 dB, and 9.3 dB below the 40 dB stretch row; the offset stretch of 10 mV is missed by one sample in 120.
+
 ## Drawn core
 
 The first biquad is drawn by layout/biquad1.py and extracted by layout/extract.tcl (`make layout`).
