@@ -534,6 +534,87 @@ proc measure::im3_dbc {times vI vQ tstart tstop} {
     return [tcl::mathfunc::max {*}$results]
 }
 
+# Complex tones
+
+# Amplitude of the complex tone exp(j 2 pi f t) in I + jQ over whole periods; f < 0 is the image side.
+proc measure::complex_amplitude {times vI vQ f tstart tstop} {
+    require_record $times $vI $tstart $tstop
+    require_record $times $vQ $tstart $tstop
+    require_finite $f "tone frequency"
+    if {$f == 0.0} {
+        error "measure: a complex tone needs a frequency other than zero"
+    }
+
+    # Fit whole periods in the window
+    set periods [expr {int(floor(($tstop - $tstart) * abs($f) * (1.0 + 1e-12)))}]
+    if {$periods < 5} {
+        error "measure: window $tstart to $tstop holds $periods periods of $f Hz, fewer than 5"
+    }
+    set length [expr {$periods / abs($f)}]
+    set count [expr {int(ceil(20.0 * abs($f) * $length))}]
+    set step [expr {$length / $count}]
+    set samplesI [resample $times $vI $tstart $step $count]
+    set samplesQ [resample $times $vQ $tstart $step $count]
+
+    # Correlate with exp(-j 2 pi f t)
+    set pi [expr {acos(-1.0)}]
+    set re 0.0
+    set im 0.0
+    set k 0
+    foreach sampleI $samplesI sampleQ $samplesQ {
+        set phase [expr {2.0 * $pi * $f * $k * $step}]
+        set c [expr {cos($phase)}]
+        set s [expr {sin($phase)}]
+        set re [expr {$re + $sampleI * $c + $sampleQ * $s}]
+        set im [expr {$im + $sampleQ * $c - $sampleI * $s}]
+        incr k
+    }
+    return [list [expr {$re / $count}] [expr {$im / $count}]]
+}
+
+# Transfer fit
+
+# Fit i = g1 v + g3 v^3 to the odd part of a transfer curve sampled symmetrically about zero.
+proc measure::odd_cubic_fit {xs ys} {
+    require_ascending $xs "fit abscissa"
+    require_reals $ys "fit ordinate"
+    require_same_length $xs $ys "fit ordinate"
+    set count [llength $xs]
+    if {$count < 5} {
+        error "measure: a cubic fit needs at least 5 points, not $count"
+    }
+
+    # Odd part from the mirrored points
+    set span [expr {max(abs([lindex $xs 0]), abs([lindex $xs end]))}]
+    set s2 0.0
+    set s4 0.0
+    set s6 0.0
+    set sy1 0.0
+    set sy3 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set x [lindex $xs $k]
+        set mirror [lindex $xs end-$k]
+        if {abs($x + $mirror) > 1e-9 * $span} {
+            error "measure: fit points are not symmetric about zero ($x against $mirror)"
+        }
+        set y [expr {0.5 * ([lindex $ys $k] - [lindex $ys end-$k])}]
+        set s2 [expr {$s2 + $x ** 2}]
+        set s4 [expr {$s4 + $x ** 4}]
+        set s6 [expr {$s6 + $x ** 6}]
+        set sy1 [expr {$sy1 + $y * $x}]
+        set sy3 [expr {$sy3 + $y * $x ** 3}]
+    }
+
+    # Normal equations
+    set determinant [expr {$s2 * $s6 - $s4 * $s4}]
+    if {$determinant <= 0.0} {
+        error "measure: fit points do not fix a cubic"
+    }
+    set g1 [expr {($sy1 * $s6 - $sy3 * $s4) / $determinant}]
+    set g3 [expr {($s2 * $sy3 - $s4 * $sy1) / $determinant}]
+    return [list $g1 $g3]
+}
+
 # Step response
 
 proc measure::final_value {times values} {

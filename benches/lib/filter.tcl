@@ -30,7 +30,8 @@ proc filter::vdd {} {
 # Deck writing and running
 
 # Take each block from the sign-off netlist where it is there, else from circuit/.
-proc filter::deck {name body} {
+# The varactor fix below walks the instance given as top, the whole filter unless told otherwise.
+proc filter::deck {name body {top {complex_filter xfilter}}} {
     variable root
     variable blocks
     set dir [setting DIR]
@@ -44,7 +45,7 @@ proc filter::deck {name body} {
             lappend lines ".include [file join $root circuit $block.spice]"
         }
     }
-    set fix [join [lmap model [well_diode_models] {set model "altermod $model tlevc=1"}] \n]
+    set fix [join [lmap model [well_diode_models {*}$top] {set model "altermod $model tlevc=1"}] \n]
     if {![regsub -line {^\.control$} $body ".control\n$fix" body]} {
         error "filter: deck $name has no .control block"
     }
@@ -122,8 +123,8 @@ proc filter::instance_parts {words} {
 # drive negative above about 50 C, so its capacitance and every node voltage in AC and transient
 # become NaN once vctrl has a source resistance. Level 1 keeps vj at its nominal value and uses
 # the model's own cta; the diode's bottom capacitance is about 1e-25 F either way.
-proc filter::well_diode_models {} {
-    set models [walk_varactors [read_subcircuits] complex_filter xfilter]
+proc filter::well_diode_models {{cell complex_filter} {instance xfilter}} {
+    set models [walk_varactors [read_subcircuits] $cell $instance]
     if {[llength $models] == 0} {
         error "filter: found no varactor in the netlist"
     }
@@ -147,8 +148,8 @@ proc filter::walk_varactors {definitions cell path} {
 }
 
 # Run ngspice on one deck and stop on any error it reports.
-proc filter::run {name body} {
-    set path [deck $name $body]
+proc filter::run {name body {top {complex_filter xfilter}}} {
+    set path [deck $name $body $top]
     set dir [file dirname $path]
     set log [file join $dir $name.log]
     puts "run: $name"

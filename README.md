@@ -72,7 +72,7 @@ Every open item is listed in signoff/pending, which CI prints.
 
 ## Required tools
 
-You need ngspice, Tcl 8.6, GNU make, KLayout, Magic, Python 3 with the klayout module (for the kit's LVS deck), the IHP SG13G2 PDK under PDK_ROOT and the sign-off command `signoff`.
+You need ngspice, Tcl 8.6, GNU make, KLayout, Magic, Icarus Verilog (for the real-number model), Python 3 with the klayout module (for the kit's LVS deck), the IHP SG13G2 PDK under PDK_ROOT and the sign-off command `signoff`.
 KLayout has no Tcl binding, so the drawing script of the core is KLayout Python with the kit's PCells; every other script is Tcl.
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
