@@ -109,6 +109,21 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
      - high
      - The fault cap_unit_into_i_bank has build = "make layout", so the patched copy is redrawn and re-extracted before lvs runs. The generator no longer compares netlists itself, so a patched drawing reaches signoff's lvs.
      - faults check of signoff/biquad1.toml
+   * - R20
+     - A circuit fault that the block simulations see moves the model and the transistors alike, so it cannot fail model_agreement.
+     - high
+     - The project row model_gain holds the model's own gain to 8.5 to 11.5 dB at every corner. The planted fault cross_pair_wide draws the unit's cross-pair nmos 0.72 um wide in the schematic and the tile; at tt the model then reads 24.79 dB and the transistors 24.41 dB, so model_agreement is still met (0.38 dB) and model_gain fails.
+     - model_gain row and the fault cross_pair_wide of signoff/complex_filter.toml
+   * - R21
+     - A first-order integration step would use most of the agreement limit.
+     - medium
+     - The model takes a Heun step of 1 ns. The model bench runs it again at 0.5 ns and prints the change: 0.00007 dB at tt, 0.00008 dB at slow_cold and 0.00005 dB at fast_hot in the first runs of the bench, and 0.0006 dB with the cross-pair fault.
+     - step_change_db of the model bench at every corner
+   * - R22
+     - The model could not make two of its records: its parameters came from one supply, and it had no I to Q imbalance.
+     - medium
+     - The model bench simulates the blocks at vdd and at vdd plus and minus 50 mV, and the model interpolates every parameter in vdd. The model takes an I to Q gain and phase imbalance at its Q input, set for the image-blocker record from the worst fixed-seed sample.
+     - the supply ripple and blocker records in doc/records.md
    * - R23
      - The passband was tilted by the rated load on the last integrator, and the review table said the load was counted in its fixed part while the netlist did not.
      - medium

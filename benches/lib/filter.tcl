@@ -351,6 +351,8 @@ wrdata plus.dat hiplus
 
 # Centres at many settings in one ngspice run, each analysis starting from the last bias point.
 # Each setting is {code vctrl}; the bank pins and vctrl are altered between the analyses.
+# Destroy each analysis once its curve is written, because ngspice keeps every node of every
+# analysis, about 330 MB a setting on this netlist.
 proc filter::centres_plus {name settings fstart fstop points} {
     variable probe
     set inputs {ip {dc 0 ac 0.5 0} in {dc 0 ac 0.5 180} qp {dc 0 ac 0.5 -90} qn {dc 0 ac 0.5 90}}
@@ -365,7 +367,7 @@ proc filter::centres_plus {name settings fstart fstop points} {
             lappend lines "alter vbank$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
         }
         lappend lines "alter vvctrl dc = $vctrl" "ac lin $points $fstart $fstop" \
-            "let hiplus = v([lindex $probe 0]) - v([lindex $probe 1])" "wrdata setting$index.dat hiplus"
+            "let hiplus = v([lindex $probe 0]) - v([lindex $probe 1])" "wrdata setting$index.dat hiplus" "destroy all"
         incr index
     }
     lappend lines .endc
