@@ -7,29 +7,10 @@ set code [dict get $tuned code]
 set vctrl [dict get $tuned vctrl]
 
 # Output noise of each path in 50 kHz steps, source resistors noiseless
-set body [filter::fixture -code $code -vctrl $vctrl -quiet_sources 1 -inputs {ip {dc 0 ac 1}}]
-append body {
-.control
-set wr_singlescale
-set wr_vecnames
-noise v(outip,outin) vsrcip lin 53 1.2Meg 3.8Meg
-setplot noise1
-let s_out = onoise_spectrum
-wrdata noise_i.dat s_out
-noise v(outqp,outqn) vsrcip lin 53 1.2Meg 3.8Meg
-setplot noise3
-let s_out = onoise_spectrum
-wrdata noise_q.dat s_out
-.endc}
-set dir [filter::run curves_noise_out $body]
-set noiseI [filter::table $dir noise_i.dat]
-set noiseQ [filter::table $dir noise_q.dat]
-set nfreqs [measure::column $noiseI scale]
-set SoutI [measure::column $noiseI s_out]
-set SoutQ [measure::column $noiseQ s_out]
-if {$nfreqs ne [measure::column $noiseQ scale]} {
-    error "curves: the two noise runs have different frequencies"
-}
+set noise [filter::output_noise curves_noise_out $code $vctrl 1.2e6 3.8e6 53]
+set nfreqs [dict get $noise freqs]
+set SoutI [dict get $noise SoutI]
+set SoutQ [dict get $noise SoutQ]
 
 # Signal-side gain of each path, swept a step wider on each side so that every noise point interpolates
 set response [filter::response curves_noise_gain $code $vctrl 1.15e6 3.85e6 55]

@@ -382,6 +382,33 @@ proc filter::centres_plus {name settings fstart fstop points} {
 }
 
 
+# Output noise of each path from the I input source, source resistors noiseless
+proc filter::output_noise {name code vctrl fstart fstop points} {
+    set body [fixture -code $code -vctrl $vctrl -quiet_sources 1 -inputs {ip {dc 0 ac 1}}]
+    append body "\n" [string map [list @FSTART $fstart @FSTOP $fstop @POINTS $points] {
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(outip,outin) vsrcip lin @POINTS @FSTART @FSTOP
+setplot noise1
+let s_out = onoise_spectrum
+wrdata noise_i.dat s_out
+noise v(outqp,outqn) vsrcip lin @POINTS @FSTART @FSTOP
+setplot noise3
+let s_out = onoise_spectrum
+wrdata noise_q.dat s_out
+.endc}]
+    set dir [run $name $body]
+    set noiseI [table $dir noise_i.dat]
+    set noiseQ [table $dir noise_q.dat]
+    set freqs [measure::column $noiseI scale]
+    if {$freqs ne [measure::column $noiseQ scale]} {
+        error "filter: the two noise runs of $name have different frequencies"
+    }
+    return [dict create freqs $freqs SoutI [measure::column $noiseI s_out] SoutQ [measure::column $noiseQ s_out]]
+}
+
+
 # Tuning
 
 proc filter::tune {name args} {
