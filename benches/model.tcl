@@ -37,10 +37,11 @@ vs vdd 0 dc @SUPPLY
 xtrip trip trip trip trip vdd 0 gm_unit
 ebias bias 0 trip 0 1
 
-* transfer: differential input about the trip point, outputs held at it
+* transfer: differential input about the trip point or a shifted common mode, outputs held at the trip point
+vshift shift bias dc 0
 vdiff diff 0 dc 0 ac 1
-ep gip bias diff 0 0.5
-en gin bias diff 0 -0.5
+ep gip shift diff 0 0.5
+en gin shift diff 0 -0.5
 vop gop bias 0
 von gon bias 0
 xgm gip gin gop gon vdd 0 gm_unit
@@ -51,6 +52,10 @@ vdon don bias dc 0 ac 0.5 180
 vdip dip bias 0
 vdin din bias 0
 xdm dip din dop don vdd 0 gm_unit
+
+* outputs driven together, inputs at the trip point
+vcmo cmo bias dc 0 ac 1
+xcm bias bias cmo cmo vdd 0 gm_unit
 
 * group switch, on with its group side open, and off with the group side held
 vsp sp bias dc 0 ac 0.5
@@ -73,10 +78,22 @@ op
 let trip_v = v(trip)
 wrdata trip.dat trip_v
 
-* sweep the differential input
+* sweep the differential input at three input common modes
 dc vdiff -0.3 0.3 0.01
 let current = (i(vop) - i(von))/2
-wrdata transfer.dat current
+let common = i(vop) + i(von)
+wrdata transfer.dat current common
+alter vshift dc = 0.05
+dc vdiff -0.3 0.3 0.01
+let current = (i(vop) - i(von))/2
+let common = i(vop) + i(von)
+wrdata transfer_up.dat current common
+alter vshift dc = -0.05
+dc vdiff -0.3 0.3 0.01
+let current = (i(vop) - i(von))/2
+let common = i(vop) + i(von)
+wrdata transfer_down.dat current common
+alter vshift dc = 0
 
 * take the port figures at the signal frequency
 ac lin 1 @F @F
@@ -88,7 +105,8 @@ let cout = real(imag(i(vdon) - i(vdop))/(4*pi*@F))
 let cr = real(imag(i(vdip) - i(vdin))/(4*pi*@F))
 let switch_on = real(imag(-i(vsp))/(2*pi*@F))
 let switch_off = real(imag(-i(vfp))/(2*pi*@F))
-wrdata ports.dat gm cm cin gout cout cr switch_on switch_off
+let gcm = real(-i(vcmo))
+wrdata ports.dat gm cm cin gout cout cr switch_on switch_off gcm
 
 * sweep vctrl, keeping the values in the const plot that every analysis leaves in place
 setplot const
@@ -107,12 +125,26 @@ echo $&cu > cu.txt
 
     set result [dict create supply $supply]
     dict set result trip [lindex [measure::column [filter::table $dir trip.dat] trip_v] 0]
-    set transfer [filter::table $dir transfer.dat]
-    lassign [measure::odd_cubic_fit [measure::column $transfer scale] [measure::column $transfer current]] g1 g3
+    # Fit the transfer, and its change with the input common mode
+    foreach file {transfer transfer_up transfer_down} {
+        set table [filter::table $dir $file.dat]
+        set volts [measure::column $table scale]
+        dict set fits $file [measure::odd_cubic_fit $volts [measure::column $table current]]
+        set middle [expr {[llength $volts] / 2}]
+        if {abs([lindex $volts $middle]) > 1e-9} {
+            error "model: $file.dat has no point at zero in its middle"
+        }
+        dict set fits $file.common [lindex [measure::column $table common] $middle]
+        dict set fits $file.k2 [lindex [measure::even_quartic_fit $volts [measure::column $table common]] 0]
+    }
+    lassign [dict get $fits transfer] g1 g3
     dict set result g1 $g1
     dict set result g3 $g3
+    dict set result k2 [dict get $fits transfer.k2]
+    dict set result alpha [expr {([lindex [dict get $fits transfer_up] 0] - [lindex [dict get $fits transfer_down] 0]) / 0.1}]
+    dict set result gcmi [expr {([dict get $fits transfer_up.common] - [dict get $fits transfer_down.common]) / 0.1}]
     set ports [filter::table $dir ports.dat]
-    foreach name {gm cm cin gout cout cr switch_on switch_off} {
+    foreach name {gm cm cin gout cout cr switch_on switch_off gcm} {
         dict set result $name [lindex [measure::column $ports $name] 0]
     }
     set channel [open [file join $dir cu.txt] r]
@@ -189,7 +221,7 @@ proc model::write_parameters {path blocks census} {
     set lines {}
     set index 0
     foreach block $blocks {
-        foreach name {supply trip g1 g3 gout cin cout cm cr switch_on switch_off} {
+        foreach name {supply trip g1 g3 gout cin cout cm cr alpha k2 gcmi gcm switch_on switch_off} {
             lappend lines "$name $index 0 0 [dict get $block $name]"
         }
         set k 0
@@ -273,6 +305,8 @@ foreach offset $model::supply_offsets {
     puts [format "model: vdd %.3f V trip %.3f V g1 %.3f uS (ac %.3f) g3 %.3f uA/V3 gout %.4f uS" \
               [dict get $block supply] [dict get $block trip] [expr {[dict get $block g1] * 1e6}] \
               [expr {[dict get $block gm] * 1e6}] [expr {[dict get $block g3] * 1e6}] [expr {[dict get $block gout] * 1e6}]]
+    puts [format "model: alpha %.2f uS/V k2 %.3f uA/V2 gcmi %.2f uS gcm %.2f uS" \
+              {*}[lmap name {alpha k2 gcmi gcm} {expr {[dict get $block $name] * 1e6}}]]
     puts [format "model: cin %.2f cout %.2f cm %.2f cr %.2f switch on %.1f off %.1f cu %.1f to %.1f fF" \
               {*}[lmap name {cin cout cm cr switch_on switch_off} {expr {[dict get $block $name] * 1e15}}] \
               [expr {[lindex [dict get $block cu] 0] * 1e15}] [expr {[lindex [dict get $block cu] end] * 1e15}]]

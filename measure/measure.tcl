@@ -572,47 +572,72 @@ proc measure::complex_amplitude {times vI vQ f tstart tstop} {
     return [list [expr {$re / $count}] [expr {$im / $count}]]
 }
 
-# Transfer fit
+# Transfer fits
 
 # Fit i = g1 v + g3 v^3 to the odd part of a transfer curve sampled symmetrically about zero.
 proc measure::odd_cubic_fit {xs ys} {
+    return [symmetric_fit $xs $ys 1]
+}
+
+# Fit i - i(0) = k2 v^2 + k4 v^4 to the even part, which needs a point at zero.
+proc measure::even_quartic_fit {xs ys} {
+    return [symmetric_fit $xs $ys 2]
+}
+
+# Least squares of the odd or even part against the powers first and first + 2
+proc measure::symmetric_fit {xs ys first} {
     require_ascending $xs "fit abscissa"
     require_reals $ys "fit ordinate"
     require_same_length $xs $ys "fit ordinate"
     set count [llength $xs]
     if {$count < 5} {
-        error "measure: a cubic fit needs at least 5 points, not $count"
+        error "measure: a fit needs at least 5 points, not $count"
     }
-
-    # Odd part from the mirrored points
     set span [expr {max(abs([lindex $xs 0]), abs([lindex $xs end]))}]
-    set s2 0.0
-    set s4 0.0
-    set s6 0.0
-    set sy1 0.0
-    set sy3 0.0
+    set sign [expr {$first % 2 ? -1.0 : 1.0}]
+
+    # Odd or even part from the mirrored points
+    set parts {}
+    set zero ""
     for {set k 0} {$k < $count} {incr k} {
         set x [lindex $xs $k]
         set mirror [lindex $xs end-$k]
         if {abs($x + $mirror) > 1e-9 * $span} {
             error "measure: fit points are not symmetric about zero ($x against $mirror)"
         }
-        set y [expr {0.5 * ([lindex $ys $k] - [lindex $ys end-$k])}]
-        set s2 [expr {$s2 + $x ** 2}]
-        set s4 [expr {$s4 + $x ** 4}]
-        set s6 [expr {$s6 + $x ** 6}]
-        set sy1 [expr {$sy1 + $y * $x}]
-        set sy3 [expr {$sy3 + $y * $x ** 3}]
+        lappend parts [expr {0.5 * ([lindex $ys $k] + $sign * [lindex $ys end-$k])}]
+        if {abs($x) <= 1e-9 * $span} {
+            set zero [lindex $ys $k]
+        }
+    }
+    if {$first % 2 == 0} {
+        if {$zero eq ""} {
+            error "measure: an even fit needs a point at zero"
+        }
+        set parts [lmap part $parts {expr {$part - $zero}}]
     }
 
     # Normal equations
-    set determinant [expr {$s2 * $s6 - $s4 * $s4}]
-    if {$determinant <= 0.0} {
-        error "measure: fit points do not fix a cubic"
+    set second [expr {$first + 2}]
+    set saa 0.0
+    set sab 0.0
+    set sbb 0.0
+    set sya 0.0
+    set syb 0.0
+    foreach x $xs y $parts {
+        set a [expr {$x ** $first}]
+        set b [expr {$x ** $second}]
+        set saa [expr {$saa + $a * $a}]
+        set sab [expr {$sab + $a * $b}]
+        set sbb [expr {$sbb + $b * $b}]
+        set sya [expr {$sya + $y * $a}]
+        set syb [expr {$syb + $y * $b}]
     }
-    set g1 [expr {($sy1 * $s6 - $sy3 * $s4) / $determinant}]
-    set g3 [expr {($s2 * $sy3 - $s4 * $sy1) / $determinant}]
-    return [list $g1 $g3]
+    set determinant [expr {$saa * $sbb - $sab * $sab}]
+    if {$determinant <= 0.0} {
+        error "measure: fit points do not fix the two terms"
+    }
+    return [list [expr {($sya * $sbb - $syb * $sab) / $determinant}] [expr {($saa * $syb - $sab * $sya) / $determinant}]]
 }
 
 # Step response

@@ -50,6 +50,10 @@ module complex_filter #(
     real cout_at [0:SUPPLIES-1];
     real cm_at [0:SUPPLIES-1];
     real cr_at [0:SUPPLIES-1];
+    real alpha_at [0:SUPPLIES-1];
+    real k2_at [0:SUPPLIES-1];
+    real gcmi_at [0:SUPPLIES-1];
+    real gcm_at [0:SUPPLIES-1];
     real switch_on_at [0:SUPPLIES-1];
     real switch_off_at [0:SUPPLIES-1];
     real cu_at [0:SUPPLIES-1][0:VCTRL_POINTS-1];
@@ -62,8 +66,12 @@ module complex_filter #(
     real iq_gain_error;
     real iq_phase;
 
-    // Unit two-port at the present supply: i_out = g(v_in) - cm dv_in/dt, i_in = -cr dv_out/dt
+    // Unit two-port at the present supply: i_out = g(v_in, vcm_in) - cm dv_in/dt, i_in = -cr dv_out/dt
     real g1, g3, gout, cin, cout, cm, cr;
+
+    // Common mode of the unit: its gm rises by alpha per volt of input common mode, and it sources
+    // k2 v_in^2 + gcmi vcm_in into its outputs, which the diodes of every unit on the node sink by gcm
+    real alpha, k2, gcmi, gcm;
     real cu, switch_on, switch_off;
     real cap [0:NODES-1];
     int inputs_on [0:NODES-1];
@@ -75,24 +83,31 @@ module complex_filter #(
     real slope [0:1][0:NODES-1];
     real current [0:NODES-1];
     real rate [0:NODES-1];
+    real vcm [0:NODES-1];
+    real cm_current [0:NODES-1];
     int at;
-    bit counting;
+    localparam int COUNT = 0, DIFFERENTIAL = 1, COMMON = 2;
+    int mode;
 
-    // Unit transconductance
-    function automatic real g(input real x);
-        return g1 * x + g3 * x * x * x;
+    // Unit transconductance at an input common mode
+    function automatic real g(input real x, input real common);
+        return (g1 + alpha * common) * x + g3 * x * x * x;
     endfunction
 
     // One array of units from node from to node to, sign -1 for crossed outputs.
     // The transcapacitances take the slopes of the last evaluation, since they are about 1 % of each node's capacitance.
     task automatic connect(input int count, input int from, input int to, input real sign);
-        if (counting) begin
-            outputs_on[to] += count;
-            inputs_on[from] += count;
-        end else begin
-            current[to] += count * sign * (g(v[at][from]) - cm * rate[from]);
-            current[from] -= count * sign * cr * rate[to];
-        end
+        case (mode)
+            COUNT: begin
+                outputs_on[to] += count;
+                inputs_on[from] += count;
+            end
+            DIFFERENTIAL: begin
+                current[to] += count * sign * (g(v[at][from], vcm[from]) - cm * rate[from]);
+                current[from] -= count * sign * cr * rate[to];
+            end
+            default: cm_current[to] += count * (k2 * v[NOW][from] * v[NOW][from] + gcmi * vcm[from]);
+        endcase
     endtask
 
     // Arrays of both paths: I receives -gx V(Q), Q receives +gx V(I)
@@ -128,9 +143,19 @@ module complex_filter #(
     // Node equations: C dv/dt is the sum of the unit currents into the node
     task automatic slopes(input int stage);
         at = stage;
+        mode = DIFFERENTIAL;
         for (int n = 0; n < NODES; n++) current[n] = -outputs_on[n] * gout * v[at][n];
         network();
         for (int n = 0; n < IN; n++) slope[at][n] = current[n] / cap[n];
+    endtask
+
+    // Common mode of every node, quasi-static: its pole lies near 10 MHz, above the products of interest.
+    // One relaxation sweep a step from the last values, because the loops of the common mode have gains below one.
+    task automatic common_modes;
+        mode = COMMON;
+        for (int n = 0; n < NODES; n++) cm_current[n] = 0.0;
+        network();
+        for (int n = 0; n < IN; n++) vcm[n] = cm_current[n] / (outputs_on[n] * gcm);
     endtask
 
     // Interpolate a parameter between the three supplies
@@ -163,6 +188,10 @@ module complex_filter #(
         cout = at_supply(cout_at[0], cout_at[1], cout_at[2], vdd);
         cm = at_supply(cm_at[0], cm_at[1], cm_at[2], vdd);
         cr = at_supply(cr_at[0], cr_at[1], cr_at[2], vdd);
+        alpha = at_supply(alpha_at[0], alpha_at[1], alpha_at[2], vdd);
+        k2 = at_supply(k2_at[0], k2_at[1], k2_at[2], vdd);
+        gcmi = at_supply(gcmi_at[0], gcmi_at[1], gcmi_at[2], vdd);
+        gcm = at_supply(gcm_at[0], gcm_at[1], gcm_at[2], vdd);
         switch_on = at_supply(switch_on_at[0], switch_on_at[1], switch_on_at[2], vdd);
         switch_off = at_supply(switch_off_at[0], switch_off_at[1], switch_off_at[2], vdd);
         cu = at_supply(unit_cap(0, vctrl), unit_cap(1, vctrl), unit_cap(2, vctrl), vdd);
@@ -204,6 +233,10 @@ module complex_filter #(
             else if (name == "cout") cout_at[i] = value;
             else if (name == "cm") cm_at[i] = value;
             else if (name == "cr") cr_at[i] = value;
+            else if (name == "alpha") alpha_at[i] = value;
+            else if (name == "k2") k2_at[i] = value;
+            else if (name == "gcmi") gcmi_at[i] = value;
+            else if (name == "gcm") gcm_at[i] = value;
             else if (name == "switch_on") switch_on_at[i] = value;
             else if (name == "switch_off") switch_off_at[i] = value;
             else if (name == "cu") cu_at[i][j] = value;
@@ -229,24 +262,25 @@ module complex_filter #(
         iq_phase = phase_deg * 3.141592653589793 / 180.0;
 
         // Count the unit ports on each node
-        counting = 1;
+        mode = COUNT;
         for (int n = 0; n < NODES; n++) begin
             inputs_on[n] = 0;
             outputs_on[n] = 0;
         end
         network();
-        counting = 0;
 
         // The inputs count as zero before the first step.
         for (int n = 0; n < NODES; n++) begin
             v[NOW][n] = 0.0;
             slope[TRIAL][n] = 0.0;
+            vcm[n] = 0.0;
         end
         out_i = 0.0;
         out_q = 0.0;
         forever begin
             #(STEP);
             update_parameters();
+            common_modes();
             sample_inputs(TRIAL);
             for (int n = IN; n < NODES; n++) rate[n] = (v[TRIAL][n] - v[NOW][n]) / (STEP * 1e-9);
             for (int n = 0; n < IN; n++) rate[n] = slope[TRIAL][n];

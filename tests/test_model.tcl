@@ -70,4 +70,12 @@ namespace eval test_model {
     check_error fit_few_points {measure::odd_cubic_fit {-0.1 0.0 0.1} {-1.0 0.0 1.0}}
     check_error fit_garbled {measure::odd_cubic_fit $xs [lreplace $rising 3 3 abc]}
     check_error fit_missing_value {measure::odd_cubic_fit $xs [lrange $rising 1 end]}
+
+    set sinking [lmap x $xs {expr {2e-6 - 5.6e-6 * $x * $x + 3e-6 * $x ** 3 + 1e-5 * $x ** 4}}]
+    set sourcing [lmap x $xs {expr {5.6e-6 * $x * $x}}]
+    check even_k2 {lindex [measure::even_quartic_fit $xs $sinking] 0} -5.6e-6 1e-12
+    check even_k4 {lindex [measure::even_quartic_fit $xs $sinking] 1} 1e-5 1e-9
+    check even_positive_k2 {lindex [measure::even_quartic_fit $xs $sourcing] 0} 5.6e-6 1e-12
+    check_error even_no_zero {measure::even_quartic_fit [lreplace $xs 20 20] [lreplace $sinking 20 20]}
+    check_error even_garbled {measure::even_quartic_fit $xs [lreplace $sinking 7 7 {}]}
 }

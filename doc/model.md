@@ -9,11 +9,16 @@ Every figure it gives comes from parameters that the model bench measures on the
 Each node is a differential voltage, and its equation is the sum of the unit currents into it:
 
 ```
-C(node) dv/dt = sum over arrays into the node of  n sign (g(v_in) - cm dv_in/dt)
+C(node) dv/dt = sum over arrays into the node of  n sign (g(v_in, vcm_in) - cm dv_in/dt)
               - sum over arrays out of the node of n sign cr dv_out/dt
               - (units with an output on the node) gout v
-g(v) = g1 v + g3 v^3
+g(v, vcm) = (g1 + alpha vcm) v + g3 v^3
+vcm(node) = sum over arrays into the node of n (k2 v_in^2 + gcmi vcm_in) / ((units with an output on the node) gcm)
 ```
+
+The unit's own transfer is very linear (g3 / g1 is under 0.01 per V^2), so the filter's IM3 comes from the common mode.
+Each unit sources a common-mode current that grows with the square of its differential input, the diodes of the units on the node turn it into a common-mode voltage, and that voltage moves the gm of the units that the node drives.
+The model takes the common mode as quasi-static, because its pole lies near 10 MHz, above the products it sets.
 
 An array is n units from one node to another, with sign -1 where its outputs are crossed (damping, feedback and the preamp's diode load).
 The crossing arrays carry sign -1 into the I path and +1 into the Q path, so the signal side is the one where Q lags I.
@@ -35,6 +40,10 @@ The model bench (benches/model.tcl) simulates these blocks at vdd and at vdd plu
 | gout, cout | gm_unit: real and imaginary parts of the output admittance at 2.5 MHz, inputs at the trip point |
 | cin | gm_unit: input capacitance at 2.5 MHz, outputs at the trip point |
 | cm, cr | gm_unit: forward and reverse transcapacitance at 2.5 MHz (y21 = gm - j w cm, y12 = -j w cr) |
+| alpha | gm_unit: change of g1 per volt of input common mode, from the transfer sweeps at plus and minus 50 mV of input common mode |
+| k2 | gm_unit: even quartic fit of the common-mode output current (both pins, outputs held) against the differential input |
+| gcmi | gm_unit: common-mode output current per volt of input common mode |
+| gcm | gm_unit: common-mode conductance of the outputs driven together, inputs at the trip point |
 | trip | gm_unit with all four pins tied: the plate common mode for the capacitor sweep |
 | cu | cap_unit: differential capacitance at 2.5 MHz for vctrl from 0.3 to 3.0 V in 0.1 V steps |
 | switch_on, switch_off | cap_switch: differential capacitance at its integrator side, on with the group side open, off with the group side held |
