@@ -4,7 +4,7 @@ BENCH ?= response
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: test test-measure sim signoff pending layout plots curves sensitivity mismatch clean
+.PHONY: test test-measure sim signoff pending layout plots curves sensitivity mismatch records clean
 
 test: test-measure signoff
 
@@ -49,9 +49,10 @@ plots: layout curves
 # Records outside CI
 RECORDS := build/records.toml
 
-$(RECORDS):
+$(RECORDS): Makefile
 	mkdir -p build
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "sensitivity"\ncommand = "tclsh benches/sensitivity.tcl"\ncell = "biquad1"\n' > $@
+	printf '\n[[bench]]\nname = "imbalance"\ncommand = "tclsh benches/imbalance.tcl"\ncell = "biquad1"\n' >> $@
 
 sensitivity: $(RECORDS) layout
 	signoff sim $(RECORDS) sensitivity --corner tt --samples 0 --schematic
@@ -64,6 +65,36 @@ mismatch: layout
 		done; \
 	done
 	tclsh benches/mismatch_record.tcl build/mismatch
+
+# Model records: the model, IM3 and imbalance runs, then the model driven at each corner's parameters
+RECORD_CORNERS := tt slow_cold fast_hot
+MODEL_RUNS := $(foreach corner,$(RECORD_CORNERS),build/records/model.$(corner).done)
+IM3_RUNS := $(foreach corner,$(RECORD_CORNERS),build/records/im3.$(corner).done)
+IMBALANCE_RUN := build/records/imbalance.slow_cold.done
+
+# Run one signoff command, then write its command line and finishing time into the stamp.
+# The stamp sits beside the run's folder, because signoff empties the folder that it writes.
+define record_run
+rm -f $@
+nice -n 10 $(1)
+printf 'command = %s\nfinished = %s\n' '$(1)' "$$(date -u '+%Y-%m-%d %H:%M UTC')" > $@
+endef
+
+build/records/model.%.done: benches/model.tcl benches/lib/filter.tcl model/complex_filter.sv model/bench.sv build/layout/biquad1.spice
+	mkdir -p build/records
+	$(call record_run,signoff sim $(CONFIG) model --corner $* --out build/records/model.$* -j 1)
+
+build/records/im3.%.done: benches/im3.tcl benches/lib/filter.tcl build/layout/biquad1.spice
+	mkdir -p build/records
+	$(call record_run,signoff sim $(CONFIG) im3 --corner $* --out build/records/im3.$* -j 1)
+
+# The eight samples share three cores, so this run waits for the others under make -j3.
+$(IMBALANCE_RUN): benches/imbalance.tcl benches/lib/filter.tcl build/layout/biquad1.spice | $(RECORDS) $(MODEL_RUNS) $(IM3_RUNS)
+	mkdir -p build/records
+	$(call record_run,signoff sim $(RECORDS) imbalance --corner slow_cold --samples 8 --out build/records/imbalance.slow_cold -j 3)
+
+records: $(MODEL_RUNS) $(IM3_RUNS) $(IMBALANCE_RUN) benches/model_records.tcl
+	nice -n 10 tclsh benches/model_records.tcl build/records doc/records.md
 
 # Datasheet curves from the transistors, outside CI
 CURVES := build/curves.toml

@@ -122,7 +122,7 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
    * - R22
      - The model could not make two of its records: its parameters came from one supply, and it had no I to Q imbalance.
      - medium
-     - The model bench simulates the blocks at vdd and at vdd plus and minus 50 mV, and the model interpolates every parameter in vdd. The model takes an I to Q gain and phase imbalance at its Q input, set for the image-blocker record from the worst fixed-seed sample.
+     - The model bench simulates the blocks at vdd and at vdd plus and minus 50 mV, and the model interpolates every parameter in vdd. The model takes an I to Q gain and phase imbalance at its Q input. The image-blocker record sets it from the worst fixed-seed sample (slow_cold sample 3, 32.8 dB) as the input imbalance that puts the same share of a -2.5 MHz tone onto +2.5 MHz, because that sample's output imbalance alone leaves the model at 48.4 dB.
      - the supply ripple and blocker records in doc/records.md
    * - R23
      - The passband was tilted by the rated load on the last integrator, and the review table said the load was counted in its fixed part while the netlist did not.

@@ -136,9 +136,9 @@ if {[llength $missing] > 0} {
     }
     lappend script "set output '[file join $work im3.png]'" \
         "set title \"Third-order intermodulation of two signal-side tones\\n(model record, build/records/im3.<corner>.dat)\"" \
-        "set xlabel 'Tone amplitude (mV)'" "set ylabel 'IM3 (dBc)'" \
-        "set xrange \[5:60\]" "set xtics 5" "set yrange \[*:*\]" "set key top left" \
-        "plot [join $plot {, }]" "unset output"
+        "set xlabel 'Tone amplitude (mV), log scale'" "set ylabel 'IM3 (dBc)'" \
+        "set logscale x" "set xrange \[5:60\]" "set xtics (5, 10, 15, 20, 30, 40, 60)" "set yrange \[*:*\]" "set key top left" \
+        "plot [join $plot {, }]" "unset output" "unset logscale x"
     lappend drawn im3.png
 }
 

@@ -550,7 +550,7 @@ proc measure::complex_amplitude {times vI vQ f tstart tstop} {
     if {$periods < 5} {
         error "measure: window $tstart to $tstop holds $periods periods of $f Hz, fewer than 5"
     }
-    set length [expr {$periods / abs($f)}]
+    set length [expr {$periods / abs(double($f))}]
     set count [expr {int(ceil(20.0 * abs($f) * $length))}]
     set step [expr {$length / $count}]
     set samplesI [resample $times $vI $tstart $step $count]

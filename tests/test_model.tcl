@@ -43,6 +43,7 @@ namespace eval test_model {
     check complex_image_side {measure::cabs [measure::complex_amplitude $times $vI $vQ -2.5e6 2e-6 12e-6]} 0.01 1e-4
     check complex_swapped_signal {measure::cabs [measure::complex_amplitude $times $vQ $vI -2.5e6 2e-6 12e-6]} 0.3 1e-3
     check complex_swapped_image {measure::cabs [measure::complex_amplitude $times $vQ $vI 2.5e6 2e-6 12e-6]} 0.01 1e-4
+    check complex_integer_frequency {measure::cabs [measure::complex_amplitude $times $vI $vQ 2500000 2e-6 12e-6]} 0.3 1e-3
     check complex_other_tone {measure::cabs [measure::complex_amplitude $times $vI $vQ 5e6 2e-6 12e-6]} 0.0 1e-4
     check_error complex_zero_frequency {measure::complex_amplitude $times $vI $vQ 0.0 2e-6 12e-6}
     check_error complex_short_window {measure::complex_amplitude $times $vI $vQ 2.5e6 2e-6 3e-6}

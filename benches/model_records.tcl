@@ -1,0 +1,869 @@
+# Model records
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure measure.tcl]
+
+namespace eval records {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable corners {tt slow_cold fast_hot}
+    variable parallel 3
+
+    # Settling time and reading window of every run but IM3 (s)
+    variable settle 6e-6
+    variable window 20e-6
+
+    # IM3 against tone amplitude
+    variable im3_levels_mv {5 10 15 20 30 40 50 60}
+    variable im3_tones {2.2e6 2.8e6}
+    variable im3_windows {early {4e-6 14e-6} late {14e-6 24e-6}}
+    variable im3_run 24.1e-6
+    variable slope_tolerance 0.2
+    variable transistor_im3_mv 15
+
+    # Centre sensitivity: tone grid in steps of 20 kHz, as first step, last step and stride
+    variable grid_hz 20e3
+    variable grid_window 50e-6
+    variable grid_peak 3e-4
+    variable grid_regions {10 30 10  40 90 1  95 155 5  160 220 1  240 400 20}
+    variable fine_spans {{0.8e6 1.8e6} {3.2e6 4.4e6}}
+    variable nudge 0.02
+    variable ripple 0.01
+    variable ripple_hz 1e5
+    variable carrier 2.5e6
+    variable carrier_peak 5e-3
+
+    # Blocker SFDR
+    variable wanted 2.0e6
+    variable wanted_peak 5e-3
+    variable blocker_cases {image_output -2.5e6 output image_leak -2.5e6 leak plus_7.5 7.5e6 none minus_7.5 -7.5e6 none}
+    variable blocker_levels_mv {5 15 50}
+    variable band {1.3e6 3.7e6}
+    variable line_hz 50e3
+
+    # Image rejection
+    variable rejection_corner slow_cold
+    variable rejection_peak 5e-3
+}
+
+# Signoff runs
+
+proc records::read_text {path} {
+    if {![file readable $path]} {
+        error "records: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Read "name = value" figures from a bench log
+proc records::figures {path names} {
+    set text [read_text $path]
+    set result [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value]} {
+            error "records: $path has no line '$name = ...'"
+        }
+        dict set result $name [measure::require_finite $value "$name in $path"]
+    }
+    return $result
+}
+
+# Read the command and finishing time that make wrote beside a run
+proc records::stamp {path} {
+    set text [read_text $path]
+    set result [dict create]
+    foreach key {command finished} {
+        if {![regexp -line "^$key = (.+)$" $text -> value]} {
+            error "records: $path has no line '$key = ...'"
+        }
+        dict set result $key [string trim $value]
+    }
+    return $result
+}
+
+proc records::middle_supply {path} {
+    if {![regexp -line {^supply 1 0 0 (\S+)\s*$} [read_text $path] -> value]} {
+        error "records: $path has no middle supply"
+    }
+    return [measure::require_finite $value "supply in $path"]
+}
+
+proc records::load_runs {folder} {
+    variable corners
+    variable rejection_corner
+    set runs [dict create]
+    foreach corner $corners {
+        set dir [file join $folder model.$corner spec model $corner]
+        set params [file join $dir model.params]
+        if {![file readable $params]} {
+            error "records: cannot read $params"
+        }
+        set settings [figures [file join $dir command.log] {code vctrl_v gain_db transistor_gain_db step_change_db}]
+        if {![string is integer -strict [dict get $settings code]]} {
+            error "records: code [dict get $settings code] at $corner is not an integer"
+        }
+        dict set settings params $params
+        dict set settings vdd [middle_supply $params]
+        dict set settings stamp [stamp [file join $folder model.$corner.done]]
+        dict set settings im3 [figures [file join $folder im3.$corner spec im3 $corner command.log] {im3_dbc code vctrl_v}]
+        dict set settings im3_stamp [stamp [file join $folder im3.$corner.done]]
+        dict set runs $corner $settings
+        puts [format "records: %s vdd %.3f V code %d vctrl %.4f V, transistor IM3 %.2f dBc" $corner \
+                  [dict get $settings vdd] [dict get $settings code] [dict get $settings vctrl_v] \
+                  [dict get $settings im3 im3_dbc]]
+    }
+
+    # Take the sample with the lowest rejection
+    set pattern [file join $folder imbalance.$rejection_corner spec imbalance ${rejection_corner}_sample_*]
+    set samples {}
+    foreach dir [lsort -dictionary [glob -nocomplain -type d $pattern]] {
+        if {![regexp {_sample_([0-9]+)$} $dir -> number]} {
+            error "records: cannot read the sample number of $dir"
+        }
+        set sample [figures [file join $dir command.log] \
+                        {rejection_db iq_gain_error_pct iq_phase_deg leak_db input_gain_error_pct input_phase_deg}]
+        dict set sample number $number
+        lappend samples $sample
+    }
+    if {[llength $samples] != 8} {
+        error "records: found [llength $samples] imbalance samples at $rejection_corner, not 8"
+    }
+    set worst [lindex $samples 0]
+    foreach sample $samples {
+        if {[dict get $sample rejection_db] < [dict get $worst rejection_db]} {
+            set worst $sample
+        }
+    }
+    dict set runs imbalance [dict create samples $samples worst $worst \
+                                 stamp [stamp [file join $folder imbalance.$rejection_corner.done]]]
+    puts [format "records: worst sample %d, rejection %.2f dB, output imbalance %.3f %% %.3f deg, leak-matched %.3f %% %.3f deg" \
+              [dict get $worst number] [dict get $worst rejection_db] [dict get $worst iq_gain_error_pct] \
+              [dict get $worst iq_phase_deg] [dict get $worst input_gain_error_pct] [dict get $worst input_phase_deg]]
+    return $runs
+}
+
+# Model runs
+
+proc records::compile {folder} {
+    variable root
+    set image [file join $folder bench.vvp]
+    puts "records: compiling the model"
+    exec iverilog -g2012 -o $image [file join $root model complex_filter.sv] [file join $root model bench.sv] 2>@1
+    return $image
+}
+
+# Tone line for the bench: a negative frequency is an image-side tone
+proc records::tone {frequency peak {degrees 0.0}} {
+    set side [expr {$frequency < 0 ? -1 : 1}]
+    return [format "%.9g %.9g %d %.6f" [expr {abs($frequency)}] $peak $side $degrees]
+}
+
+# One model run: tone lines, record span (s), extra plusargs, and the command that measures its outputs
+proc records::job {name corner tones start stop measure args} {
+    return [dict create name $name corner $corner tones $tones start $start stop $stop measure $measure plusargs $args]
+}
+
+# Run the jobs, a few at a time, and return each job's measurement by name.
+proc records::simulate {jobs} {
+    variable parallel
+    variable running 0
+    variable results [dict create]
+    variable failures {}
+    set queue $jobs
+    set total [llength $jobs]
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $parallel && [llength $queue] > 0 && [llength $failures] == 0} {
+            launch [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+        }
+        if {$running == 0} {
+            break
+        }
+        vwait [namespace current]::running
+    }
+    if {[llength $failures] > 0} {
+        error "records: [llength $failures] model runs failed:\n[join $failures \n]"
+    }
+    if {[dict size $results] != $total} {
+        error "records: [dict size $results] of $total model runs gave a result"
+    }
+    return $results
+}
+
+proc records::launch {job} {
+    variable folder
+    variable image
+    variable runs
+    variable running
+    set name [dict get $job name]
+    set settings [dict get $runs [dict get $job corner]]
+    set tone_file [file join $folder $name.tones]
+    set channel [open $tone_file w]
+    puts $channel [join [dict get $job tones] \n]
+    close $channel
+    set out [file join $folder $name.dat]
+
+    # Let the job's plusargs replace the corner's, because the bench reads the first of a name.
+    set plusargs [dict create params [dict get $settings params] tones $tone_file out $out code [dict get $settings code] \
+                      vctrl [dict get $settings vctrl_v] vdd [dict get $settings vdd] \
+                      start_us [expr {[dict get $job start] * 1e6}] stop_us [expr {[dict get $job stop] * 1e6}]]
+    foreach argument [dict get $job plusargs] {
+        if {![regexp {^\+([a-z_]+)=(.+)$} $argument -> key value]} {
+            error "records: cannot read the plusarg '$argument'"
+        }
+        dict set plusargs $key $value
+    }
+    set command [list vvp -n $image]
+    dict for {key value} $plusargs {
+        lappend command +$key=$value
+    }
+    set pipe [open |[concat $command [list 2>@1]] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list [namespace current]::collect $pipe $job $out ""]
+    incr running
+}
+
+proc records::collect {pipe job out text} {
+    variable folder
+    variable running
+    variable results
+    variable failures
+    append text [read $pipe]
+    if {![eof $pipe]} {
+        fileevent $pipe readable [list [namespace current]::collect $pipe $job $out $text]
+        return
+    }
+    set name [dict get $job name]
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message]
+    set channel [open [file join $folder $name.log] w]
+    puts -nonewline $channel $text
+    close $channel
+
+    # Measure, keeping any failure for the end
+    if {$status} {
+        lappend failures "$name: vvp failed: $message"
+    } elseif {[regexp -nocase -line {^.*(fatal|error).*$} $text line]} {
+        lappend failures "$name: $line"
+    } elseif {[catch {
+        set table [measure::read_table $out]
+        set outputs [dict create times [measure::column $table time] vi [measure::column $table out_i] \
+                         vq [measure::column $table out_q]]
+        dict set results $name [{*}[dict get $job measure] $outputs]
+    } message]} {
+        lappend failures "$name: $message"
+    } else {
+        puts "records: $name done"
+    }
+    incr running -1
+}
+
+# Measurements
+
+proc records::amplitude {outputs frequency start stop} {
+    return [measure::cabs [measure::complex_amplitude [dict get $outputs times] [dict get $outputs vi] \
+                               [dict get $outputs vq] [expr {double($frequency)}] $start $stop]]
+}
+
+proc records::measure_im3 {outputs} {
+    variable im3_windows
+    set result [dict create]
+    dict for {reading span} $im3_windows {
+        dict set result $reading [measure::im3_dbc [dict get $outputs times] [dict get $outputs vi] [dict get $outputs vq] {*}$span]
+    }
+    return $result
+}
+
+proc records::measure_grid {frequencies peak outputs} {
+    variable settle
+    variable grid_window
+    set gains {}
+    foreach frequency $frequencies {
+        lappend gains [expr {[amplitude $outputs $frequency $settle [expr {$settle + $grid_window}]] / $peak}]
+    }
+    return [measure::centre $frequencies $gains]
+}
+
+# Sidebands of the carrier in dBc
+proc records::measure_sidebands {outputs} {
+    variable settle
+    variable window
+    variable carrier
+    variable ripple_hz
+    set stop [expr {$settle + $window}]
+    set reference [amplitude $outputs $carrier $settle $stop]
+    set result {}
+    foreach frequency [list [expr {$carrier - $ripple_hz}] [expr {$carrier + $ripple_hz}]] {
+        lappend result [measure::ratio_db [amplitude $outputs $frequency $settle $stop] $reference]
+    }
+    return $result
+}
+
+# Wanted tone against the largest other line on the signal side of the band, and whether that line can be a product
+proc records::measure_sfdr {blocker outputs} {
+    variable settle
+    variable window
+    variable wanted
+    variable band
+    variable line_hz
+    set stop [expr {$settle + $window}]
+    set reference [amplitude $outputs $wanted $settle $stop]
+    set largest 0.0
+    set where {}
+    lassign $band low high
+    for {set k [expr {round($low / $line_hz)}]} {$k <= round($high / $line_hz)} {incr k} {
+        set frequency [expr {$k * $line_hz}]
+        if {abs($frequency - $wanted) < 0.5 * $line_hz} {
+            continue
+        }
+        set level [amplitude $outputs $frequency $settle $stop]
+        if {$level > $largest} {
+            set largest $level
+            set where $frequency
+        }
+    }
+    if {$where eq ""} {
+        error "records: no line in the band"
+    }
+
+    # Place every product on the grid of the common divisor of the tones
+    set a [expr {round(abs($wanted) / $line_hz)}]
+    set b [expr {round(abs($blocker) / $line_hz)}]
+    while {$b != 0} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    set product [expr {round($where / $line_hz) % $a == 0}]
+    return [list [measure::ratio_db $reference $largest] $where $product]
+}
+
+# Tone amplitude on the I and Q outputs at one frequency
+proc records::measure_paths {frequency outputs} {
+    variable settle
+    variable window
+    set result {}
+    foreach path {vi vq} {
+        lappend result [measure::tone_amplitude [dict get $outputs times] [dict get $outputs $path] \
+                            [expr {double($frequency)}] $settle [expr {$settle + $window}]]
+    }
+    return $result
+}
+
+# Records
+
+proc records::im3_jobs {} {
+    variable corners
+    variable im3_levels_mv
+    variable im3_tones
+    variable im3_run
+    set jobs {}
+    foreach corner $corners {
+        foreach level $im3_levels_mv {
+            set tones [lmap frequency $im3_tones {tone $frequency [expr {$level * 1e-3}]}]
+            lappend jobs [job im3_${corner}_${level}mv $corner $tones 3.9e-6 $im3_run \
+                              [namespace current]::measure_im3]
+        }
+    }
+    return $jobs
+}
+
+# Slope-2 part: the first run of neighbours whose IM3 rises 2 dB per dB of tone, at least three points
+proc records::iip3 {levels values} {
+    variable slope_tolerance
+    set count [llength $levels]
+    set slopes {}
+    for {set k 0} {$k < $count - 1} {incr k} {
+        lappend slopes [expr {([lindex $values $k+1] - [lindex $values $k]) \
+                                  / (20.0 * log10(double([lindex $levels $k+1]) / [lindex $levels $k]))}]
+    }
+    set first -1
+    set last -1
+    for {set k 0} {$k < $count - 1} {incr k} {
+        if {abs([lindex $slopes $k] - 2.0) <= $slope_tolerance} {
+            if {$first < 0} {
+                set first $k
+            }
+            set last [expr {$k + 1}]
+        } elseif {$first >= 0} {
+            break
+        }
+    }
+    if {$first < 0 || $last - $first < 2} {
+        error "records: IM3 has no slope-2 part of three points (slopes [join [lmap s $slopes {format %.2f $s}] {, }])"
+    }
+
+    # Intercept with the slope held at 2, and the fitted slope for comparison
+    set sum 0.0
+    set xs {}
+    set ys {}
+    for {set k $first} {$k <= $last} {incr k} {
+        set x [expr {20.0 * log10([lindex $levels $k])}]
+        set y [lindex $values $k]
+        set sum [expr {$sum + $x - $y / 2.0}]
+        lappend xs $x
+        lappend ys $y
+    }
+    set used [expr {$last - $first + 1}]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $used}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $used}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+    }
+    return [dict create iip3_mv [expr {10.0 ** ($sum / $used / 20.0)}] used [lrange $levels $first $last] \
+                slope [expr {$sxy / $sxx}]]
+}
+
+proc records::grid {} {
+    variable grid_hz
+    variable grid_regions
+    set frequencies {}
+    foreach {first last stride} $grid_regions {
+        for {set k $first} {$k <= $last} {incr k $stride} {
+            lappend frequencies [expr {$k * $grid_hz}]
+        }
+    }
+    return $frequencies
+}
+
+# Schroeder phases keep the crest factor of the grid low, so that the model stays linear.
+proc records::grid_tones {} {
+    variable grid_peak
+    set frequencies [grid]
+    set count [llength $frequencies]
+    set tones {}
+    set k 0
+    foreach frequency $frequencies {
+        lappend tones [tone $frequency $grid_peak [expr {fmod(180.0 * $k * $k / $count, 360.0)}]]
+        incr k
+    }
+    return $tones
+}
+
+proc records::sensitivity_jobs {} {
+    variable corners
+    variable runs
+    variable nudge
+    variable settle
+    variable window
+    variable grid_window
+    variable grid_peak
+    variable carrier
+    variable carrier_peak
+    variable ripple
+    variable ripple_hz
+    set measure [list [namespace current]::measure_grid [grid] $grid_peak]
+    set grid_stop [expr {$settle + $grid_window + 0.1e-6}]
+    set stop [expr {$settle + $window + 0.1e-6}]
+    set start [expr {$settle - 0.1e-6}]
+    set jobs {}
+    foreach corner $corners {
+        set vctrl [dict get $runs $corner vctrl_v]
+        set vdd [dict get $runs $corner vdd]
+        lappend jobs [job centre_${corner}_nominal $corner [grid_tones] $start $grid_stop $measure]
+        foreach sign {-1 1} label {low high} {
+            lappend jobs [job centre_${corner}_vctrl_$label $corner [grid_tones] $start $grid_stop $measure \
+                              +vctrl=[expr {$vctrl + $sign * $nudge}]]
+            lappend jobs [job centre_${corner}_vdd_$label $corner [grid_tones] $start $grid_stop $measure \
+                              +vdd=[expr {$vdd + $sign * $nudge}]]
+        }
+        set tones [list [tone $carrier $carrier_peak]]
+        lappend jobs [job ripple_${corner}_none $corner $tones $start $stop [namespace current]::measure_sidebands]
+        foreach supply {vctrl vdd} {
+            lappend jobs [job ripple_${corner}_$supply $corner $tones $start $stop [namespace current]::measure_sidebands \
+                              +${supply}_ripple=$ripple +ripple_hz=$ripple_hz]
+        }
+    }
+    return $jobs
+}
+
+# Plusargs of the worst sample's output or leak-matched imbalance, or of none.
+# The model's +iq_phase_deg delays Q, which turns the ratio Q / (-j I) by minus that angle, so the angle goes in negated.
+proc records::imbalance_plusargs {kind} {
+    variable runs
+    set worst [dict get $runs imbalance worst]
+    switch $kind {
+        none {
+            return {}
+        }
+        output {
+            set gain iq_gain_error_pct
+            set phase iq_phase_deg
+        }
+        leak {
+            set gain input_gain_error_pct
+            set phase input_phase_deg
+        }
+        default {
+            error "records: unknown imbalance '$kind'"
+        }
+    }
+    return [list +iq_gain_error=[expr {[dict get $worst $gain] / 100.0}] +iq_phase_deg=[expr {-[dict get $worst $phase]}]]
+}
+
+proc records::sfdr_jobs {} {
+    variable corners
+    variable wanted
+    variable wanted_peak
+    variable blocker_cases
+    variable blocker_levels_mv
+    variable settle
+    variable window
+    set jobs {}
+    foreach corner $corners {
+        foreach {case blocker imbalance} $blocker_cases {
+            foreach level $blocker_levels_mv {
+                set tones [list [tone $wanted $wanted_peak] [tone $blocker [expr {$level * 1e-3}]]]
+                lappend jobs [job sfdr_${corner}_${case}_${level}mv $corner $tones \
+                                  [expr {$settle - 0.1e-6}] [expr {$settle + $window + 0.1e-6}] \
+                                  [list [namespace current]::measure_sfdr $blocker] {*}[imbalance_plusargs $imbalance]]
+            }
+        }
+    }
+    return $jobs
+}
+
+proc records::rejection_jobs {} {
+    variable rejection_corner
+    variable rejection_peak
+    variable carrier
+    variable settle
+    variable window
+    set jobs {}
+    foreach case {none output leak} {
+        set plusargs [imbalance_plusargs $case]
+        foreach side {signal image} frequency [list $carrier [expr {-$carrier}]] {
+            lappend jobs [job rejection_${case}_$side $rejection_corner [list [tone $frequency $rejection_peak]] \
+                              [expr {$settle - 0.1e-6}] [expr {$settle + $window + 0.1e-6}] \
+                              [list [namespace current]::measure_paths $carrier] {*}$plusargs]
+        }
+    }
+    return $jobs
+}
+
+# Worse of the I and Q rejections
+proc records::rejection {results case} {
+    set values {}
+    foreach signal [dict get $results rejection_${case}_signal] image [dict get $results rejection_${case}_image] {
+        lappend values [measure::ratio_db $signal $image]
+    }
+    return [measure::worse_of $values]
+}
+
+# Document
+
+proc records::number {format value} {
+    measure::require_finite $value "figure for the document"
+    return [format $format $value]
+}
+
+proc records::mhz {frequency} {
+    return [number %.2f [expr {$frequency / 1e6}]]
+}
+
+proc records::row {cells} {
+    return "| [join $cells { | }] |"
+}
+
+proc records::table {header rows} {
+    set lines [list [row $header] [row [lrepeat [llength $header] ---]]]
+    foreach cells $rows {
+        lappend lines [row $cells]
+    }
+    return [join $lines \n]
+}
+
+proc records::write_document {path results started finished} {
+    variable corners
+    variable runs
+    variable im3_levels_mv
+    variable im3_windows
+    variable im3_run
+    variable transistor_im3_mv
+    variable slope_tolerance
+    variable nudge
+    variable ripple
+    variable ripple_hz
+    variable carrier
+    variable carrier_peak
+    variable grid_peak
+    variable grid_hz
+    variable fine_spans
+    variable wanted
+    variable wanted_peak
+    variable blocker_cases
+    variable blocker_levels_mv
+    variable band
+    variable line_hz
+    variable rejection_corner
+    variable rejection_peak
+    variable settle
+    variable window
+    variable grid_window
+    set worst [dict get $runs imbalance worst]
+    set lines {}
+
+    # Design and runs
+    lappend lines "# Model records" ""
+    lappend lines "These records drive the real-number model of the filter (model/complex_filter.sv in the testbench model/bench.sv, run in Icarus Verilog at a 1 ns step) at each corner with the block parameters, bank code and vctrl that the model bench found there."
+    lappend lines "The model bench fits the block parameters from transistor runs at the corner and tunes the transistor filter, and the model then runs at the same code and vctrl."
+    lappend lines "Tone levels are differential peak values per tone. A positive frequency is a signal-side tone (Q lags I by 90 degrees) and a negative one an image-side tone." ""
+    lappend lines "## Running the records" ""
+    lappend lines "The records sit outside CI. You make them with `make records` from the project's root, with PDK_ROOT set as for the other targets."
+    lappend lines "It first makes each signoff run that is missing or older than its bench, the model or the extracted core, and leaves a stamp build/records/NAME.done beside the run's folder with the command and its finishing time. Delete a stamp to make that run again."
+    lappend lines "With `make -j3 records` three signoff runs go at once, and the imbalance run, which shares three cores among its eight samples, waits for the others."
+    lappend lines "Then benches/model_records.tcl drives the model, three runs at a time, and rewrites this file. Its tone files, outputs and logs are in build/records/model_runs."
+    lappend lines "Every figure below comes from the runs in the next table." ""
+    set rows {}
+    foreach corner $corners {
+        foreach key {stamp im3_stamp} {
+            set stamp [dict get $runs $corner $key]
+            lappend rows [list "`[dict get $stamp command]`" [dict get $stamp finished]]
+        }
+    }
+    set stamp [dict get $runs imbalance stamp]
+    lappend rows [list "`[dict get $stamp command]`" [dict get $stamp finished]]
+    lappend rows [list "`tclsh benches/model_records.tcl build/records doc/records.md`, the model runs" "$started to $finished"]
+    lappend lines [table {Command Finished} $rows] ""
+    lappend lines "The filter runs of these benches use the extracted first biquad. The imbalance bench (benches/imbalance.tcl) tunes the filter, runs the response bench's sweep and prints rejection_db and the I to Q imbalance at 2.5 MHz, for the same eight fixed-seed mismatch samples as the image rejection row." ""
+    set rows {}
+    foreach corner $corners {
+        set settings [dict get $runs $corner]
+        lappend rows [list $corner [number %.3f [dict get $settings vdd]] [dict get $settings code] \
+                          [number %.4f [dict get $settings vctrl_v]] [number %.2f [dict get $settings gain_db]] \
+                          [number %.2f [dict get $settings transistor_gain_db]] \
+                          [number %.6f [dict get $settings step_change_db]] \
+                          [number %.0f [dict get $settings im3 code]] [number %.4f [dict get $settings im3 vctrl_v]]]
+    }
+    lappend lines [table {Corner "vdd (V)" Code "vctrl (V)" "Model gain (dB)" "Transistor gain (dB)" "Gain change at half step (dB)" "Code, im3 run" "vctrl, im3 run (V)"} $rows] ""
+    lappend lines "Gain is the worse of the I and Q gains at 2.5 MHz, as the model bench prints it. The model bench runs the model again at a 0.5 ns step and prints the change of its gain, which is the step-halving record. The im3 bench tunes the transistors again, and its code and vctrl are given beside." ""
+
+    # IM3
+    lappend lines "## IM3 against tone amplitude" ""
+    lassign [dict get $im3_windows early] early_start early_stop
+    lassign [dict get $im3_windows late] late_start late_stop
+    lappend lines [format "Two signal-side tones at 2.2 and 2.8 MHz of equal level drive the model for %g us at each corner." [expr {$im3_run * 1e6}]]
+    lappend lines [format "IM3 is read by measure::im3_dbc over %g to %g us, as benches/im3.tcl reads the transistors. It is the largest of the products at 1.6 and 3.4 MHz on the I and Q outputs against the tone beside each, in dBc." \
+                       [expr {$early_start * 1e6}] [expr {$early_stop * 1e6}]]
+    lappend lines [format "The same runs are read again over %g to %g us, where less of the start-up transient remains. At the lowest levels that transient mixes with the products in the first window, so the two readings part there." \
+                       [expr {$late_start * 1e6}] [expr {$late_stop * 1e6}]] ""
+    set rows {}
+    foreach level $im3_levels_mv {
+        set cells [list $level]
+        foreach corner $corners {
+            foreach reading {early late} {
+                lappend cells [number %.2f [dict get $results im3_${corner}_${level}mv $reading]]
+            }
+        }
+        lappend rows $cells
+    }
+    set header [list "Tone (mV)"]
+    foreach corner $corners {
+        lappend header [format "IM3 %s, %g to %g us (dBc)" $corner [expr {$early_start * 1e6}] [expr {$early_stop * 1e6}]] \
+            [format "IM3 %s, %g to %g us (dBc)" $corner [expr {$late_start * 1e6}] [expr {$late_stop * 1e6}]]
+    }
+    lappend lines [table $header $rows] ""
+    lappend lines [format "IIP3 is the tone level at which a line of slope 2 through the slope-2 part reaches 0 dBc, in mV differential peak per tone. The slope-2 part is the first run of at least three neighbouring levels whose IM3 rises by 2 +/- %.1f dB per dB of tone, and the line is placed by the mean of those points. The fitted slope over the same points is given as a check." $slope_tolerance]
+    lappend lines [format "The transistor IM3 comes from the im3 bench at %d mV, read over %g to %g us, and the difference is the model's figure in the same window less the transistor's." \
+                       $transistor_im3_mv [expr {$early_start * 1e6}] [expr {$early_stop * 1e6}]] ""
+    set rows {}
+    set differences {}
+    foreach corner $corners {
+        set cells [list $corner]
+        foreach reading {early late} {
+            set values [lmap level $im3_levels_mv {dict get $results im3_${corner}_${level}mv $reading}]
+            set fit [iip3 $im3_levels_mv $values]
+            lappend cells [number %.1f [dict get $fit iip3_mv]] [join [dict get $fit used] ", "] [number %.2f [dict get $fit slope]]
+        }
+        set model [dict get $results im3_${corner}_${transistor_im3_mv}mv early]
+        set transistor [dict get $runs $corner im3 im3_dbc]
+        lappend differences [expr {$model - $transistor}]
+        lappend cells [number %.2f $model] [number %.2f $transistor] [number %+.2f [expr {$model - $transistor}]]
+        lappend rows $cells
+    }
+    set header [list Corner]
+    foreach reading {early late} {
+        lassign [dict get $im3_windows $reading] start stop
+        set span [format "%g to %g us" [expr {$start * 1e6}] [expr {$stop * 1e6}]]
+        lappend header "IIP3, $span (mV)" "Points used, $span (mV)" "Fitted slope, $span"
+    }
+    lappend header "Model IM3 at $transistor_im3_mv mV (dBc)" "Transistor IM3 at $transistor_im3_mv mV (dBc)" "Difference (dB)"
+    lappend lines [table $header $rows] ""
+    lappend lines [format "At %d mV the model's IM3 differs from the transistors' by %s to %s dB over the corners." $transistor_im3_mv \
+                       [number %+.1f [tcl::mathfunc::min {*}$differences]] [number %+.1f [tcl::mathfunc::max {*}$differences]]]
+    lappend lines "Most of the model's IM3 comes from the unit's common-mode terms (doc/model.md). Its capacitor units depend on vctrl and vdd alone and its output conductance is linear, so it leaves out any distortion from signal-dependent capacitance or output conductance."
+    lappend lines [format "The columns amplitude_mv and im3_dbc (read over %g to %g us) of each corner are in build/records/im3.CORNER.dat for plotting." \
+                       [expr {$early_start * 1e6}] [expr {$early_stop * 1e6}]] ""
+    # Centre sensitivity
+    lappend lines "## Centre frequency sensitivity" ""
+    lappend lines [format "The response comes from one run with %d signal-side tones of %.1f mV each at once, with Schroeder phases to keep the peak low. The tones lie on a %d kHz grid from %s to %s MHz and from %s to %s MHz, where the -3 dB frequencies fall, and on a coarser grid from %s to %s MHz elsewhere." \
+                       [llength [grid]] [expr {$grid_peak * 1e3}] [expr {round($grid_hz / 1e3)}] \
+                       [mhz [lindex $fine_spans 0 0]] [mhz [lindex $fine_spans 0 1]] [mhz [lindex $fine_spans 1 0]] \
+                       [mhz [lindex $fine_spans 1 1]] [mhz [lindex [grid] 0]] [mhz [lindex [grid] end]]]
+    lappend lines [format "Each tone is read by measure::complex_amplitude over %g to %g us, which holds whole periods of every tone. The centre is the mean of the two -3 dB frequencies of the signal-side response, taken by measure::centre." \
+                       [expr {$settle * 1e6}] [expr {($settle + $grid_window) * 1e6}]]
+    lappend lines [format "The shift per mV is the change of the centre between vctrl (or vdd) moved by +%d mV and by -%d mV, divided by %d mV. A run stops with an error if a -3 dB frequency falls outside the fine grid." \
+                       [expr {round($nudge * 1e3)}] [expr {round($nudge * 1e3)}] [expr {round(2 * $nudge * 1e3)}]] ""
+    set rows {}
+    foreach corner $corners {
+        set nominal [dict get $results centre_${corner}_nominal]
+        set cells [list $corner [number %.4f [expr {[dict get $nominal centre] / 1e6}]] \
+                       [number %.4f [expr {[dict get $nominal flow] / 1e6}]] [number %.4f [expr {[dict get $nominal fhigh] / 1e6}]]]
+        foreach supply {vctrl vdd} {
+            set low [dict get $results centre_${corner}_${supply}_low centre]
+            set high [dict get $results centre_${corner}_${supply}_high centre]
+            lappend cells [number %.4f [expr {$low / 1e6}]] [number %.4f [expr {$high / 1e6}]] \
+                [number %+.1f [expr {($high - $low) / (2e3 * $nudge)}]]
+        }
+        lappend rows $cells
+    }
+    set offset [expr {round($nudge * 1e3)}]
+    lappend lines [table [list Corner "Centre (MHz)" "Lower -3 dB (MHz)" "Upper -3 dB (MHz)" \
+                              "Centre, vctrl -$offset mV (MHz)" "Centre, vctrl +$offset mV (MHz)" "Shift per mV of vctrl (Hz/mV)" \
+                              "Centre, vdd -$offset mV (MHz)" "Centre, vdd +$offset mV (MHz)" "Shift per mV of vdd (Hz/mV)"] $rows] ""
+    lappend lines [format "For the ripple record a %s MHz tone of %.0f mV drives the model while a %g kHz sine of %.0f mV peak rides on vctrl or, in a separate run, on vdd. The sideband level is the output tone at %s MHz or %s MHz against the tone at %s MHz, read by measure::complex_amplitude over %g to %g us. The run without ripple shows the floor of the measurement." \
+                       [mhz $carrier] [expr {$carrier_peak * 1e3}] [expr {$ripple_hz / 1e3}] [expr {$ripple * 1e3}] \
+                       [mhz [expr {$carrier - $ripple_hz}]] [mhz [expr {$carrier + $ripple_hz}]] \
+                       [mhz $carrier] [expr {$settle * 1e6}] [expr {($settle + $window) * 1e6}]] ""
+    set rows {}
+    foreach corner $corners {
+        foreach supply {none vctrl vdd} {
+            lassign [dict get $results ripple_${corner}_$supply] lower upper
+            lappend rows [list $corner $supply [number %.1f $lower] [number %.1f $upper]]
+        }
+    }
+    lappend lines [table [list Corner "Ripple on" "Sideband at [mhz [expr {$carrier - $ripple_hz}]] MHz (dBc)" \
+                              "Sideband at [mhz [expr {$carrier + $ripple_hz}]] MHz (dBc)"] $rows] ""
+
+    # Blocker SFDR
+    lappend lines "## Blocker SFDR" ""
+    lappend lines [format "A wanted tone at +%s MHz of %.0f mV and one blocker at a time drive the model. The wanted tone sits away from +2.5 MHz, where the image of the -2.5 MHz blocker lands." \
+                       [mhz $wanted] [expr {$wanted_peak * 1e3}]]
+    lappend lines "With the image blocker the model carries an I to Q imbalance at its Q input, taken from the worst transistor sample of the imbalance bench as described next." ""
+    lappend lines "### Imbalance of the worst sample" ""
+    lappend lines "The imbalance bench gives three figures for each transistor sample at $rejection_corner."
+    lappend lines "Rejection is the worse over the I and Q outputs of the 2.5 MHz output tone for a signal-side input against that for an image-side input of the same level, as rejection_db of the response bench defines it."
+    lappend lines "The output imbalance comes from the ratio HQplus / (-j HIplus) at 2.5 MHz, which is (1 + gain error) exp(j phase), with the gain error in percent and the phase in degrees."
+    lappend lines "The leak-matched imbalance is the imbalance at the filter input, in the same form, that puts the same share of a -2.5 MHz tone onto the +2.5 MHz output as the sample does. That share is the leak, in dB."
+    lappend lines "The model's +iq_phase_deg delays Q and so turns the ratio by minus its value, so the script passes the negated phase and the model's Q input carries the ratio as given." ""
+    set rows {}
+    foreach sample [dict get $runs imbalance samples] {
+        lappend rows [list [dict get $sample number] [number %.2f [dict get $sample rejection_db]] \
+                          [number %+.3f [dict get $sample iq_gain_error_pct]] [number %+.3f [dict get $sample iq_phase_deg]] \
+                          [number %.2f [dict get $sample leak_db]] \
+                          [number %+.3f [dict get $sample input_gain_error_pct]] [number %+.3f [dict get $sample input_phase_deg]]]
+    }
+    lappend lines [table [list "Sample" "Rejection (dB)" "Output gain error (%)" "Output phase (deg)" "Leak (dB)" \
+                              "Leak-matched gain error (%)" "Leak-matched phase (deg)"] $rows] ""
+    lappend lines [format "Sample %d has the lowest rejection. The model's rejection is read at %s with a tone of %.0f mV by measure::tone_amplitude over %g to %g us." \
+                       [dict get $worst number] $rejection_corner [expr {$rejection_peak * 1e3}] [expr {$settle * 1e6}] [expr {($settle + $window) * 1e6}]] ""
+    set rows [list \
+        [list "transistors, sample [dict get $worst number]" [number %.2f [dict get $worst rejection_db]]] \
+        [list "model with the output imbalance" [number %.2f [rejection $results output]]] \
+        [list "model with the leak-matched imbalance" [number %.2f [rejection $results leak]]] \
+        [list "model without imbalance" [number %.2f [rejection $results none]]]]
+    lappend lines [table [list "At $rejection_corner" "Rejection (dB)"] $rows] ""
+    lappend lines "### SFDR" ""
+    lappend lines [format "SFDR is the wanted output tone against the largest other line on the signal side from %s to %s MHz, in dB. The lines are read by measure::complex_amplitude on a %d kHz grid over %g to %g us, a window that holds whole periods of every tone and product." \
+                       [mhz [lindex $band 0]] [mhz [lindex $band 1]] [expr {round($line_hz / 1e3)}] \
+                       [expr {$settle * 1e6}] [expr {($settle + $window) * 1e6}]]
+    lappend lines "Every intermodulation product lies on the grid of the largest common divisor of the two tone frequencies. A largest line off that grid is marked floor, because it is the floor of the measurement, and the SFDR beside it is a lower bound."
+    lappend lines "The image blocker runs once with each imbalance of sample [dict get $worst number], at every corner. The other blockers run without imbalance." ""
+    set rows {}
+    foreach {case blocker imbalance} $blocker_cases {
+        foreach level $blocker_levels_mv {
+            set cells [list [format "%+.1f" [expr {$blocker / 1e6}]] [dict get {none none output output leak leak-matched} $imbalance] $level]
+            foreach corner $corners {
+                lassign [dict get $results sfdr_${corner}_${case}_${level}mv] sfdr where product
+                lappend cells [number %.1f $sfdr] "[mhz $where][expr {$product ? {} : { (floor)}}]"
+            }
+            lappend rows $cells
+        }
+    }
+    set header [list "Blocker (MHz)" "Imbalance" "Blocker (mV)"]
+    foreach corner $corners {
+        lappend header "SFDR $corner (dB)" "Largest line $corner (MHz)"
+    }
+    lappend lines [table $header $rows] ""
+
+    # Limits
+    lappend lines "## Against the specification" ""
+    lappend lines "Two rows of the specification bear on these records, IM3 of at most -35 dBc with two 15 mV tones and image rejection of at least 30 dB under mismatch. They are judged on the transistors, and the table below only compares the model's figures with them." ""
+    set rows {}
+    foreach corner $corners {
+        set model [dict get $results im3_${corner}_${transistor_im3_mv}mv early]
+        lappend rows [list "model IM3 at $transistor_im3_mv mV, $corner" "-35 dBc max" [number %.2f $model] [expr {$model <= -35 ? "met" : "unmet"}]]
+    }
+    foreach case {output leak} label {output leak-matched} {
+        set model [rejection $results $case]
+        lappend rows [list "model rejection with the $label imbalance, $rejection_corner" "30 dB min" \
+                          [number %.2f $model] [expr {$model >= 30 ? "met" : "unmet"}]]
+    }
+    lappend lines [table {Figure Limit Value Result} $rows]
+
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc records::write_im3_data {folder results} {
+    variable corners
+    variable im3_levels_mv
+    foreach corner $corners {
+        set path [file join $folder im3.$corner.dat]
+        set channel [open $path w]
+        puts $channel "amplitude_mv im3_dbc"
+        foreach level $im3_levels_mv {
+            puts $channel [format "%d %.4f" $level [dict get $results im3_${corner}_${level}mv early]]
+        }
+        close $channel
+        puts "records: wrote $path"
+    }
+}
+
+# Check every -3 dB frequency against the fine grid
+proc records::check_edges {results} {
+    variable fine_spans
+    dict for {name result} $results {
+        if {![string match centre_* $name]} {
+            continue
+        }
+        foreach edge {flow fhigh} span $fine_spans {
+            set frequency [dict get $result $edge]
+            lassign $span low high
+            if {$frequency <= $low || $frequency >= $high} {
+                error "records: $name has its $edge at [mhz $frequency] MHz, outside the fine grid [mhz $low] to [mhz $high] MHz"
+            }
+        }
+    }
+}
+
+# Main
+
+if {$argc != 2} {
+    error "usage: tclsh benches/model_records.tcl RUNS_FOLDER DOCUMENT"
+}
+lassign $argv runs_folder document
+set started [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+
+# Read the signoff runs
+set records::runs [records::load_runs $runs_folder]
+set records::folder [file join $runs_folder model_runs]
+file mkdir $records::folder
+set records::image [records::compile $records::folder]
+
+# Run every record
+set jobs [concat [records::im3_jobs] [records::sensitivity_jobs] [records::sfdr_jobs] [records::rejection_jobs]]
+puts "records: [llength $jobs] model runs, $records::parallel at a time"
+set results [records::simulate $jobs]
+set channel [open [file join $records::folder results.txt] w]
+puts $channel $results
+close $channel
+records::check_edges $results
+
+# Write the data and the document
+records::write_im3_data $runs_folder $results
+set finished [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+records::write_document $document $results $started $finished
+puts "records: wrote $document"

@@ -38,9 +38,10 @@ The centre is set by a tuning search that picks the bank code and vctrl, as a ma
 
 ## Results
 
-Every figure below comes from the extracted first biquad (the kit's KLayout deck for the devices, Magic for the wiring capacitance) with the rest of the filter as schematic (transistors with junction areas and estimated wire loads).
+Every figure below but those of the two model rows comes from the extracted first biquad (the kit's KLayout deck for the devices, Magic for the wiring capacitance) with the rest of the filter as schematic (transistors with junction areas and estimated wire loads).
 They are from one CI run, `.ci/run` in a fresh clone with an empty HOME on 2026-12-23, which ran `signoff run signoff/complex_filter.toml` and `signoff run signoff/biquad1.toml` on this design.
 Each is the worst case over the corners tt, slow_cold and fast_hot, their temperatures where the row asks for them, and 8 mismatch samples for image rejection and offset.
+The datasheet (doc/datasheet.md) gives the figures of the same run per corner, each with its source.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -63,16 +64,20 @@ Each is the worst case over the corners tt, slow_cold and fast_hot, their temper
 | startup_hot (project row), start-up at 85 C and 3.135 V | 10 us max | 6.8 us | tt, 85 C |
 | image rejection stretch | 40 dB | 32.8 dB, unmet | slow_cold, sample 3 |
 | offset stretch | 10 mV | 7.5 mV | tt, sample 8 |
+| model_agreement, the model's gain against the transistors' | 0.5 dB max | 0.040 dB (model) | fast_hot |
+| model_gain (project row), the model's own gain | 8.5 to 11.5 dB | 10.85 to 11.15 dB (model) | all corners |
 
-The drawn core passes DRC with zero errors and matches in LVS (1240 devices, 18 ports), on 0.116 mm2; the three planted faults are caught.
+The drawn core passes DRC with zero errors and matches in LVS (1240 devices, 18 ports), on 0.116 mm2; the four planted faults are caught (three in circuits, one of which moves the model's gain, and one in the layout).
 The passband ripple from 1.3 to 3.7 MHz reads 0.69 to 2.21 dB over the nine tuning points of the same run, and the gain of a fast die at -40 C reads 11.51 dB, a point that the gain row does not judge.
 The 40-sample mismatch record (`make mismatch`, run of 2026-12-23 on the extracted core) gives image rejection with a mean of 41.6, 40.4 and 42.6 dB and a worst of 31.6, 30.7 and 32.1 dB at tt, slow_cold and fast_hot, and an offset with a mean of 4.7, 4.4 and 4.9 mV and a worst of 9.7, 9.2 and 10.3 mV (doc/design_notes.md).
-The real-number model and its agreement row are later work.
+The real-number model (model/complex_filter.sv, doc/model.md) takes its parameters from block simulations at each corner and agrees with the transistors within 0.040 dB at every corner against the 0.5 dB limit; its long records are in doc/records.md.
+doc/datasheet.md gives every figure per corner with its source, the tuning table and the curves.
 Every open item is listed in signoff/pending, which CI prints.
 
 ## Required tools
 
 You need ngspice, Tcl 8.6, GNU make, KLayout, Magic, Icarus Verilog (for the real-number model), Python 3 with the klayout module (for the kit's LVS deck), the IHP SG13G2 PDK under PDK_ROOT and the sign-off command `signoff`.
+`make plots` also needs gnuplot with the pngcairo terminal (Debian package gnuplot-nox).
 KLayout has no Tcl binding, so the drawing script of the core is KLayout Python with the kit's PCells; every other script is Tcl.
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
@@ -83,10 +88,12 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 | `make test` | all of CI: the measurement tests, the drawn core, then `signoff run` on signoff/complex_filter.toml and signoff/biquad1.toml |
 | `make test-measure` | the measurement tests alone, in seconds |
 | `make layout` | draws biquad1 into build/layout/biquad1.gds and writes its extracted netlist, build/layout/biquad1.spice |
-| `make plots` | redraws doc/biquad1_layout.png from the drawn core (layout/plot.py) |
+| `make curves` | the transistor runs behind the datasheet curves, outside CI, each in its own folder under build/curves/ |
+| `make plots` | runs `make curves` where it is out of date, then redraws doc/biquad1_layout.png (layout/plot.py) and the curve plots (doc/plots.tcl) |
 | `make sim BENCH=name CORNER=tt` | one bench at one corner |
 | `make sensitivity` | the mismatch sensitivity of image rejection at tt, outside CI |
 | `make mismatch` | the response and offset benches with 40 mismatch samples at each corner, outside CI |
+| `make records` | the model's records of IM3 against tone level, centre sensitivity to vctrl and vdd, and blocker SFDR, with the signoff runs that they need, outside CI; it rewrites doc/records.md |
 
 The test command of this project is `make test`, and .ci/run calls it.
 A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the results) took 25.4 minutes (1525 s) of wall time on 8 cores, with a low-priority simulation job running beside it. Expect about four times that on 2 cores.
@@ -101,4 +108,5 @@ A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the
 | measure/ | measurement code: centre, gain, rejection, attenuation, ripple, noise, IM3, settling and the tuning search |
 | tests/ | tests of the measurement code with their cases in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two configurations, the copies of the locked limits and the pending list |
-| doc/ | design notes, crossing runs, the design review table, the notes on design failures and the picture of the drawn core |
+| model/ | the real-number model of the filter and its testbench |
+| doc/ | the datasheet and its plots with their generator (doc/plots.tcl), the model guide, the records, design notes, crossing runs, the design review table and the notes on design failures |

@@ -1,0 +1,179 @@
+# Complex band-pass filter for a low-IF IEEE 802.15.4 receiver: datasheet
+
+This IP is the channel and image-rejection filter that follows the quadrature mixers of a low-IF IEEE 802.15.4 receiver on IHP SG13G2.
+It takes the I and Q differential outputs of the mixers, passes a 2.4 MHz channel centred on +2.5 MHz with 10 dB of gain, and rejects the image at -2.5 MHz by more than 30 dB without trimming.
+It is a fully differential, fourth-order complex gm-C filter with eight integrators, built from one Nauta six-inverter transconductor unit on a fixed 3.3 V rail.
+You tune its centre with the capacitors alone: a 3-bit bank for coarse steps and MOS varactors on one control voltage (vctrl) for the fine range.
+The supply is never regulated for tuning.
+
+## Block diagram
+
+```
+ inI --> preamp I (x10) --> biquad1 I --> biquad2 I --> outI
+                              | crossing |   | crossing |
+ inQ --> preamp Q (x10) --> biquad1 Q --> biquad2 Q --> outQ
+
+ bank[2:0] --> bank drivers --> group switches of every capacitor bank
+ vctrl ------> varactor wells of all eight integrators
+ cmref <------ trip-point reference (input common mode, hold level of idle capacitor groups)
+```
+
+The pre-amplifier carries the gain, 10 input units against one diode-connected load.
+The biquads follow the 0.1 dB Chebyshev low-pass with a 1.2 MHz ripple edge (poles at 0.9471 MHz, Q 0.6188, and 1.3839 MHz, Q 2.1829), shifted to 2.5 MHz by the crossing transconductors between I and Q.
+Every integrator node carries 3 fixed capacitor units (2.5 at the output, where the rated load adds the rest) and 1, 2 and 4 switched units.
+A capacitor unit is half MIM and half MOS varactor, about 0.74 pF differential at tt.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inip, inin | input | I differential input, common mode at cmref |
+| inqp, inqn | input | Q differential input, same conditions |
+| outip, outin | output | I differential output |
+| outqp, outqn | output | Q differential output |
+| vctrl | input | varactor control voltage |
+| bank0, bank1, bank2 | input | coarse tuning code, binary, bank0 the least significant bit |
+| cmref | output | trip-point reference, about 1.19 V at tt; bias the driving stage's output common mode to it |
+| vdd, vss | supply | supply and ground |
+
+The signal side is the input where Q lags I by 90 degrees (I = cos, Q = sin).
+Swapping I and Q exchanges the signal and the image side.
+
+## Operating conditions
+
+| Condition | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 3.135 | 3.3 | 3.465 | V |
+| Temperature | -40 | 27 | 85 | C |
+| vctrl | 0.3 | | 3.0 | V |
+| vctrl source resistance | | 10 | | kOhm |
+| Source resistance of each input pin | | 1 | | kOhm |
+| Load on each output pin | | 0.5 | | pF |
+| Bank pin levels | 0 | | vdd | V |
+| Bank pin edges | | 2 | | ns |
+
+Every figure of this datasheet was simulated with these sources and loads.
+Keep vctrl at or above 0.3 V, because the varactor wells forward-bias below it.
+
+## Tuning
+
+The centre frequency follows gm / C, and gm moves with process, supply and temperature, so every die needs its own code and vctrl.
+The filter has no tuning loop of its own: an on-chip master loop, or a calibration at start-up, sets the bank pins and vctrl.
+The benches tune as such a loop would: one response at code 2 and vctrl = vdd / 2, then the code that brackets 2.5 MHz, then a bisection of vctrl within 0.3 to 3.0 V.
+The centre is the mean of the two -3 dB frequencies of the signal-side response.
+
+![Tuning map](tuning_map.png)
+
+The tuning map (tt, extracted first biquad, `make curves`, 2026-12-23) shows the centre against vctrl for every code.
+A higher vctrl lowers the varactor capacitance and raises the centre, and a higher code lowers it.
+Each code covers at least 1.29 times in frequency over the vctrl range, which is the largest step between codes, so the ranges of adjacent codes overlap and every centre from 0.95 to 3.83 MHz can be reached at tt.
+You can change the code under power: the function bench switches the bank after start-up and the filter settles.
+
+The table gives the code and vctrl that the tuning search chose at each tuning point, with the gain and passband ripple there (CI run of 2026-12-23, extracted first biquad).
+The slow corner runs at 3.135 V with the MIM at +10 %, the fast corner at 3.465 V with the MIM at -10 %.
+
+| Process | Temperature | Code | vctrl | Gain at 2.5 MHz | Ripple, 1.3 to 3.7 MHz |
+|---|---|---|---|---|---|
+| tt, 3.3 V | -40 C | 3 | 2.18 V | 11.36 dB | 0.86 dB |
+| tt, 3.3 V | 27 C | 1 | 1.37 V | 10.99 dB | 1.38 dB |
+| tt, 3.3 V | 85 C | 0 | 0.86 V | 10.57 dB | 2.15 dB |
+| slow | -40 C | 1 | 1.40 V | 11.11 dB | 1.43 dB |
+| slow | 27 C | 0 | 1.10 V | 10.68 dB | 2.21 dB |
+| slow | 85 C | 0 | 2.22 V | 10.19 dB | 2.05 dB |
+| fast | -40 C | 4 | 1.63 V | 11.51 dB | 0.69 dB |
+| fast | 27 C | 3 | 2.38 V | 11.19 dB | 0.85 dB |
+| fast | 85 C | 1 | 1.35 V | 10.81 dB | 1.30 dB |
+
+A slow die at 85 C and 3.135 V needs code 0, and a fast die at -40 C and 3.465 V about code 4, so codes 5 to 7 are margin.
+
+## Performance
+
+The corners are tt (3.3 V, 27 C), slow_cold (slow process, 3.135 V, -40 C, MIM +10 %) and fast_hot (fast process, 3.465 V, 85 C, MIM -10 %).
+Every figure comes from one CI run (`.ci/run` in a fresh clone with an empty HOME, 2026-12-23, which runs `signoff run signoff/complex_filter.toml` and `signoff run signoff/biquad1.toml`).
+The source column says what was simulated: "extracted" is the extracted first biquad with the rest of the filter as schematic (transistors with junction areas and estimated wire loads), and "model" is the real-number model with parameters from that run's block simulations.
+Each figure is taken after the tuning search, at the corner's own supply and temperature.
+
+| Figure | tt | slow_cold | fast_hot | Limit | Source |
+|---|---|---|---|---|---|
+| Bank code, vctrl | 1, 1.37 V | 1, 1.40 V | 1, 1.35 V | | extracted |
+| Centre error after tuning | 0.12 % | 0.05 % | 0.13 % | 3 % max | extracted |
+| Lower and upper -3 dB edges | 1.024, 3.970 MHz | 1.025, 3.972 MHz | 1.024, 3.969 MHz | | extracted |
+| Passband ripple, 1.3 to 3.7 MHz | 1.38 dB | 1.43 dB | 1.30 dB | goal 1 dB | extracted |
+| Gain at 2.5 MHz | 10.99 dB | 11.11 dB | 10.81 dB | 8.5 to 11.5 dB | extracted |
+| Image rejection at -2.5 MHz, no mismatch | 50.3 dB | 50.3 dB | 50.3 dB | | extracted |
+| Image rejection, worst of 8 fixed-seed mismatch samples | 33.4 dB | 32.8 dB | 33.8 dB | 30 dB min (40 dB stretch) | extracted |
+| Attenuation at 7.5 MHz | 56.1 dB | 56.0 dB | 56.2 dB | 30 dB min | extracted |
+| Input-referred noise, 1.3 to 3.7 MHz | 65.6 uVrms | 56.3 uVrms | 73.8 uVrms | 80 uVrms max | extracted |
+| Input-referred noise at 85 C and 3.135 V | 87.7 uVrms | 94.1 uVrms | 80.8 uVrms | 80 uVrms max, unmet | extracted |
+| IM3, two tones of 15 mV at 2.2 and 2.8 MHz | -45.4 dBc | -42.4 dBc | -48.7 dBc | -35 dBc max | extracted |
+| Smallest fine tuning ratio over the codes | 1.324 | 1.305 | 1.343 | 1.29 min | extracted |
+| Supply power | 7.40 mW | | | 7.5 mW max (tt) | extracted |
+| Gain and rejection from a supply ramp, in the time domain | 10.92 dB, 50.0 dB | 50.2 dB | 50.1 dB | 8.5 to 11.5 dB, 30 dB min | extracted |
+| Common-mode settling, preamp, biquad1, biquad2 | 8.9, 35.8, 35.5 ns | 8.5, 33.0, 34.0 ns | 9.2, 37.2, 37.4 ns | 500 ns max | extracted |
+| Common-mode overshoot | 2.7 % | 2.4 % | 2.9 % | 20 % max | extracted |
+| Start-up after a 1 us supply ramp | 5.5 us | 5.3 us | 5.7 us | 10 us max | extracted |
+| Start-up at 85 C and 3.135 V | 6.8 us | 5.9 us | 4.8 us | 10 us max | extracted |
+| Differential output offset, worst of 8 samples | 7.5 mV | | | 10 mV (stretch) | extracted |
+| Model gain at 2.5 MHz, same code and vctrl | 11.03 dB | 11.15 dB | 10.85 dB | 8.5 to 11.5 dB | model |
+| Model against transistors | 0.039 dB | 0.038 dB | 0.040 dB | 0.5 dB max | model |
+| Model gain change when the step is halved | 0.00007 dB | 0.00008 dB | 0.00005 dB | | model |
+
+The drawn first biquad also passes its own configuration (signoff/biquad1.toml): zero DRC errors, an LVS match of 1240 devices and 18 ports, and its centre within 0.15 % of 2.5 MHz on its own at -40, 27 and 85 C at every corner.
+The tuning row holds at all nine tuning points with a worst error of 0.16 % (slow process, 85 C), and the gain row at the three corners; the fast die at -40 C reads 11.51 dB, a point that the gain row does not judge.
+
+## Curves
+
+![Complex response](response.png)
+
+The complex response of the I path after tuning at each corner (`make curves`, 2026-12-23; transistors with the extracted first biquad).
+Negative frequencies are the image side.
+
+![Noise density](noise_density.png)
+
+The input-referred noise density per input pair at tt from the same runs.
+Its square, integrated from 1.3 to 3.7 MHz, gives 65.5 uVrms, with 35.5 nV/rtHz at 2.5 MHz.
+
+![IM3 against amplitude](im3.png)
+
+IM3 of two signal-side tones at 2.2 and 2.8 MHz against the amplitude of each tone, from the model with each corner's parameters (`make records`, 2026-12-23; doc/records.md).
+IM3 rises by 2 dB per dB of tone level, and the extrapolated input IIP3 is 234 mV (tt), 178 mV (slow_cold) and 300 mV (fast_hot) differential peak per tone.
+At 15 mV the model reads -47.6, -42.8 and -51.9 dBc against -45.4, -42.4 and -48.6 dBc on the transistors, so expect the model to read up to 3 dB optimistic.
+Keep each tone under about 20 mV at the input to hold IM3 under -35 dBc at the slow corner.
+
+![Drawn core](biquad1_layout.png)
+
+The drawn first biquad, 402.5 x 287.9 um (0.116 mm2): 58 transconductor units, 40 capacitor units and 28 group switches of both paths, I and Q interleaved, with dummy tiles at the row ends.
+
+## Sensitivity and blockers
+
+These figures come from the model with each corner's parameters (`make records`, 2026-12-23; doc/records.md).
+
+| Figure | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| Centre shift per mV of vctrl | +627 Hz | +648 Hz | +632 Hz | model |
+| Centre shift per mV of vdd | +1063 Hz | +1395 Hz | +846 Hz | model |
+| Sidebands of a 10 mV, 100 kHz ripple on vctrl | -43.1 dBc | -42.8 dBc | -43.0 dBc | model |
+| Sidebands of a 10 mV, 100 kHz ripple on vdd | -38.3 dBc | -36.0 dBc | -40.3 dBc | model |
+| SFDR, wanted tone of 5 mV at +2.0 MHz, 15 mV blocker at -7.5 MHz | 80.3 dB | 74.8 dB | 85.2 dB | model |
+| SFDR, same, 15 mV blocker at -2.5 MHz with the worst sample's imbalance | 24.0 dB | 24.0 dB | 23.9 dB | model |
+
+The centre moves with vdd because gm does, and the filter has no supply rejection of its own, so filter the supply and vctrl of a die that the tuning loop does not follow continuously.
+The sidebands are the larger of the two at 2.4 and 2.6 MHz.
+The image blocker leaks onto +2.5 MHz by the image rejection of the die, so its SFDR is set by mismatch: the model carries the input imbalance (3.9 % and 0.97 degrees) that reproduces the 32.8 dB of the worst of the 8 transistor samples at slow_cold.
+A blocker at +7.5 MHz leaves no line above the floor of the measurement (SFDR above 110 dB at 50 mV).
+
+## Model
+
+model/complex_filter.sv is a real-number model of the filter for system simulation, with its parameters taken from block simulations at each corner.
+doc/model.md tells you how to make its parameter file and run it, and doc/records.md keeps the long records made with it (blocker SFDR, centre sensitivity to vctrl and vdd ripple, IM3 against amplitude).
+
+## Limits
+
+These figures are not met, and signoff/pending lists each with its reason:
+
+- Noise at 85 C and 3.135 V is 80.8 to 94.1 uVrms against 80 uVrms. Noise, IM3 and power trade through the one unit, and three recorded attempts did not close it (doc/attempts).
+- Image rejection under mismatch is at least 32.8 dB, which meets the 30 dB row but not the 40 dB stretch goal. The residual output conductance of the preamp's input array sets it (doc/design_notes.md).
+- The passband ripple reaches 2.2 dB against a goal of 1 dB, from the integer transconductance ratios and the extracted wiring.
+- The wiring of the drawn core (733 to 831 fF per integrator node, p to n differences up to 20 fF) is above its budgets. The second biquad carries the same values as estimates, and every figure above includes them.
+
+The records too long for CI, made with the model (blocker SFDR, centre sensitivity to vctrl and vdd, IM3 against amplitude), are in doc/records.md.
