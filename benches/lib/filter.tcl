@@ -281,10 +281,13 @@ proc filter::ac_inputs {path} {
 
 # Complex response
 
+# The AC decks use KLU, which solves this netlist about a third faster than the default; the noise decks must not, because KLU breaks .noise.
+
 # Two AC runs, I alone and Q alone, give the response to any complex input by superposition.
 proc filter::response {name code vctrl fstart fstop points args} {
     set body [fixture -code $code -vctrl $vctrl -inputs [ac_inputs i] {*}$args]
     append body "\n" [string map [list @FSTART $fstart @FSTOP $fstop @POINTS $points] {
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -335,6 +338,7 @@ proc filter::centre_plus {name code vctrl fstart fstop points args} {
     set inputs {ip {dc 0 ac 0.5 0} in {dc 0 ac 0.5 180} qp {dc 0 ac 0.5 -90} qn {dc 0 ac 0.5 90}}
     set body [fixture -code $code -vctrl $vctrl -inputs $inputs {*}$args]
     append body "\n" [string map [list @FSTART $fstart @FSTOP $fstop @POINTS $points @P [lindex $probe 0] @N [lindex $probe 1]] {
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -359,7 +363,7 @@ proc filter::centres_plus {name settings fstart fstop points} {
     lassign [lindex $settings 0] code vctrl
     set body [fixture -code $code -vctrl $vctrl -inputs $inputs]
     set vdd [vdd]
-    set lines [list .control "set wr_singlescale" "set wr_vecnames"]
+    set lines [list ".options klu" .control "set wr_singlescale" "set wr_vecnames"]
     set index 0
     foreach setting $settings {
         lassign $setting code vctrl
