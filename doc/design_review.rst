@@ -117,7 +117,7 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
    * - R21
      - A first-order integration step would use most of the agreement limit.
      - medium
-     - The model takes a Heun step of 1 ns. The model bench runs it again at 0.5 ns and prints the change: 0.00007 dB at tt, 0.00008 dB at slow_cold and 0.00005 dB at fast_hot in the first runs of the bench, and 0.0006 dB with the cross-pair fault.
+     - The model takes a Heun step of 1 ns. The model bench runs it again at 0.5 ns and prints the change: 0.00006 dB at tt, 0.00007 dB at slow_cold and 0.00004 dB at fast_hot in the CI run of 2026-12-23, and 0.0006 dB at tt with the cross-pair fault.
      - step_change_db of the model bench at every corner
    * - R22
      - The model could not make two of its records: its parameters came from one supply, and it had no I to Q imbalance.

@@ -55,8 +55,8 @@ The datasheet (doc/datasheet.md) gives the figures of the same run per corner, e
 | power | 7.5 mW max (tt) | 7.40 mW | tt |
 | function_typical, gain from a supply ramp | 8.5 to 11.5 dB | 10.92 dB | tt |
 | function, rejection from a supply ramp | 30 dB min | 50.0 dB | tt |
-| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 9.1, 37.0, 37.4 ns | fast_hot |
-| common-mode overshoot | 20 % max | 3.0 % | fast_hot |
+| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 9.1, 37.2, 37.4 ns | fast_hot |
+| common-mode overshoot | 20 % max | 3.1 % | fast_hot |
 | start-up after a supply ramp | 10 us max | 5.7 us | fast_hot |
 | biquad1_tuning, the drawn biquad alone | 3 % max | 0.15 % | slow_cold, 85 C |
 | noise_hot (project row), noise at 85 C and 3.135 V | 80 uVrms max | 94.1 uVrms, unmet, out of reach after three attempts | slow_cold, 85 C |
@@ -96,7 +96,7 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 | `make records` | the model's records of IM3 against tone level, centre sensitivity to vctrl and vdd, and blocker SFDR, with the signoff runs that they need, outside CI; it rewrites doc/records.md |
 
 The test command of this project is `make test`, and .ci/run calls it.
-A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the results) took 25.4 minutes (1525 s) of wall time on 8 cores, with a low-priority simulation job running beside it. Expect about four times that on 2 cores.
+A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the results) took 21.7 minutes (1299 s) of wall time on 8 cores of an otherwise idle machine, and 130 minutes of CPU time, so expect about 65 minutes on 2 cores.
 
 ## Layout of the repository
 

@@ -109,14 +109,14 @@ Each figure is taken after the tuning search, at the corner's own supply and tem
 | Smallest fine tuning ratio over the codes | 1.324 | 1.305 | 1.343 | 1.29 min | extracted |
 | Supply power | 7.40 mW | | | 7.5 mW max (tt) | extracted |
 | Gain and rejection from a supply ramp, in the time domain | 10.92 dB, 50.0 dB | 50.2 dB | 50.1 dB | 8.5 to 11.5 dB, 30 dB min | extracted |
-| Common-mode settling, preamp, biquad1, biquad2 | 8.9, 35.8, 35.5 ns | 8.5, 33.0, 34.0 ns | 9.2, 37.2, 37.4 ns | 500 ns max | extracted |
-| Common-mode overshoot | 2.7 % | 2.4 % | 2.9 % | 20 % max | extracted |
+| Common-mode settling, preamp, biquad1, biquad2 | 8.9, 35.3, 36.3 ns | 8.7, 33.6, 33.6 ns | 9.1, 37.2, 37.4 ns | 500 ns max | extracted |
+| Common-mode overshoot | 2.7 % | 2.9 % | 3.1 % | 20 % max | extracted |
 | Start-up after a 1 us supply ramp | 5.5 us | 5.3 us | 5.7 us | 10 us max | extracted |
 | Start-up at 85 C and 3.135 V | 6.8 us | 5.9 us | 4.8 us | 10 us max | extracted |
 | Differential output offset, worst of 8 samples | 7.5 mV | | | 10 mV (stretch) | extracted |
 | Model gain at 2.5 MHz, same code and vctrl | 11.03 dB | 11.15 dB | 10.85 dB | 8.5 to 11.5 dB | model |
 | Model against transistors | 0.039 dB | 0.038 dB | 0.040 dB | 0.5 dB max | model |
-| Model gain change when the step is halved | 0.00007 dB | 0.00008 dB | 0.00005 dB | | model |
+| Model gain change when the step is halved | 0.00006 dB | 0.00007 dB | 0.00004 dB | | model |
 
 The drawn first biquad also passes its own configuration (signoff/biquad1.toml): zero DRC errors, an LVS match of 1240 devices and 18 ports, and its centre within 0.15 % of 2.5 MHz on its own at -40, 27 and 85 C at every corner.
 The tuning row holds at all nine tuning points with a worst error of 0.16 % (slow process, 85 C), and the gain row at the three corners; the fast die at -40 C reads 11.51 dB, a point that the gain row does not judge.
