@@ -1,8 +1,8 @@
 # Real-number model against the transistors
 source [file join [file dirname [file normalize [info script]]] lib filter.tcl]
+source [file join [file dirname [file normalize [info script]]] lib model.tcl]
 
 namespace eval model {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable supply_offsets {-0.05 0.0 0.05}
     variable vctrl_points 28
     variable tone 2.5e6
@@ -256,29 +256,17 @@ proc model::write_parameters {path blocks census} {
 
 # Model runs
 
-proc model::compile {step} {
-    variable root
-    set dir [filter::setting DIR]
-    set image [file join $dir model_step$step.vvp]
-    exec iverilog -g2012 -Pbench.STEP=$step -o $image \
-        [file join $root model complex_filter.sv] [file join $root model bench.sv] 2>@1
-    return $image
-}
-
 proc model::run {image name parameters code vctrl tones args} {
     variable settle_us
     variable stop_us
     set dir [filter::setting DIR]
     set tone_file [file join $dir $name.tones]
-    set channel [open $tone_file w]
-    puts $channel [join $tones \n]
-    close $channel
+    modelrun::write_tones $tone_file $tones
     set out [file join $dir $name.dat]
     puts "run: model $name"
     exec vvp -n $image +params=$parameters +tones=$tone_file +out=$out +code=$code +vctrl=$vctrl \
         +vdd=[filter::vdd] +start_us=0 +stop_us=[expr {$stop_us + 0.1}] {*}$args > [file join $dir $name.log] 2>@1
-    set table [measure::read_table $out]
-    return [dict create times [measure::column $table time] vi [measure::column $table out_i] vq [measure::column $table out_q]]
+    return [modelrun::outputs $out]
 }
 
 # Gain at the tone, the worse of I and Q
@@ -330,8 +318,9 @@ set transistor_db [measure::worse_of [list \
 
 # Model at the same code and vctrl, and at half the step
 set tone [list "$model::tone $model::tone_peak 1 0"]
-set model_db [model::gain_db [model::run [model::compile 1.0] model_step1 $parameters $code $vctrl $tone]]
-set half_db [model::gain_db [model::run [model::compile 0.5] model_step0.5 $parameters $code $vctrl $tone]]
+set dir [filter::setting DIR]
+set model_db [model::gain_db [model::run [modelrun::compile $dir 1.0] model_step1 $parameters $code $vctrl $tone]]
+set half_db [model::gain_db [model::run [modelrun::compile $dir 0.5] model_step0.5 $parameters $code $vctrl $tone]]
 
 # Report
 filter::figure code $code

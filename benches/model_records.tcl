@@ -1,8 +1,7 @@
 # Model records
-source [file join [file dirname [file dirname [file normalize [info script]]]] measure measure.tcl]
+source [file join [file dirname [file normalize [info script]]] lib model.tcl]
 
 namespace eval records {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {tt slow_cold fast_hot}
     variable parallel 3
 
@@ -144,14 +143,6 @@ proc records::load_runs {folder} {
 
 # Model runs
 
-proc records::compile {folder} {
-    variable root
-    set image [file join $folder bench.vvp]
-    puts "records: compiling the model"
-    exec iverilog -g2012 -o $image [file join $root model complex_filter.sv] [file join $root model bench.sv] 2>@1
-    return $image
-}
-
 # Tone line for the bench: a negative frequency is an image-side tone
 proc records::tone {frequency peak {degrees 0.0}} {
     set side [expr {$frequency < 0 ? -1 : 1}]
@@ -198,9 +189,7 @@ proc records::launch {job} {
     set name [dict get $job name]
     set settings [dict get $runs [dict get $job corner]]
     set tone_file [file join $folder $name.tones]
-    set channel [open $tone_file w]
-    puts $channel [join [dict get $job tones] \n]
-    close $channel
+    modelrun::write_tones $tone_file [dict get $job tones]
     set out [file join $folder $name.dat]
 
     # Let the job's plusargs replace the corner's, because the bench reads the first of a name.
@@ -246,10 +235,7 @@ proc records::collect {pipe job out text} {
     } elseif {[regexp -nocase -line {^.*(fatal|error).*$} $text line]} {
         lappend failures "$name: $line"
     } elseif {[catch {
-        set table [measure::read_table $out]
-        set outputs [dict create times [measure::column $table time] vi [measure::column $table out_i] \
-                         vq [measure::column $table out_q]]
-        dict set results $name [{*}[dict get $job measure] $outputs]
+        dict set results $name [{*}[dict get $job measure] [modelrun::outputs $out]]
     } message]} {
         lappend failures "$name: $message"
     } else {
@@ -262,7 +248,7 @@ proc records::collect {pipe job out text} {
 
 proc records::amplitude {outputs frequency start stop} {
     return [measure::cabs [measure::complex_amplitude [dict get $outputs times] [dict get $outputs vi] \
-                               [dict get $outputs vq] [expr {double($frequency)}] $start $stop]]
+                               [dict get $outputs vq] $frequency $start $stop]]
 }
 
 proc records::measure_im3 {outputs} {
@@ -851,7 +837,8 @@ set started [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set records::runs [records::load_runs $runs_folder]
 set records::folder [file join $runs_folder model_runs]
 file mkdir $records::folder
-set records::image [records::compile $records::folder]
+puts "records: compiling the model"
+set records::image [modelrun::compile $records::folder 1.0]
 
 # Run every record
 set jobs [concat [records::im3_jobs] [records::sensitivity_jobs] [records::sfdr_jobs] [records::rejection_jobs]]
