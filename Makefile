@@ -38,7 +38,7 @@ build/layout/biquad1.schematic.spice: $(foreach cell,$(CORE_CELLS),circuit/$(cel
 	mkdir -p build/layout
 	cat $^ > $@
 
-build/layout/biquad1.spice: build/layout/biquad1.gds build/layout/biquad1.schematic.spice layout/extract.tcl
+build/layout/biquad1.spice: build/layout/biquad1.gds build/layout/biquad1.schematic.spice layout/extract.tcl layout/ext_devices.tcl
 	tclsh layout/extract.tcl build/layout/biquad1.gds biquad1 build/layout/biquad1.schematic.spice $@ build/layout/extract
 
 # Pictures for the documents: the drawn core, then the datasheet curves

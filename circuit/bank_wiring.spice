@@ -1,14 +1,14 @@
 * Estimated wiring of a capacitor bank
 .subckt bank_wiring g0p g0n g1p g1n g2p g2n vss
 
-* group nets as the drawn first biquad extracts them, tile plates and tracks
-cw_g0p g0p vss 101f
-cw_g0n g0n vss 104f
-cw_g0 g0p g0n 89f
-cw_g1p g1p vss 164f
-cw_g1n g1n vss 172f
-cw_g1 g1p g1n 151f
-cw_g2p g2p vss 271f
-cw_g2n g2n vss 287f
-cw_g2 g2p g2n 253f
+* group nets as the drawn first biquad extracts them, device cells left out: tile plates and tracks
+cw_g0p g0p vss 59f
+cw_g0n g0n vss 62f
+cw_g0 g0p g0n 59f
+cw_g1p g1p vss 83f
+cw_g1n g1n vss 90f
+cw_g1 g1p g1n 91f
+cw_g2p g2p vss 115f
+cw_g2n g2n vss 130f
+cw_g2 g2p g2n 134f
 .ends bank_wiring

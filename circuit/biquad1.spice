@@ -2,7 +2,7 @@
 .subckt biquad1 inip inin inqp inqn outip outin outqp outqn vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss
 
 * I input, n1 = 2
-* Gain 2/3 here and 3/5 in biquad2 keeps the inner swing low for IM3; the preamp gives 9.
+* Gain 2/3 here and 3/5 in biquad2 keeps the inner swing low for IM3; the preamp gives 10.
 xini_1 inip inin v1ip v1in vdd vss gm_unit
 xini_2 inip inin v1ip v1in vdd vss gm_unit
 

@@ -95,20 +95,20 @@ xc2q outqp outqn c2q_g0p c2q_g0n c2q_g1p c2q_g1n c2q_g2p c2q_g2n vctrl sel0 sel1
 xf1q v1qp v1qn vctrl vss cap_unit
 xf2q outqp outqn vctrl vss cap_half
 
-* wire load as the drawn first biquad extracts it: nodes with their fixed tiles, then the bank groups
-* The output node carries half a tile less, for its half unit.
-cw_v1ip v1ip vss 447f
-cw_v1in v1in vss 483f
-cw_v1i v1ip v1in 345f
-cw_v1qp v1qp vss 447f
-cw_v1qn v1qn vss 483f
-cw_v1q v1qp v1qn 345f
-cw_outip outip vss 373f
-cw_outin outin vss 414f
-cw_outi outip outin 281f
-cw_outqp outqp vss 373f
-cw_outqn outqn vss 414f
-cw_outq outqp outqn 281f
+* wire load as the drawn first biquad extracts it, device cells left out: nodes with their fixed tiles, then the bank groups
+* The output node carries half a capacitor tile less (19 fF to ground, 11 fF between p and n), for its half unit.
+cw_v1ip v1ip vss 230f
+cw_v1in v1in vss 245f
+cw_v1i v1ip v1in 255f
+cw_v1qp v1qp vss 230f
+cw_v1qn v1qn vss 245f
+cw_v1q v1qp v1qn 255f
+cw_outip outip vss 214f
+cw_outin outin vss 228f
+cw_outi outip outin 213f
+cw_outqp outqp vss 214f
+cw_outqn outqn vss 228f
+cw_outq outqp outqn 213f
 xw1i c1i_g0p c1i_g0n c1i_g1p c1i_g1n c1i_g2p c1i_g2n vss bank_wiring
 xw2i c2i_g0p c2i_g0n c2i_g1p c2i_g1n c2i_g2p c2i_g2n vss bank_wiring
 xw1q c1q_g0p c1q_g0n c1q_g1p c1q_g1n c1q_g2p c1q_g2n vss bank_wiring

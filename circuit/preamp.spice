@@ -17,7 +17,7 @@ xin_10 inp inn outp outn vdd vss gm_unit
 * diode load, one unit: gain 10
 xload_1 outp outn outn outp vdd vss gm_unit
 
-* wire load: 8 fF of output bars in each of the eleven units, as the drawn tiles extract, and about 20 fF of track
-cwp outp vss 110f
-cwn outn vss 110f
+* wire load: 4.7 fF of output bars in each of the eleven units, as a drawn gm tile extracts alone, and about 20 fF of track
+cwp outp vss 72f
+cwn outn vss 72f
 .ends preamp

@@ -1,5 +1,7 @@
 # Extracted netlist of a drawn IHP block
 
+source [file join [file dirname [file normalize [info script]]] ext_devices.tcl]
+
 proc fail {message} {
     puts stderr "extract: FAIL: $message"
     exit 1
@@ -77,6 +79,7 @@ proc label {net} {
 
 if {[llength $argv] != 5} { fail "usage: tclsh extract.tcl GDS TOPCELL SCHEMATIC OUT RUNDIR" }
 lassign $argv gds top schematic out rundir
+set flat ${top}_wiring
 set started [clock milliseconds]
 foreach path [list $gds $schematic] {
     if {![file isfile $path]} { fail "missing file $path" }
@@ -167,28 +170,50 @@ set grounds [lsort -unique [lmap node $ties {net $node}]]
 if {[llength $grounds] == 1} { set ground [lindex $grounds 0] }
 say "[llength $kept] devices, [llength [lsort -unique [dict values $names]]] nets, [llength $ties] substrate ties to [join $grounds {, }]"
 
-# Extract the wiring capacitance with Magic
-set flat ${top}_flat
+# Extract the core with Magic, each cell on its own
 set script [open $rundir/magic/extract.tcl w]
 puts $script "drc off
 gds readonly true
 gds read $gds
 load $top
-select top cell
-flatten $flat
-load $flat
 extract no resistance
 extract all
-ext2spice cthresh 0
-ext2spice format ngspice
-ext2spice
 quit -noprompt"
 close $script
 cd $rundir/magic
-file delete -force $flat.ext $flat.spice
-run "extracting the wiring capacitance of $top with Magic" $rundir/magic/extract.log magic -dnull -noconsole -rcfile $tech/magic/ihp-sg13g2.magicrc extract.tcl
+file delete -force {*}[glob -nocomplain *.ext *.spice]
+run "extracting $top with Magic" $rundir/magic/extract.log magic -dnull -noconsole -rcfile $tech/magic/ihp-sg13g2.magicrc extract.tcl
+
+# Check Magic's devices against the deck's, a kit varactor cell counting as one varactor
+set deckCounts [dict create]
+foreach device $kept { dict incr deckCounts [lindex $device 2] }
+if {[catch {ext_devices::count $rundir/magic $top} magicCounts]} { fail $magicCounts }
+if {[catch {ext_devices::compare $magicCounts $deckCounts} message]} { fail $message }
+say "Magic finds the deck's devices: [join [lmap {model number} $magicCounts {list $number $model}] {, }]"
+
+# Keep only the wiring: the device models carry what lies inside the kit's device cells
+set stripped [ext_devices::strip $rundir/magic]
+dict for {cell femto} $stripped {
+    if {$femto > 0} { say [format "  left out inside %-12s %8.3f fF a cell" $cell $femto] }
+}
+set script [open $rundir/magic/spice.tcl w]
+puts $script "drc off
+gds readonly true
+gds read $gds
+load $top
+ext2spice cthresh 0
+ext2spice format ngspice
+ext2spice -o $flat.spice
+quit -noprompt"
+close $script
+run "writing the wiring capacitance of $top with Magic" $rundir/magic/spice.log magic -dnull -noconsole -rcfile $tech/magic/ihp-sg13g2.magicrc spice.tcl
+
+# Count the coupling that ext2spice cannot place, onto the varactors' well diffusion
+set log [open $rundir/magic/spice.log]
+set unplaced [regexp -all {no such node} [read $log]]
+close $log
 set substrate ""
-foreach card [cards $flat.ext] {
+foreach card [cards $top.ext] {
     regexp {^substrate "([^"]+)"} $card -> substrate
 }
 
@@ -258,10 +283,25 @@ foreach capacitor $capacitors {
 puts $file ".ends $top"
 close $file
 
-# Report the capacitance per net
+# Report the wiring of every differential net pair: each side in all, between the sides, and the p to n difference
+set between {}
+foreach capacitor $capacitors {
+    lassign $capacitor first second femto
+    dict set between [lsort [list $first $second]] [expr {([dict exists $between [lsort [list $first $second]]] ? [dict get $between [lsort [list $first $second]]] : 0) + $femto}]
+}
+proc wiring {net} {
+    global perNet
+    return [expr {[dict exists $perNet $net] ? [dict get $perNet $net] : 0.0}]
+}
+say [format "  %-10s %10s %10s %10s %10s" pair p n "p to n" "p - n"]
 foreach net [lsort [dict keys $perNet]] {
-    if {[regexp {^int\d+$} $net]} continue
-    say [format "  %-12s %10.3f fF" $net [dict get $perNet $net]]
+    if {![regexp {^(.+)p$} $net -> base] || ![dict exists $perNet ${base}n]} continue
+    set pair [lsort [list $net ${base}n]]
+    set mutual [expr {[dict exists $between $pair] ? [dict get $between $pair] : 0.0}]
+    say [format "  %-10s %10.1f %10.1f %10.1f %10.1f fF" $base [wiring $net] [wiring ${base}n] $mutual [expr {[wiring $net] - [wiring ${base}n]}]]
+}
+foreach net {vctrl ref sel0 sel1 sel2 selb0 selb1 selb2 vdd vss} {
+    say [format "  %-10s %10.1f fF" $net [wiring $net]]
 }
 say [format "done in %.1f s: %s with %d devices, %d capacitors, %.3f fF of wiring" \
     [expr {([clock milliseconds] - $started) / 1000.0}] $out [llength $kept] [llength $capacitors] $total]

@@ -351,6 +351,30 @@ proc measure::worst_ripple_db {freqs HIplus HQplus f1 f2} {
     return [tcl::mathfunc::max [ripple_db $freqs $HIplus $f1 $f2] [ripple_db $freqs $HQplus $f1 $f2]]
 }
 
+# Low-pass corner: the first frequency where the gain falls 3 dB below its value at the first point,
+# interpolated in log frequency and dB
+proc measure::lowpass_corner {freqs mags} {
+    require_ascending $freqs "corner frequencies"
+    require_reals $mags "corner magnitudes"
+    require_same_length $freqs $mags "corner magnitudes"
+    if {[lindex $freqs 0] <= 0.0} {
+        error "measure: corner frequencies must be positive"
+    }
+    set limit [expr {[db [lindex $mags 0]] - 10.0 * log10(2.0)}]
+    set previous_f [lindex $freqs 0]
+    set previous_g [db [lindex $mags 0]]
+    foreach f [lrange $freqs 1 end] magnitude [lrange $mags 1 end] {
+        set gain [db $magnitude]
+        if {$gain <= $limit} {
+            set share [expr {($previous_g - $limit) / ($previous_g - $gain)}]
+            return [expr {exp(log($previous_f) + $share * (log($f) - log($previous_f)))}]
+        }
+        set previous_f $f
+        set previous_g $gain
+    }
+    error "measure: the response stays within 3 dB of its first point up to $previous_f Hz"
+}
+
 # Mean and sample standard deviation of a list of figures
 proc measure::statistics {values} {
     require_reals $values "statistics values"

@@ -111,6 +111,18 @@ namespace eval test_measure {
     check_error ripple_empty_band {measure::ripple_db $freqs $HIplus 3.7e6 1.3e6}
     check_error ripple_garbled {measure::ripple_db $freqs [lreplace $HIplus 5 5 {1.0 nan}] 1.3e6 3.7e6}
 
+    # Find the corner of one and of two real poles, gain and bandwidth scaled
+    set logs {}
+    for {set i 0} {$i <= 120} {incr i} { lappend logs [expr {1e4 * pow(10.0, $i / 30.0)}] }
+    set onePole [lmap f $logs {expr {10.0 / sqrt(1.0 + pow($f / 3.2e6, 2))}}]
+    check corner_one_pole {measure::lowpass_corner $logs $onePole} 3.2e6 0.02e6
+    set twoPoles [lmap f $logs {expr {2.0 / (1.0 + pow($f / 6.4e6, 2))}}]
+    check corner_two_poles {measure::lowpass_corner $logs $twoPoles} [expr {6.4e6 * sqrt(sqrt(2.0) - 1.0)}] 0.03e6
+    check_error corner_never {measure::lowpass_corner $logs [lrepeat [llength $logs] 3.0]}
+    check_error corner_garbled {measure::lowpass_corner $logs [lreplace $onePole 4 4 gain]}
+    check_error corner_descending {measure::lowpass_corner [lreverse $logs] $onePole}
+    check_error corner_short {measure::lowpass_corner $logs [lrange $onePole 0 end-1]}
+
     # Check the sample statistics of a mismatch record
     check statistics_mean {dict get [measure::statistics {31.0 35.0 39.0 43.0}] mean} 37.0 1e-9
     check statistics_sigma {dict get [measure::statistics {31.0 35.0 39.0 43.0}] sigma} 5.1640 1e-3

@@ -90,12 +90,13 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 | `make layout` | draws biquad1 into build/layout/biquad1.gds and writes its extracted netlist, build/layout/biquad1.spice |
 | `make curves` | the transistor runs behind the datasheet curves, outside CI, each in its own folder under build/curves/ |
 | `make plots` | runs `make curves` where it is out of date, then redraws doc/biquad1_layout.png (layout/plot.py) and the curve plots (doc/plots.tcl) |
-| `make sim BENCH=name CORNER=tt` | one bench at one corner |
+| `make sim BENCH=name CORNER=tt` | one bench at one corner, on the extracted core |
 | `make sensitivity` | the mismatch sensitivity of image rejection at tt, outside CI |
 | `make mismatch` | the response and offset benches with 40 mismatch samples at each corner, outside CI |
 | `make records` | the model's records of IM3 against tone level, centre sensitivity to vctrl and vdd, and blocker SFDR, with the signoff runs that they need, outside CI; it rewrites doc/records.md |
 
 The test command of this project is `make test`, and .ci/run calls it.
+Every filter bench runs on the extracted core. The `--schematic` option of `signoff sim` serves the block benches alone (gm_unit, cap_unit, cap_switch): the neighbours of the first biquad carry wiring estimates taken from its extraction, so a whole filter with a schematic first biquad does not meet at its section boundaries.
 A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the results) took 21.7 minutes (1299 s) of wall time on 8 cores of an otherwise idle machine, and 130 minutes of CPU time, so expect about 65 minutes on 2 cores.
 
 ## Layout of the repository
