@@ -47,15 +47,17 @@ plots: layout curves
 	tclsh doc/plots.tcl
 
 # Records outside CI
+# The sensitivity bench runs about 30 decks of the filter with the extracted core one after another,
+# near 5 minutes on a free core, so it gets 20.
 RECORDS := build/records.toml
 
 $(RECORDS): Makefile
 	mkdir -p build
-	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "sensitivity"\ncommand = "tclsh benches/sensitivity.tcl"\ncell = "biquad1"\n' > $@
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "sensitivity"\ncommand = "tclsh benches/sensitivity.tcl"\ncell = "biquad1"\nminutes = 20\n' > $@
 	printf '\n[[bench]]\nname = "imbalance"\ncommand = "tclsh benches/imbalance.tcl"\ncell = "biquad1"\n' >> $@
 
 sensitivity: $(RECORDS) layout
-	signoff sim $(RECORDS) sensitivity --corner tt --samples 0 --schematic
+	signoff sim $(RECORDS) sensitivity --corner tt --samples 0
 
 # Each bench and corner keeps its own folder, because a run empties the folder it writes.
 mismatch: layout

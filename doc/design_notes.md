@@ -98,23 +98,37 @@ The ripple has no row of the specification, and the 1 dB goal is listed as open 
 
 ## Mismatch budget
 
-The sensitivity bench (`make sensitivity`, benches/sensitivity.tcl) moves one array of the I path at a time by its own sigma at tt, on the schematic with the nine-unit preamp, and reads the change of the complex image response at 2.5 MHz.
+The sensitivity bench (`make sensitivity`, benches/sensitivity.tcl) moves one array of the I path at a time by its own sigma at tt and reads the change of the complex image response at 2.5 MHz.
+It runs on the extracted first biquad, beside the schematic preamp with ten input units and the schematic second biquad.
 An array of n units moves its gm by sigma_gm / sqrt(n) and its summed residual output conductance by sqrt(n) sigma_gout, with sigma_gm 0.35 % and sigma_gout 0.44 % of a unit's gm (30 samples of the gm_unit bench at tt).
-A capacitor bank moves by sigma_C / sqrt(5.5), with sigma_C 0.07 % (30 samples of the cap_unit bench at tt).
+A capacitor array moves by sigma_C / sqrt(n), with sigma_C 0.07 % (30 samples of the cap_unit bench at tt), where n counts the units switched onto the integrator at the tuned code (five at code 2).
+The unit counts are read from the schematics in circuit/.
+
+In the preamp and the second biquad, an array is moved through a copy of gm_unit with wider signal inverters or a wider cross pair.
+In the extracted first biquad, the devices are moved in place.
+A gm case widens the signal-inverter devices of its array, which are found by gate net, drain net and width (the input array has its gates on inip and inin and its drains on v1ip and v1in).
+The kit's deck writes source and drain in either order, so the drain is taken as the terminal that is not on the bulk's net.
+A residual conductance case widens the cross pairs of n units at the array's output node, because the cross pairs of every unit at that node are in parallel between the same nets.
+A capacitor case scales every MIM and varactor device on the integrator's plates and on its bank's group plates.
+The bench stops with an error when a selection finds another device count than the schematic gives: 4 n for a gm case, four per unit at the node for a residual conductance case, and five per capacitor unit.
+
+The figures below are from `make sensitivity` on the extracted core, run of 2026-12-23, which tuned the filter to code 2 and vctrl 2.112 V.
 
 | Array (I path) | Units | Quantity | Image at one sigma, dB below the signal | Share of the image power |
 |---|---|---|---|---|
-| preamp input | 9 | residual conductance | 44.9 | 79.2 % |
-| preamp load | 1 | residual conductance | 54.5 | 8.7 % |
-| preamp load | 1 | gm | 55.9 | 6.3 % |
-| biquad1 input | 2 | gm | 58.3 | 3.7 % |
-| preamp input | 9 | gm | 64.9 | 0.8 % |
+| preamp input | 10 | residual conductance | 44.8 | 80.6 % |
+| preamp load | 1 | residual conductance | 54.9 | 8.0 % |
+| preamp load | 1 | gm | 56.3 | 5.8 % |
+| biquad1 input | 2 | gm | 58.3 | 3.6 % |
+| preamp input | 10 | gm | 65.4 | 0.7 % |
 | biquad1 crossing x1 | 8 | residual conductance | 69.0 | 0.3 % |
-| every other array of biquad1, its capacitors, biquad2's input | | | 69 to 102 | 1.0 % in all |
+| every other array of biquad1, its capacitors, biquad2's input | | | 70.4 to 101.0 | 1.0 % in all |
 
-Both paths together give 40.9 dB at one sigma, so the worst of 24 samples lands near 32 dB, as the first sign-off run found.
+Both paths together give 40.9 dB at one sigma, with the Q path taken to add as much as the I path, so the worst of 24 samples lands near 32 dB, as the first sign-off run found.
+Without mismatch, the same run places the image 51.8 dB below the signal on the I output.
 The preamp output node holds the residual conductance of every preamp unit against the gm of its one load unit, and nothing averages it.
-Biquad2 and the capacitors do not matter.
+The arrays of the extracted first biquad move the image about as their schematic did, and biquad2 and the capacitors do not matter.
+Only tt was run, and the Q path's arrays were not moved.
 
 ### Mends
 
