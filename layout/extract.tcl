@@ -283,7 +283,8 @@ foreach capacitor $capacitors {
 puts $file ".ends $top"
 close $file
 
-# Report the wiring of every differential net pair: each side in all, between the sides, and the p to n difference
+# Report the wiring of every differential net pair: each side in all, between the sides, and the p to n difference,
+# then the I to Q difference of each side
 set between {}
 foreach capacitor $capacitors {
     lassign $capacitor first second femto
@@ -299,6 +300,12 @@ foreach net [lsort [dict keys $perNet]] {
     set pair [lsort [list $net ${base}n]]
     set mutual [expr {[dict exists $between $pair] ? [dict get $between $pair] : 0.0}]
     say [format "  %-10s %10.1f %10.1f %10.1f %10.1f fF" $base [wiring $net] [wiring ${base}n] $mutual [expr {[wiring $net] - [wiring ${base}n]}]]
+}
+say [format "  %-10s %10s %10s" "I - Q" "p" "n"]
+foreach net [lsort [dict keys $perNet]] {
+    if {![regexp {^(.+)i(_g\d+)?p$} $net -> head tail] || ![dict exists $perNet ${head}q${tail}p]} continue
+    set differences [lmap side {p n} {expr {[wiring ${head}i$tail$side] - [wiring ${head}q$tail$side]}}]
+    say [format "  %-10s %10.1f %10.1f fF" $head$tail {*}$differences]
 }
 foreach net {vctrl ref sel0 sel1 sel2 selb0 selb1 selb2 vdd vss} {
     say [format "  %-10s %10.1f fF" $net [wiring $net]]

@@ -160,24 +160,38 @@ The worst of 120 samples is 0.7 dB above the row's 30 dB, and 9.3 dB below the 4
 
 The first biquad is drawn by layout/biquad1.py and extracted by layout/extract.tcl (`make layout`).
 KLayout has no Tcl binding, so the drawing script is KLayout Python with the kit's PCells.
-It draws three tiles once and places them on a fixed grid, 402.5 by 287.9 um (0.116 mm2):
+It draws three tiles once and places them on a fixed grid, 405.7 by 300.7 um (0.122 mm2):
 
 | Tile | Size | Contents |
 |---|---|---|
 | gm unit | 11.35 x 16.1 um | the twelve devices of gm_unit, the outp half the mirror image of the outn half |
-| capacitor unit | 26.0 x 38.59 um | the two MIM halves, the second turned by 180 degrees, over the three varactors |
-| switch | 17.72 x 13.9 um | the two transmission gates, the p side the mirror image of the n side, and the four hold devices |
+| capacitor unit | 26.0 x 38.59 um | the three varactors, a vss bar outside each of the p and n bars, and the two MIM halves stacked, the upper the mirror image of the lower about the tile's horizontal centre line |
+| switch | 17.72 x 13.9 um, on a 19.5 um slot | the two transmission gates, the p side the mirror image of the n side, the four hold devices, and the bars in the order selb, up, p, ref, n, un, selb |
 
 Every port of a tile is a horizontal Metal2 bar, and a vertical Metal3 strap joins each bar to its track in a channel of Metal2 tracks.
 The two gm rows face the signal channel from both sides, and each capacitor bank pair has its own channel between its switch row and its two capacitor rows.
 The first biquad's capacitor block sits above the gm rows and the second integrator's below, mirror images of each other, so that every riser from the signal channel to a bank channel crosses one gm row and one switch row.
-Vertical lines in the side margins carry the risers, the control nets and the rails, each I line with its Q twin at the mirrored place in the other margin.
+Vertical lines in the side margins carry the risers, the control nets and the rails, each I line with its Q twin at the mirrored place in the other margin and a vss line on each side of every riser pair.
+
+The tracks of each channel and the strap lanes of each tile are written as tables at the top of the script (SIGNAL_TRACKS, BANK_TRACKS, GM_LANES, CAP_LANES, SWITCH_LANES).
+The script checks that no two straps of different nets in one channel come closer than the 0.8 um pitch and stops otherwise.
+Four switch slots span three capacitor tiles (78 um), so the switch lanes take one offset in even slots and another in odd slots to stay clear of the capacitor lanes.
+The unit counts live only in GM_ROWS, CAP_ROWS and SWITCH_ROW.
+The fixed units sit in the capacitor row next to the channel, which keeps the straps of the integrator nodes short.
+
+p and n, and I and Q, see the same wiring by construction:
+
+- Every track pair has a vss track on each side, and two vss tracks part the nodes of the signal channel and the control tracks of a bank channel from its node pairs.
+- A strap spans both tracks of its pair, and a strap to an integrator node spans the I and Q pairs of that node, so that p and n straps, and I and Q straps, have the same length and cross the same tracks. Inside a tile a strap spans all the signal bars.
+- The capacitor straps run in the lane order vss, p, n, vss, right over the tile's own p and n risers, and vctrl has its own lane at the tile edge between two vss lanes. vctrl reaches the varactor wells through a stub at mid-height.
+- Every second gm unit of a path takes both inputs and both outputs swapped, which is the same circuit, so p and n take turns on each bar and lane of the tile.
+- The second integrator's bank channel takes its Q pairs first, the first integrator's its I pairs, and each channel's bank groups are mirrored about the middle of their block.
 
 The I and Q units of every array are interleaved I Q Q I along the row, and so are the capacitor units of every group and the switches.
 Arrays of an even count per path share one centroid exactly.
 An array of an odd count (damping 5, forward 3, feedback 3, the three fixed capacitor units and bit 0) cannot on a grid of whole tiles, and its I and Q centroids lie one tile pitch divided by the count apart.
 Every row ends in a dummy tile whose devices are off on their rails (gm_dummy, cap_dummy and switch_dummy in the schematic).
-Every track pair has a vss shield on each side; doc/failure_track_coupling.md gives the reason.
+doc/failure_track_coupling.md gives the reason for the shield tracks, and doc/failure_shield_reach.md the reason for the shields' full length.
 
 ### Extracted wiring
 
@@ -189,7 +203,7 @@ layout/extract.tcl counts Magic's devices cell by cell (a varactor cell counts a
 ext2spice cannot name the varactors' well diffusion, so about 14 fF of coupling onto it, over the whole core, is dropped.
 
 `make layout` prints the wiring of every net pair.
-The first extraction kept every capacitor of a flat Magic run; the corrected one is `make layout` of this revision.
+The first extraction kept every capacitor of a flat Magic run; the corrected one is `make layout` of the drawing before the symmetric redraw.
 
 | Net (I, Q) | p, flat run | n, flat run | p, corrected | n, corrected | p to n, corrected |
 |---|---|---|---|---|---|
@@ -201,17 +215,19 @@ The first extraction kept every capacitor of a flat Magic run; the corrected one
 | bank group of four units | 525 fF | 541 fF | 246 to 251 fF | 263 to 265 fF | 133 to 136 fF |
 
 Each p and n figure is the whole wiring of that net, the p to n part included.
-The second biquad, which is not drawn, carries these corrected values as its estimates (bank_wiring and its node loads), its output node half a capacitor tile less for its half unit.
+The second biquad, which is not drawn, carries the corrected values as its estimates (bank_wiring and its node loads), its output node half a capacitor tile less for its half unit.
 A gm tile extracted alone gives 4.7 fF on each output bar (8.1 fF before the device cells were left out), so the preamp's output carries 72 fF for the bars of its eleven units and a short track.
+
+`make layout` of the symmetric drawing prints these figures, each the largest of its kind:
 
 | Budget | Value | Extracted | Met |
 |---|---|---|---|
-| Wiring per integrator node | 550 fF | 440 to 501 fF in all, 222 to 256 fF of it between p and n | yes |
-| I and Q difference of a node pair | 4 fF | 10 fF (v1 p), 11 fF (out p), 1 fF (in) | no |
-| p and n difference of a node pair | 4 fF | 21 fF (v1), 21 fF (out), 1 fF (in) | no |
-| Area | 0.15 mm2 | 0.116 mm2 | yes |
-| Layout, DRC, LVS and extraction | 6 minutes on 8 cores | about 1 minute | yes |
+| Wiring per integrator node | 550 fF | 500 to 546 fF in all, 220 to 249 fF of it between p and n | yes |
+| p and n difference of a node pair | 4 fF | 1.2 fF (v1), 3.0 fF (out), 0.2 fF (in), 1.1 fF (bank groups) | yes |
+| I and Q difference of a node pair | 4 fF | 3.9 fF (v1), 3.1 fF (out), 0.4 fF (in), 2.2 fF (bank groups) | yes |
+| Area | 0.15 mm2 | 0.122 mm2 | yes |
+| Layout, DRC, LVS and extraction | 6 minutes on 8 cores | about 1.5 minutes | yes |
 
-With the corrected extraction the typical corner tunes at code 2 again, the fine range at slow_cold is 1.325 against 1.29 (tuning_range bench), and the slow die at 85 C reaches 2.5 MHz at code 0 with vctrl at 1.67 V (response bench).
-The p to n difference comes from the capacitor tile, whose p bar lies beside its vss bar and whose n bar lies beside its vctrl bar.
-The p to n and I to Q budgets are listed as open in signoff/pending.
+The report of `make layout` ends with an I - Q line for every node pair.
+Magic's fringe model makes a net's coupling to vss depend on the nets beyond its shields, so a change that moves no metal of a net can still shift its total by 2 to 5 fF, and the differences above have little margin.
+With this extraction the response bench at tt tunes at code 2 (vctrl 2.12 V) to 2.501 MHz, with 11.1 dB of gain, 50.5 dB of image rejection without mismatch and 0.96 dB of ripple.
