@@ -55,6 +55,7 @@ $(RECORDS): Makefile
 	mkdir -p build
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "sensitivity"\ncommand = "tclsh benches/sensitivity.tcl"\ncell = "biquad1"\nminutes = 20\n' > $@
 	printf '\n[[bench]]\nname = "imbalance"\ncommand = "tclsh benches/imbalance.tcl"\ncell = "biquad1"\n' >> $@
+	printf '\n[[bench]]\nname = "model_blocks"\ncommand = "tclsh benches/model_blocks.tcl"\ncell = ["gm_unit", "cap_unit", "cap_half", "cap_switch"]\n' >> $@
 
 sensitivity: $(RECORDS) layout
 	signoff sim $(RECORDS) sensitivity --corner tt --samples 0
@@ -73,6 +74,9 @@ RECORD_CORNERS := tt slow_cold fast_hot
 MODEL_RUNS := $(foreach corner,$(RECORD_CORNERS),build/records/model.$(corner).done)
 IM3_RUNS := $(foreach corner,$(RECORD_CORNERS),build/records/im3.$(corner).done)
 IMBALANCE_RUN := build/records/imbalance.slow_cold.done
+MONTE_CARLO := build/records/monte_carlo.tt.txt
+
+.PHONY: monte-carlo
 
 # Run one signoff command, then write its command line and finishing time into the stamp.
 # The stamp sits beside the run's folder, because signoff empties the folder that it writes.
@@ -82,7 +86,7 @@ nice -n 10 $(1)
 printf 'command = %s\nfinished = %s\n' '$(1)' "$$(date -u '+%Y-%m-%d %H:%M UTC')" > $@
 endef
 
-build/records/model.%.done: benches/model.tcl benches/lib/filter.tcl model/complex_filter.sv model/bench.sv build/layout/biquad1.spice
+build/records/model.%.done: benches/model.tcl benches/lib/model.tcl benches/lib/filter.tcl model/complex_filter.sv model/bench.sv build/layout/biquad1.spice
 	mkdir -p build/records
 	$(call record_run,signoff sim $(CONFIG) model --corner $* --out build/records/model.$* -j 1)
 
@@ -90,12 +94,26 @@ build/records/im3.%.done: benches/im3.tcl benches/lib/filter.tcl build/layout/bi
 	mkdir -p build/records
 	$(call record_run,signoff sim $(CONFIG) im3 --corner $* --out build/records/im3.$* -j 1)
 
-# The eight samples share three cores, so this run waits for the others under make -j3.
-$(IMBALANCE_RUN): benches/imbalance.tcl benches/lib/filter.tcl build/layout/biquad1.spice | $(RECORDS) $(MODEL_RUNS) $(IM3_RUNS)
+# The eight samples share two cores, so run the records with make -j2 at most.
+$(IMBALANCE_RUN): benches/imbalance.tcl benches/lib/filter.tcl build/layout/biquad1.spice | $(RECORDS)
 	mkdir -p build/records
-	$(call record_run,signoff sim $(RECORDS) imbalance --corner slow_cold --samples 8 --out build/records/imbalance.slow_cold -j 3)
+	$(call record_run,signoff sim $(RECORDS) imbalance --corner slow_cold --samples 8 --out build/records/imbalance.slow_cold -j 2)
 
-records: $(MODEL_RUNS) $(IM3_RUNS) $(IMBALANCE_RUN) benches/model_records.tcl
+# Model Monte Carlo at tt: block spreads, the transistor samples it is compared with, then the model runs
+build/records/blocks.tt.done: benches/model_blocks.tcl benches/lib/model.tcl benches/lib/filter.tcl | $(RECORDS)
+	mkdir -p build/records
+	$(call record_run,signoff sim $(RECORDS) model_blocks --corner tt --samples 100 --out build/records/blocks.tt -j 1)
+
+build/records/response.tt.done: benches/response.tcl benches/lib/filter.tcl build/layout/biquad1.spice
+	mkdir -p build/records
+	$(call record_run,signoff sim $(CONFIG) response --corner tt --samples 8 --out build/records/response.tt -j 2)
+
+$(MONTE_CARLO): build/records/model.tt.done build/records/blocks.tt.done build/records/response.tt.done benches/model_monte_carlo.tcl benches/lib/model.tcl
+	nice -n 10 tclsh benches/model_monte_carlo.tcl build/records tt $@
+
+monte-carlo: $(MONTE_CARLO)
+
+records: $(MODEL_RUNS) $(IM3_RUNS) $(IMBALANCE_RUN) $(MONTE_CARLO) benches/model_records.tcl
 	nice -n 10 tclsh benches/model_records.tcl build/records doc/records.md
 
 # Datasheet curves from the transistors, outside CI

@@ -26,6 +26,8 @@ set pi [expr {acos(-1.0)}]
 
 # Find the input imbalance k = 1 + d that puts the same share r of an image tone onto the signal side.
 # An imbalance at the Q input gives r = (1 - conj(k)) / (1 + k), which solves to d = 2 (|r|^2 - conj(r)) / (1 - |r|^2).
+# The result is fitted to this sample's own leak, so a model run with it reproduces the sample's rejection by
+# construction. Use it as a calibrated impairment, never as a check of the model.
 proc signal_side {responseI responseQ f} {
     lassign [complex_at $::freqs $responseI $f] iRe iIm
     lassign [complex_at $::freqs $responseQ $f] qRe qIm

@@ -1,14 +1,18 @@
 # Real-number model against the transistors
-source [file join [file dirname [file normalize [info script]]] lib filter.tcl]
 source [file join [file dirname [file normalize [info script]]] lib model.tcl]
 
 namespace eval model {
     variable supply_offsets {-0.05 0.0 0.05}
-    variable vctrl_points 28
-    variable tone 2.5e6
     variable tone_peak 1e-3
     variable settle_us 6.0
     variable stop_us 10.0
+
+    # Stop band tone, and the IM3 case of the im3 bench with its reading window (us)
+    variable stop_tone 7.5e6
+    variable stop_window_us 2.0
+    variable im3_tones {2.2e6 2.8e6}
+    variable im3_peak 15e-3
+    variable im3_window_us {4.0 14.0}
 
     # Model nodes: stage, path and the net pair of the flattened filter
     variable nodes {
@@ -22,140 +26,6 @@ namespace eval model {
         2 xb1.c1i 3 xb1.c1q 4 xb1.c2i 5 xb1.c2q
         6 xb2.c1i 7 xb2.c1q 8 xb2.c2i 9 xb2.c2q
     }
-}
-
-# Block simulations
-
-# Unit, group switch and capacitor unit at one supply: transfer sweep, port figures at 2.5 MHz, C over vctrl
-proc model::blocks {index supply} {
-    variable vctrl_points
-    variable tone
-    set body [string map [list @SUPPLY $supply @POINTS $vctrl_points @F $tone] {
-vs vdd 0 dc @SUPPLY
-
-* trip point from a unit with all four pins tied
-xtrip trip trip trip trip vdd 0 gm_unit
-ebias bias 0 trip 0 1
-
-* transfer: differential input about the trip point or a shifted common mode, outputs held at the trip point
-vshift shift bias dc 0
-vdiff diff 0 dc 0 ac 1
-ep gip shift diff 0 0.5
-en gin shift diff 0 -0.5
-vop gop bias 0
-von gon bias 0
-xgm gip gin gop gon vdd 0 gm_unit
-
-* output port driven differentially, inputs held at the trip point
-vdop dop bias dc 0 ac 0.5
-vdon don bias dc 0 ac 0.5 180
-vdip dip bias 0
-vdin din bias 0
-xdm dip din dop don vdd 0 gm_unit
-
-* outputs driven together, inputs at the trip point
-vcmo cmo bias dc 0 ac 1
-xcm bias bias cmo cmo vdd 0 gm_unit
-
-* group switch, on with its group side open, and off with the group side held
-vsp sp bias dc 0 ac 0.5
-vsn sn bias dc 0 ac 0.5 180
-xson sp sn sup sun vdd 0 bias vdd 0 cap_switch
-vfp fp bias dc 0 ac 0.5
-vfn fn bias dc 0 ac 0.5 180
-xsoff fp fn fup fun 0 vdd bias vdd 0 cap_switch
-
-* capacitor unit with its plates at the trip point
-vcp cp bias dc 0 ac 0.5
-vcn cn bias dc 0 ac 0.5 180
-vc vctrl 0 dc 1.65
-xcu cp cn vctrl 0 cap_unit
-
-.control
-set wr_singlescale
-set wr_vecnames
-op
-let trip_v = v(trip)
-wrdata trip.dat trip_v
-
-* sweep the differential input at three input common modes
-dc vdiff -0.3 0.3 0.01
-let current = (i(vop) - i(von))/2
-let common = i(vop) + i(von)
-wrdata transfer.dat current common
-alter vshift dc = 0.05
-dc vdiff -0.3 0.3 0.01
-let current = (i(vop) - i(von))/2
-let common = i(vop) + i(von)
-wrdata transfer_up.dat current common
-alter vshift dc = -0.05
-dc vdiff -0.3 0.3 0.01
-let current = (i(vop) - i(von))/2
-let common = i(vop) + i(von)
-wrdata transfer_down.dat current common
-alter vshift dc = 0
-
-* take the port figures at the signal frequency
-ac lin 1 @F @F
-let gm = real(i(vop) - i(von))/2
-let cm = real(-imag(i(vop) - i(von))/(4*pi*@F))
-let cin = real(imag(i(en) - i(ep))/(4*pi*@F))
-let gout = real(i(vdon) - i(vdop))/2
-let cout = real(imag(i(vdon) - i(vdop))/(4*pi*@F))
-let cr = real(imag(i(vdip) - i(vdin))/(4*pi*@F))
-let switch_on = real(imag(-i(vsp))/(2*pi*@F))
-let switch_off = real(imag(-i(vfp))/(2*pi*@F))
-let gcm = real(-i(vcmo))
-wrdata ports.dat gm cm cin gout cout cr switch_on switch_off gcm
-
-* sweep vctrl, keeping the values in the const plot that every analysis leaves in place
-setplot const
-let cu = vector(@POINTS)
-let k = 0
-while const.k < @POINTS
-  alter vc dc = 0.3 + 0.1*const.k
-  ac lin 1 @F @F
-  let const.cu[const.k] = real(imag(-i(vcp))/(2*pi*@F))
-  let const.k = const.k + 1
-end
-setplot const
-echo $&cu > cu.txt
-.endc}]
-    set dir [filter::run model_blocks$index $body {cap_unit xcu}]
-
-    set result [dict create supply $supply]
-    dict set result trip [lindex [measure::column [filter::table $dir trip.dat] trip_v] 0]
-    # Fit the transfer, and its change with the input common mode
-    foreach file {transfer transfer_up transfer_down} {
-        set table [filter::table $dir $file.dat]
-        set volts [measure::column $table scale]
-        dict set fits $file [measure::odd_cubic_fit $volts [measure::column $table current]]
-        set middle [expr {[llength $volts] / 2}]
-        if {abs([lindex $volts $middle]) > 1e-9} {
-            error "model: $file.dat has no point at zero in its middle"
-        }
-        dict set fits $file.common [lindex [measure::column $table common] $middle]
-        dict set fits $file.k2 [lindex [measure::even_quartic_fit $volts [measure::column $table common]] 0]
-    }
-    lassign [dict get $fits transfer] g1 g3
-    dict set result g1 $g1
-    dict set result g3 $g3
-    dict set result k2 [dict get $fits transfer.k2]
-    dict set result alpha [expr {([lindex [dict get $fits transfer_up] 0] - [lindex [dict get $fits transfer_down] 0]) / 0.1}]
-    dict set result gcmi [expr {([dict get $fits transfer_up.common] - [dict get $fits transfer_down.common]) / 0.1}]
-    set ports [filter::table $dir ports.dat]
-    foreach name {gm cm cin gout cout cr switch_on switch_off gcm} {
-        dict set result $name [lindex [measure::column $ports $name] 0]
-    }
-    set channel [open [file join $dir cu.txt] r]
-    set cu [string trim [read $channel]]
-    close $channel
-    if {[llength $cu] != $vctrl_points} {
-        error "model: cu.txt holds [llength $cu] values, not $vctrl_points"
-    }
-    measure::require_reals $cu "capacitor unit sweep"
-    dict set result cu $cu
-    return $result
 }
 
 # Wiring census
@@ -215,7 +85,7 @@ proc model::pair_capacitance {census p n} {
 
 # Parameter file
 
-proc model::write_parameters {path blocks census} {
+proc model::write_parameters {path blocks census counts} {
     variable nodes
     variable bank_groups
     set lines {}
@@ -224,13 +94,16 @@ proc model::write_parameters {path blocks census} {
         foreach name {supply trip g1 g3 gout cin cout cm cr alpha k2 gcmi gcm switch_on switch_off} {
             lappend lines "$name $index 0 0 [dict get $block $name]"
         }
-        set k 0
-        foreach c [dict get $block cu] {
-            lappend lines "cu $index $k 0 $c"
-            incr k
+        foreach curve {cu gu ch gh} {
+            set k 0
+            foreach value [dict get $block $curve] {
+                lappend lines "$curve $index $k 0 $value"
+                incr k
+            }
         }
         incr index
     }
+    lappend lines {*}$counts
 
     # Wiring, and the rated load on the last integrator
     set load [expr {[spice_value $filter::load_farad] / 2.0}]
@@ -256,32 +129,54 @@ proc model::write_parameters {path blocks census} {
 
 # Model runs
 
-proc model::run {image name parameters code vctrl tones args} {
-    variable settle_us
-    variable stop_us
+proc model::run {image name parameters code vctrl tones stop_us} {
     set dir [filter::setting DIR]
     set tone_file [file join $dir $name.tones]
     modelrun::write_tones $tone_file $tones
     set out [file join $dir $name.dat]
     puts "run: model $name"
     exec vvp -n $image +params=$parameters +tones=$tone_file +out=$out +code=$code +vctrl=$vctrl \
-        +vdd=[filter::vdd] +start_us=0 +stop_us=[expr {$stop_us + 0.1}] {*}$args > [file join $dir $name.log] 2>@1
+        +vdd=[filter::vdd] +start_us=0 +stop_us=[expr {$stop_us + 0.1}] > [file join $dir $name.log] 2>@1
     return [modelrun::outputs $out]
 }
 
-# Gain at the tone, the worse of I and Q
-proc model::gain_db {outputs} {
+# Gain at a tone over a window (us), the worse of I and Q
+proc model::gain_db {outputs frequency peak start_us stop_us} {
+    set gains {}
+    foreach path {vi vq} {
+        set amplitude [measure::tone_amplitude [dict get $outputs times] [dict get $outputs $path] $frequency \
+                           [expr {$start_us * 1e-6}] [expr {$stop_us * 1e-6}]]
+        lappend gains [measure::db [expr {$amplitude / $peak}]]
+    }
+    return [measure::worse_of $gains]
+}
+
+# Gain at 2.5 and 7.5 MHz and IM3 at 15 mV, each from its own run at one step (ns)
+proc model::cases {parameters code vctrl step} {
     variable tone
     variable tone_peak
     variable settle_us
     variable stop_us
-    set gains {}
-    foreach path {vi vq} {
-        set amplitude [measure::tone_amplitude [dict get $outputs times] [dict get $outputs $path] $tone \
-                           [expr {$settle_us * 1e-6}] [expr {$stop_us * 1e-6}]]
-        lappend gains [measure::db [expr {$amplitude / $tone_peak}]]
-    }
-    return [measure::worse_of $gains]
+    variable stop_tone
+    variable stop_window_us
+    variable im3_tones
+    variable im3_peak
+    variable im3_window_us
+    set image [modelrun::compile [filter::setting DIR] $step]
+    set result [dict create]
+    set outputs [run $image model_step$step $parameters $code $vctrl [list "$tone $tone_peak 1 0"] $stop_us]
+    dict set result gain [gain_db $outputs $tone $tone_peak $settle_us $stop_us]
+    set stop_end [expr {$settle_us + $stop_window_us}]
+    set outputs [run $image model_stop_step$step $parameters $code $vctrl [list "$stop_tone $tone_peak 1 0"] $stop_end]
+    dict set result stop_gain [gain_db $outputs $stop_tone $tone_peak $settle_us $stop_end]
+    lassign $im3_window_us start end
+    set outputs [run $image model_im3_step$step $parameters $code $vctrl \
+                     [lmap frequency $im3_tones {set line "$frequency $im3_peak 1 0"}] $end]
+    dict set result im3 [measure::im3_dbc [dict get $outputs times] [dict get $outputs vi] [dict get $outputs vq] \
+                             [expr {$start * 1e-6}] [expr {$end * 1e-6}]]
+    puts [format "model: step %s ns gain %.4f dB, at 7.5 MHz %.4f dB, IM3 %.3f dBc" $step \
+              [dict get $result gain] [dict get $result stop_gain] [dict get $result im3]]
+    return $result
 }
 
 # Block parameters at three supplies
@@ -295,17 +190,27 @@ foreach offset $model::supply_offsets {
               [expr {[dict get $block gm] * 1e6}] [expr {[dict get $block g3] * 1e6}] [expr {[dict get $block gout] * 1e6}]]
     puts [format "model: alpha %.2f uS/V k2 %.3f uA/V2 gcmi %.2f uS gcm %.2f uS" \
               {*}[lmap name {alpha k2 gcmi gcm} {expr {[dict get $block $name] * 1e6}}]]
-    puts [format "model: cin %.2f cout %.2f cm %.2f cr %.2f switch on %.1f off %.1f cu %.1f to %.1f fF" \
-              {*}[lmap name {cin cout cm cr switch_on switch_off} {expr {[dict get $block $name] * 1e15}}] \
-              [expr {[lindex [dict get $block cu] 0] * 1e15}] [expr {[lindex [dict get $block cu] end] * 1e15}]]
+    puts [format "model: cin %.2f cout %.2f cm %.2f cr %.2f switch on %.1f off %.1f fF" \
+              {*}[lmap name {cin cout cm cr switch_on switch_off} {expr {[dict get $block $name] * 1e15}}]]
+    puts [format "model: unit %.1f to %.1f fF, loss %.1f to %.1f pS; half unit %.1f to %.1f fF, loss %.1f to %.1f pS" \
+              {*}[concat {*}[lmap {name scale} {cu 1e15 gu 1e12 ch 1e15 gh 1e12} {
+                  list [expr {[lindex [dict get $block $name] 0] * $scale}] [expr {[lindex [dict get $block $name] end] * $scale}]
+              }]]]
     lappend blocks $block
     incr index
 }
 
-# Wiring of every node from the netlists
+# Unit counts from the schematics, wiring of every node from the netlists
+set cells [modelrun::read_cells [lmap cell {preamp biquad1 biquad2 cap_bank} {file join $modelrun::root circuit $cell.spice}]]
+set units [modelrun::count_units $cells]
+set capacitors [modelrun::count_capacitors $cells]
+puts "model: units [join [lmap {array paths} $units {join [dict values $paths] /}] { }]"
+puts "model: capacitor units per node [join [lmap {node counts} [dict get $capacitors node] {
+    format %s+%s+%sbank [dict get $counts fixed_units] [dict get $counts half_units] [dict get $counts banks]
+}] { }], groups [dict get $capacitors group_units]"
 set census [model::capacitors [filter::read_subcircuits] complex_filter "" [dict create]]
 set parameters [file join [filter::setting DIR] model.params]
-model::write_parameters $parameters $blocks $census
+model::write_parameters $parameters $blocks $census [modelrun::count_lines $units $capacitors]
 
 # Transistors: tune, then the gain at 2.5 MHz
 set tuned [filter::tune model]
@@ -317,15 +222,17 @@ set transistor_db [measure::worse_of [list \
     [measure::gain_db [dict get $response freqs] [dict get $response HQplus] $model::tone]]]
 
 # Model at the same code and vctrl, and at half the step
-set tone [list "$model::tone $model::tone_peak 1 0"]
-set dir [filter::setting DIR]
-set model_db [model::gain_db [model::run [modelrun::compile $dir 1.0] model_step1 $parameters $code $vctrl $tone]]
-set half_db [model::gain_db [model::run [modelrun::compile $dir 0.5] model_step0.5 $parameters $code $vctrl $tone]]
+set full [model::cases $parameters $code $vctrl 1.0]
+set half [model::cases $parameters $code $vctrl 0.5]
+set changes [lmap name {gain stop_gain im3} {expr {abs([dict get $half $name] - [dict get $full $name])}}]
+puts [format "model: change at half step: gain %.5f dB, at 7.5 MHz %.5f dB, IM3 %.5f dB" {*}$changes]
 
 # Report
 filter::figure code $code
 filter::figure vctrl_v $vctrl
 filter::figure transistor_gain_db $transistor_db
-filter::figure gain_db $model_db
-filter::figure gain_error_db [expr {abs($model_db - $transistor_db)}]
-filter::figure step_change_db [expr {abs($half_db - $model_db)}]
+filter::figure gain_db [dict get $full gain]
+filter::figure gain_error_db [expr {abs([dict get $full gain] - $transistor_db)}]
+filter::figure attenuation_db [expr {[dict get $full gain] - [dict get $full stop_gain]}]
+filter::figure im3_dbc [dict get $full im3]
+filter::figure step_change_db [tcl::mathfunc::max {*}$changes]

@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] lib model.tcl]
 
 namespace eval records {
     variable corners {tt slow_cold fast_hot}
-    variable parallel 3
+    variable parallel 2
 
     # Settling time and reading window of every run but IM3 (s)
     variable settle 6e-6
@@ -40,6 +40,11 @@ namespace eval records {
     # Image rejection
     variable rejection_corner slow_cold
     variable rejection_peak 5e-3
+
+    # Model Monte Carlo, with the image response shown on a coarser grid, and the transistor record of 40 samples
+    variable monte_carlo_corner tt
+    variable shown_hz {1.3e6 1.6e6 1.9e6 2.2e6 2.5e6 2.8e6 3.1e6 3.4e6 3.7e6}
+    variable mismatch_record {mean 41.6 sigma 4.7 worst 31.6 samples 40}
 }
 
 # Signoff runs
@@ -90,6 +95,7 @@ proc records::middle_supply {path} {
 proc records::load_runs {folder} {
     variable corners
     variable rejection_corner
+    variable monte_carlo_corner
     set runs [dict create]
     foreach corner $corners {
         set dir [file join $folder model.$corner spec model $corner]
@@ -135,6 +141,11 @@ proc records::load_runs {folder} {
     }
     dict set runs imbalance [dict create samples $samples worst $worst \
                                  stamp [stamp [file join $folder imbalance.$rejection_corner.done]]]
+    set monte_carlo [read_text [file join $folder monte_carlo.$monte_carlo_corner.txt]]
+    if {[catch {dict size $monte_carlo}] || ![dict exists $monte_carlo model]} {
+        error "records: [file join $folder monte_carlo.$monte_carlo_corner.txt] holds no Monte Carlo results"
+    }
+    dict set runs monte_carlo $monte_carlo
     puts [format "records: worst sample %d, rejection %.2f dB, output imbalance %.3f %% %.3f deg, leak-matched %.3f %% %.3f deg" \
               [dict get $worst number] [dict get $worst rejection_db] [dict get $worst iq_gain_error_pct] \
               [dict get $worst iq_phase_deg] [dict get $worst input_gain_error_pct] [dict get $worst input_phase_deg]]
@@ -154,94 +165,28 @@ proc records::job {name corner tones start stop measure args} {
     return [dict create name $name corner $corner tones $tones start $start stop $stop measure $measure plusargs $args]
 }
 
-# Run the jobs, a few at a time, and return each job's measurement by name.
+# Run the jobs with the plusargs of their corner, which a job's own plusargs replace
 proc records::simulate {jobs} {
     variable parallel
-    variable running 0
-    variable results [dict create]
-    variable failures {}
-    set queue $jobs
-    set total [llength $jobs]
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < $parallel && [llength $queue] > 0 && [llength $failures] == 0} {
-            launch [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-        }
-        if {$running == 0} {
-            break
-        }
-        vwait [namespace current]::running
-    }
-    if {[llength $failures] > 0} {
-        error "records: [llength $failures] model runs failed:\n[join $failures \n]"
-    }
-    if {[dict size $results] != $total} {
-        error "records: [dict size $results] of $total model runs gave a result"
-    }
-    return $results
-}
-
-proc records::launch {job} {
     variable folder
     variable image
     variable runs
-    variable running
-    set name [dict get $job name]
-    set settings [dict get $runs [dict get $job corner]]
-    set tone_file [file join $folder $name.tones]
-    modelrun::write_tones $tone_file [dict get $job tones]
-    set out [file join $folder $name.dat]
-
-    # Let the job's plusargs replace the corner's, because the bench reads the first of a name.
-    set plusargs [dict create params [dict get $settings params] tones $tone_file out $out code [dict get $settings code] \
-                      vctrl [dict get $settings vctrl_v] vdd [dict get $settings vdd] \
-                      start_us [expr {[dict get $job start] * 1e6}] stop_us [expr {[dict get $job stop] * 1e6}]]
-    foreach argument [dict get $job plusargs] {
-        if {![regexp {^\+([a-z_]+)=(.+)$} $argument -> key value]} {
-            error "records: cannot read the plusarg '$argument'"
+    set prepared {}
+    foreach job $jobs {
+        set settings [dict get $runs [dict get $job corner]]
+        set plusargs [dict create params [dict get $settings params] code [dict get $settings code] \
+                          vctrl [dict get $settings vctrl_v] vdd [dict get $settings vdd] \
+                          start_us [expr {[dict get $job start] * 1e6}] stop_us [expr {[dict get $job stop] * 1e6}]]
+        foreach argument [dict get $job plusargs] {
+            if {![regexp {^\+([a-z_]+)=(.+)$} $argument -> key value]} {
+                error "records: cannot read the plusarg '$argument'"
+            }
+            dict set plusargs $key $value
         }
-        dict set plusargs $key $value
+        lappend prepared [dict create name [dict get $job name] tones [dict get $job tones] plusargs $plusargs \
+                              measure [dict get $job measure]]
     }
-    set command [list vvp -n $image]
-    dict for {key value} $plusargs {
-        lappend command +$key=$value
-    }
-    set pipe [open |[concat $command [list 2>@1]] r]
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list [namespace current]::collect $pipe $job $out ""]
-    incr running
-}
-
-proc records::collect {pipe job out text} {
-    variable folder
-    variable running
-    variable results
-    variable failures
-    append text [read $pipe]
-    if {![eof $pipe]} {
-        fileevent $pipe readable [list [namespace current]::collect $pipe $job $out $text]
-        return
-    }
-    set name [dict get $job name]
-    fconfigure $pipe -blocking 1
-    set status [catch {close $pipe} message]
-    set channel [open [file join $folder $name.log] w]
-    puts -nonewline $channel $text
-    close $channel
-
-    # Measure, keeping any failure for the end
-    if {$status} {
-        lappend failures "$name: vvp failed: $message"
-    } elseif {[regexp -nocase -line {^.*(fatal|error).*$} $text line]} {
-        lappend failures "$name: $line"
-    } elseif {[catch {
-        dict set results $name [{*}[dict get $job measure] [modelrun::outputs $out]]
-    } message]} {
-        lappend failures "$name: $message"
-    } else {
-        puts "records: $name done"
-    }
-    incr running -1
+    return [modelrun::simulate $folder $image $parallel $prepared]
 }
 
 # Measurements
@@ -598,8 +543,9 @@ proc records::write_document {path results started finished} {
     lappend lines "## Running the records" ""
     lappend lines "The records sit outside CI. You make them with `make records` from the project's root, with PDK_ROOT set as for the other targets."
     lappend lines "It first makes each signoff run that is missing or older than its bench, the model or the extracted core, and leaves a stamp build/records/NAME.done beside the run's folder with the command and its finishing time. Delete a stamp to make that run again."
-    lappend lines "With `make -j3 records` three signoff runs go at once, and the imbalance run, which shares three cores among its eight samples, waits for the others."
-    lappend lines "Then benches/model_records.tcl drives the model, three runs at a time, and rewrites this file. Its tone files, outputs and logs are in build/records/model_runs."
+    lappend lines "With `make -j2 records` two signoff runs go at once. The imbalance run and the transistor samples of the Monte Carlo share two cores among their eight samples each."
+    lappend lines "The Monte Carlo of the model (`make monte-carlo`, benches/model_monte_carlo.tcl) runs before, from the model bench's run at tt, a block spread run and the transistor samples of the response bench. Its tone files, mismatch files, outputs and logs are in build/records/monte_carlo.tt."
+    lappend lines "Then benches/model_records.tcl drives the model, two runs at a time, and rewrites this file. Its tone files, outputs and logs are in build/records/model_runs. To rewrite this file from the last model runs without running them again, give the script -reuse after its two arguments."
     lappend lines "Every figure below comes from the runs in the next table." ""
     set rows {}
     foreach corner $corners {
@@ -610,6 +556,15 @@ proc records::write_document {path results started finished} {
     }
     set stamp [dict get $runs imbalance stamp]
     lappend rows [list "`[dict get $stamp command]`" [dict get $stamp finished]]
+    set monte_carlo [dict get $runs monte_carlo]
+    foreach run {blocks response} {
+        set stamp [dict get $monte_carlo stamps $run]
+        regexp -line {^command = (.+)$} $stamp -> command
+        regexp -line {^finished = (.+)$} $stamp -> done
+        lappend rows [list "`$command`" $done]
+    }
+    lappend rows [list "`[dict get $monte_carlo command]`, the Monte Carlo model runs" \
+                      "[dict get $monte_carlo started] to [dict get $monte_carlo finished]"]
     lappend rows [list "`tclsh benches/model_records.tcl build/records doc/records.md`, the model runs" "$started to $finished"]
     lappend lines [table {Command Finished} $rows] ""
     lappend lines "The filter runs of these benches use the extracted first biquad. The imbalance bench (benches/imbalance.tcl) tunes the filter, runs the response bench's sweep and prints rejection_db and the I to Q imbalance at 2.5 MHz, for the same eight fixed-seed mismatch samples as the image rejection row." ""
@@ -622,8 +577,8 @@ proc records::write_document {path results started finished} {
                           [number %.6f [dict get $settings step_change_db]] \
                           [number %.0f [dict get $settings im3 code]] [number %.4f [dict get $settings im3 vctrl_v]]]
     }
-    lappend lines [table {Corner "vdd (V)" Code "vctrl (V)" "Model gain (dB)" "Transistor gain (dB)" "Gain change at half step (dB)" "Code, im3 run" "vctrl, im3 run (V)"} $rows] ""
-    lappend lines "Gain is the worse of the I and Q gains at 2.5 MHz, as the model bench prints it. The model bench runs the model again at a 0.5 ns step and prints the change of its gain, which is the step-halving record. The im3 bench tunes the transistors again, and its code and vctrl are given beside." ""
+    lappend lines [table {Corner "vdd (V)" Code "vctrl (V)" "Model gain (dB)" "Transistor gain (dB)" "Largest change at half step (dB)" "Code, im3 run" "vctrl, im3 run (V)"} $rows] ""
+    lappend lines "Gain is the worse of the I and Q gains at 2.5 MHz, as the model bench prints it. The model bench runs the gain at 2.5 and 7.5 MHz and IM3 with two 15 mV tones again at a 0.5 ns step, and prints the largest change of the three as step_change_db, which is the step-halving record. The im3 bench tunes the transistors again, and its code and vctrl are given beside." ""
 
     # IM3
     lappend lines "## IM3 against tone amplitude" ""
@@ -732,6 +687,7 @@ proc records::write_document {path results started finished} {
     lappend lines "Rejection is the worse over the I and Q outputs of the 2.5 MHz output tone for a signal-side input against that for an image-side input of the same level, as rejection_db of the response bench defines it."
     lappend lines "The output imbalance comes from the ratio HQplus / (-j HIplus) at 2.5 MHz, which is (1 + gain error) exp(j phase), with the gain error in percent and the phase in degrees."
     lappend lines "The leak-matched imbalance is the imbalance at the filter input, in the same form, that puts the same share of a -2.5 MHz tone onto the +2.5 MHz output as the sample does. That share is the leak, in dB."
+    lappend lines "The leak-matched imbalance is a calibrated impairment. It is solved from the sample's own leak at -2.5 MHz, so the model's rejection with it matches the sample's by construction, and it checks nothing about the model. It serves only to load the model with a realistic image for the SFDR runs. The Monte Carlo section below is the check of the model's image response."
     lappend lines "The model's +iq_phase_deg delays Q and so turns the ratio by minus its value, so the script passes the negated phase and the model's Q input carries the ratio as given." ""
     set rows {}
     foreach sample [dict get $runs imbalance samples] {
@@ -747,7 +703,7 @@ proc records::write_document {path results started finished} {
     set rows [list \
         [list "transistors, sample [dict get $worst number]" [number %.2f [dict get $worst rejection_db]]] \
         [list "model with the output imbalance" [number %.2f [rejection $results output]]] \
-        [list "model with the leak-matched imbalance" [number %.2f [rejection $results leak]]] \
+        [list "model with the leak-matched imbalance (calibrated to this sample, no check)" [number %.2f [rejection $results leak]]] \
         [list "model without imbalance" [number %.2f [rejection $results none]]]]
     lappend lines [table [list "At $rejection_corner" "Rejection (dB)"] $rows] ""
     lappend lines "### SFDR" ""
@@ -759,7 +715,7 @@ proc records::write_document {path results started finished} {
     set rows {}
     foreach {case blocker imbalance} $blocker_cases {
         foreach level $blocker_levels_mv {
-            set cells [list [format "%+.1f" [expr {$blocker / 1e6}]] [dict get {none none output output leak leak-matched} $imbalance] $level]
+            set cells [list [format "%+.1f" [expr {$blocker / 1e6}]] [dict get {none none output output leak {leak-matched, calibrated}} $imbalance] $level]
             foreach corner $corners {
                 lassign [dict get $results sfdr_${corner}_${case}_${level}mv] sfdr where product
                 lappend cells [number %.1f $sfdr] "[mhz $where][expr {$product ? {} : { (floor)}}]"
@@ -773,24 +729,198 @@ proc records::write_document {path results started finished} {
     }
     lappend lines [table $header $rows] ""
 
+    lappend lines {*}[monte_carlo_lines]
+
     # Limits
     lappend lines "## Against the specification" ""
-    lappend lines "Two rows of the specification bear on these records, IM3 of at most -35 dBc with two 15 mV tones and image rejection of at least 30 dB under mismatch. They are judged on the transistors, and the table below only compares the model's figures with them." ""
+    lappend lines "Two rows of the specification bear on these records, IM3 of at most -35 dBc with two 15 mV tones and image rejection of at least 30 dB under mismatch. They are judged on the transistors, and the table below only compares the model's figures with them. The run with the leak-matched imbalance is calibrated to the transistors' rejection, so it is left out." ""
     set rows {}
     foreach corner $corners {
         set model [dict get $results im3_${corner}_${transistor_im3_mv}mv early]
         lappend rows [list "model IM3 at $transistor_im3_mv mV, $corner" "-35 dBc max" [number %.2f $model] [expr {$model <= -35 ? "met" : "unmet"}]]
     }
-    foreach case {output leak} label {output leak-matched} {
-        set model [rejection $results $case]
-        lappend rows [list "model rejection with the $label imbalance, $rejection_corner" "30 dB min" \
-                          [number %.2f $model] [expr {$model >= 30 ? "met" : "unmet"}]]
-    }
+    set model [rejection $results output]
+    lappend rows [list "model rejection with the output imbalance, $rejection_corner" "30 dB min" \
+                      [number %.2f $model] [expr {$model >= 30 ? "met" : "unmet"}]]
     lappend lines [table {Figure Limit Value Result} $rows]
 
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+# Statistics of a list of figures as mean, sigma and the worst one, the smallest or the largest
+proc records::spread {values worst} {
+    set statistics [measure::statistics $values]
+    dict set statistics worst [tcl::mathfunc::$worst {*}$values]
+    return $statistics
+}
+
+proc records::count_below {values limit} {
+    set count 0
+    foreach value $values {
+        if {$value < $limit} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc records::monte_carlo_lines {} {
+    variable runs
+    variable shown_hz
+    variable mismatch_record
+    set results [dict get $runs monte_carlo]
+    set corner [dict get $results corner]
+    set sigmas [dict get $results sigmas]
+    set frequencies [dict get $results frequencies]
+    set model [dict get $results model]
+    set transistors [dict get $results transistors]
+    set count [llength $model]
+    set lines {}
+
+    lappend lines "## Monte Carlo against the transistor samples" ""
+    lappend lines [format "The model runs %d mismatch samples at %s, each at the code %d and vctrl %.4f V of the model bench's run there, and one run without mismatch." \
+                       $count $corner [dict get $results code] [dict get $results vctrl]]
+    lappend lines "Every array of gm units of each path draws its own relative gm error and its own output conductance per unit, and every capacitor array of each integrator (the fixed units, each bank group and the half unit) draws its own relative capacitance error. An array of n units draws sigma / sqrt(n), where sigma is the spread of one unit."
+    lappend lines [format "The sigmas come from %d fixed-seed mismatch samples of the model's block deck (benches/model_blocks.tcl) at %s, as g1 of the transfer fit, gout at 2.5 MHz, and the capacitance of the unit and of the half unit at 2.5 MHz at the model's vctrl." \
+                       [dict get $sigmas samples] $corner]
+    lappend lines "The draws come from Tcl's rand() with the fixed seed [dict get $results seed]. The unit's offsets, its common-mode terms, the switches and the wiring are not drawn." ""
+    lappend lines [table {"Spread of one unit" "Sigma"} [list \
+        [list "gm (g1)" "[number %.3f [expr {100 * [dict get $sigmas gm]}]] %"] \
+        [list "output conductance gout" "[number %.3f [expr {1e9 * [dict get $sigmas gout]}]] nS (mean [number %.3f [expr {1e9 * [dict get $sigmas gout_mean]}]] nS)"] \
+        [list "capacitor unit" "[number %.3f [expr {100 * [dict get $sigmas cu]}]] %"] \
+        [list "half unit" "[number %.3f [expr {100 * [dict get $sigmas ch]}]] %"]]] ""
+    lappend lines [format "Each sample runs twice, once with %d signal-side and once with %d image-side complex tones of %.1f mV on a %d kHz grid from %s to %s MHz, with Schroeder phases. Each output tone is read over %g to %g us, which holds whole periods of every tone." \
+                       [llength $frequencies] [llength $frequencies] [expr {[dict get $results peak] * 1e3}] \
+                       [expr {round(([lindex $frequencies 1] - [lindex $frequencies 0]) / 1e3)}] \
+                       [mhz [lindex $frequencies 0]] [mhz [lindex $frequencies end]] \
+                       [expr {[dict get $results settle] * 1e6}] [expr {([dict get $results settle] + [dict get $results window]) * 1e6}]]
+    lappend lines "Rejection is defined as for rejection_db of the response bench, the worse of I and Q at 2.5 MHz. The image response at a frequency f is the output at f for an image-side tone at -f against the same output's signal-side gain at 2.5 MHz, the larger of I and Q."
+    lappend lines [format "The transistor samples are the %d fixed-seed samples of the response bench at %s, the samples of the image rejection row, read from each sample's AC sweep in the same way. Each transistor sample tunes itself, while the model's samples keep the nominal tuning. The transistor record of %d samples is the mismatch record in doc/design_notes.md (section Mismatch record, made by make mismatch), which gives its mean, sigma and worst only." \
+                       [llength $transistors] $corner [dict get $mismatch_record samples]] ""
+
+    # Rejection
+    set model_values [lmap sample $model {dict get $sample rejection_db}]
+    set transistor_values [lmap sample $transistors {dict get $sample rejection_db}]
+    set model_rejection [spread $model_values min]
+    set transistor_rejection [spread $transistor_values min]
+    dict set transistor_rejection count [llength $transistor_values]
+    set rows {}
+    lappend rows [list "model, $count samples" [number %.1f [dict get $model_rejection mean]] [number %.1f [dict get $model_rejection sigma]] \
+                      [number %.1f [dict get $model_rejection worst]] "[count_below $model_values 30.0] of $count"]
+    lappend rows [list "model without mismatch" [number %.1f [dict get $results nominal rejection_db]] "" "" ""]
+    lappend rows [list "transistors without mismatch" [number %.1f [dict get $results transistor_nominal rejection_db]] "" "" ""]
+    lappend rows [list "transistors, [llength $transistors] samples of the response bench" [number %.1f [dict get $transistor_rejection mean]] \
+                      [number %.1f [dict get $transistor_rejection sigma]] [number %.1f [dict get $transistor_rejection worst]] \
+                      "[count_below $transistor_values 30.0] of [llength $transistors]"]
+    lappend rows [list "transistors, [dict get $mismatch_record samples] samples of the mismatch record" [dict get $mismatch_record mean] \
+                      [dict get $mismatch_record sigma] [dict get $mismatch_record worst] ""]
+    lappend lines [table [list "Rejection at $corner" "Mean (dB)" "Sigma (dB)" "Worst (dB)" "Below 30 dB"] $rows] ""
+    lappend lines "The response bench's own rejection_db of each transistor sample is given beside the value read here, as a check of the reading." ""
+    set rows {}
+    foreach sample $transistors {
+        lappend rows [list [dict get $sample sample] [number %.2f [dict get $sample rejection_db]] [number %.2f [dict get $sample bench_rejection_db]]]
+    }
+    lappend lines [table {"Transistor sample" "Rejection read here (dB)" "rejection_db of the bench (dB)"} $rows] ""
+
+    # Image response
+    set rows {}
+    foreach frequency $shown_hz {
+        set index -1
+        for {set k 0} {$k < [llength $frequencies]} {incr k} {
+            if {abs([lindex $frequencies $k] - $frequency) < 1.0} {
+                set index $k
+            }
+        }
+        if {$index < 0} {
+            error "records: the Monte Carlo grid has no point at $frequency Hz"
+        }
+        set model_image [spread [lmap sample $model {lindex [dict get $sample image_db] $index}] max]
+        set transistor_image [spread [lmap sample $transistors {lindex [dict get $sample image_db] $index}] max]
+        lappend rows [list [format "%+.1f" [expr {-$frequency / 1e6}]] \
+                          [number %.1f [dict get $model_image mean]] [number %.1f [dict get $model_image sigma]] [number %.1f [dict get $model_image worst]] \
+                          [number %.1f [lindex [dict get $results nominal image_db] $index]] \
+                          [number %.1f [lindex [dict get $results transistor_nominal image_db] $index]] \
+                          [number %.1f [dict get $transistor_image mean]] [number %.1f [dict get $transistor_image sigma]] [number %.1f [dict get $transistor_image worst]]]
+    }
+    lappend lines [table [list "Image tone (MHz)" "Model mean (dB)" "Model sigma (dB)" "Model largest (dB)" "Model without mismatch (dB)" \
+                              "Transistors without mismatch (dB)" "Transistor mean (dB)" "Transistor sigma (dB)" "Transistor largest (dB)"] $rows] ""
+    lappend lines {*}[monte_carlo_findings $results $model_rejection $transistor_rejection] ""
+    return $lines
+}
+
+# What agrees and what does not: the response without mismatch, the rejection under mismatch, then the image response
+proc records::monte_carlo_findings {results model transistors} {
+    variable mismatch_record
+    set frequencies [dict get $results frequencies]
+    set lines {}
+    lappend lines "No parameter of the model was adjusted to any transistor figure of this section, and the sigmas come from the block runs alone, so every agreement below is a check."
+
+    # Without mismatch: the band where the two stay within 1 dB from its low end, then the largest gap beyond
+    set gaps [lmap model_level [dict get $results nominal image_db] transistor_level [dict get $results transistor_nominal image_db] {
+        expr {$model_level - $transistor_level}
+    }]
+    set last 0
+    while {$last + 1 < [llength $gaps] && abs([lindex $gaps $last+1]) <= 1.0} {
+        incr last
+    }
+    set close [tcl::mathfunc::max {*}[lmap gap [lrange $gaps 0 $last] {expr {abs($gap)}}]]
+    set sentence [format "Without mismatch the model's rejection is %s dB against %s dB on the transistors, and its image response lies within %s dB of theirs from -%s to -%s MHz." \
+                      [number %.1f [dict get $results nominal rejection_db]] [number %.1f [dict get $results transistor_nominal rejection_db]] \
+                      [number %.1f $close] [mhz [lindex $frequencies 0]] [mhz [lindex $frequencies $last]]]
+    if {$last + 1 < [llength $gaps]} {
+        set beyond [lrange $gaps $last+1 end]
+        set widest [lindex [lsort -real -decreasing [lmap gap $beyond {expr {abs($gap)}}]] 0]
+        set deeper [expr {[tcl::mathfunc::min {*}$beyond] < 0.0}]
+        set highest [tcl::mathfunc::max {*}[lrange [dict get $results transistor_nominal image_db] $last+1 end]]
+        append sentence [format " Beyond -%s MHz, where the transistors' image lies %s dB or more below the signal, the two part by up to %s dB, the model's image being the %s." \
+                             [mhz [lindex $frequencies $last]] [number %.0f [expr {-$highest}]] [number %.1f $widest] \
+                             [expr {$deeper ? "lower" : "higher"}]]
+    }
+    lappend lines $sentence
+
+    # Rejection under mismatch
+    set record_mean [dict get $mismatch_record mean]
+    set record_sigma [dict get $mismatch_record sigma]
+    set mean_gap [expr {[dict get $model mean] - $record_mean}]
+    lappend lines [format "Under mismatch the model's mean rejection is %s dB, %s dB from the %s dB of the %d-sample record and %s dB from the %s dB of the %d response samples. Its sigma is %s dB against %s dB, and the worst of its %d samples is %s dB against %s dB, the worst of the record's %d." \
+                       [number %.1f [dict get $model mean]] [number %+.1f $mean_gap] $record_mean [dict get $mismatch_record samples] \
+                       [number %+.1f [expr {[dict get $model mean] - [dict get $transistors mean]}]] [number %.1f [dict get $transistors mean]] \
+                       [dict get $transistors count] [number %.1f [dict get $model sigma]] $record_sigma \
+                       [llength [dict get $results model]] [number %.1f [dict get $model worst]] [dict get $mismatch_record worst] \
+                       [dict get $mismatch_record samples]]
+    if {abs($mean_gap) <= 1.0 && [dict get $model sigma] >= 0.7 * $record_sigma && [dict get $model sigma] <= 1.4 * $record_sigma} {
+        lappend lines "The rejection at -2.5 MHz under mismatch agrees with the transistors in mean and spread."
+    } else {
+        lappend lines "The rejection at -2.5 MHz under mismatch does not agree with the transistors within 1 dB in mean and 30 % in sigma."
+    }
+
+    # Image response under mismatch, against the eight samples
+    set mean_gaps {}
+    set narrower 0
+    set widest_gap 0.0
+    set model_samples [dict get $results model]
+    set transistor_samples [dict get $results transistors]
+    for {set index 0} {$index < [llength $frequencies]} {incr index} {
+        set model_image [measure::statistics [lmap sample $model_samples {lindex [dict get $sample image_db] $index}]]
+        set transistor_image [measure::statistics [lmap sample $transistor_samples {lindex [dict get $sample image_db] $index}]]
+        lappend mean_gaps [expr {abs([dict get $model_image mean] - [dict get $transistor_image mean])}]
+        set sigma_gap [expr {[dict get $transistor_image sigma] - [dict get $model_image sigma]}]
+        if {$sigma_gap > 0.0} {
+            incr narrower
+            set widest_gap [expr {max($widest_gap, $sigma_gap)}]
+        }
+    }
+    lappend lines [format "Over the image band the model's mean image response lies within %s dB of the mean of the %d response samples. Its sigma is narrower at %d of the %d frequencies, by up to %s dB. A sigma from %d samples is itself uncertain by about %s %%, so that difference is only partly resolved, and it stays open until the transistors' image response is recorded over more samples." \
+                       [number %.1f [tcl::mathfunc::max {*}$mean_gaps]] [llength $transistor_samples] $narrower [llength $frequencies] \
+                       [number %.1f $widest_gap] [llength $transistor_samples] \
+                       [number %.0f [expr {100.0 / sqrt(2.0 * ([llength $transistor_samples] - 1))}]]]
+    set centre [lsearch -exact [lmap frequency $frequencies {expr {round($frequency / 1e5)}}] 25]
+    set eight [measure::statistics [lmap sample $transistor_samples {lindex [dict get $sample image_db] $centre}]]
+    lappend lines [format "At -2.5 MHz the sigma of the %d samples is %s dB against %s dB in the %d-sample record, so the few samples read wider there than the larger set." \
+                       [llength $transistor_samples] [number %.1f [dict get $eight sigma]] $record_sigma [dict get $mismatch_record samples]]
+    return $lines
 }
 
 proc records::write_im3_data {folder results} {
@@ -827,30 +957,42 @@ proc records::check_edges {results} {
 
 # Main
 
-if {$argc != 2} {
-    error "usage: tclsh benches/model_records.tcl RUNS_FOLDER DOCUMENT"
+if {$argc < 2 || $argc > 3 || ($argc == 3 && [lindex $argv 2] ne "-reuse")} {
+    error "usage: tclsh benches/model_records.tcl RUNS_FOLDER DOCUMENT ?-reuse?"
 }
-lassign $argv runs_folder document
+lassign $argv runs_folder document reuse
 set started [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 
 # Read the signoff runs
 set records::runs [records::load_runs $runs_folder]
 set records::folder [file join $runs_folder model_runs]
-file mkdir $records::folder
-puts "records: compiling the model"
-set records::image [modelrun::compile $records::folder 1.0]
+set saved [file join $records::folder results.txt]
 
-# Run every record
-set jobs [concat [records::im3_jobs] [records::sensitivity_jobs] [records::sfdr_jobs] [records::rejection_jobs]]
-puts "records: [llength $jobs] model runs, $records::parallel at a time"
-set results [records::simulate $jobs]
-set channel [open [file join $records::folder results.txt] w]
-puts $channel $results
-close $channel
+# Run every record, or take the results and times of the last model runs
+if {$reuse eq ""} {
+    file mkdir $records::folder
+    puts "records: compiling the model"
+    set records::image [modelrun::compile $records::folder 1.0]
+    set jobs [concat [records::im3_jobs] [records::sensitivity_jobs] [records::sfdr_jobs] [records::rejection_jobs]]
+    puts "records: [llength $jobs] model runs, $records::parallel at a time"
+    set results [records::simulate $jobs]
+    set finished [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    set channel [open $saved w]
+    puts $channel [dict create started $started finished $finished results $results]
+    close $channel
+} else {
+    set last [records::read_text $saved]
+    foreach key {started finished results} {
+        if {[catch {dict get $last $key} value]} {
+            error "records: $saved holds no $key"
+        }
+        set $key $value
+    }
+    puts "records: taking the model runs of $started to $finished from $saved"
+}
 records::check_edges $results
 
 # Write the data and the document
 records::write_im3_data $runs_folder $results
-set finished [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 records::write_document $document $results $started $finished
 puts "records: wrote $document"

@@ -2,27 +2,6 @@
 `timescale 1ns / 1ps
 
 module complex_filter #(
-    // unit counts, as in the circuit
-    parameter int PREAMP_INPUT = 10,
-    parameter int PREAMP_LOAD = 1,
-    parameter int B1_INPUT = 2,
-    parameter int B1_DAMPING = 5,
-    parameter int B1_FORWARD = 3,
-    parameter int B1_FEEDBACK = 3,
-    parameter int B1_CROSS1 = 8,
-    parameter int B1_CROSS2 = 8,
-    parameter int B2_INPUT = 3,
-    parameter int B2_DAMPING = 2,
-    parameter int B2_FORWARD = 4,
-    parameter int B2_FEEDBACK = 5,
-    parameter int B2_CROSS1 = 8,
-    parameter int B2_CROSS2 = 8,
-
-    // fixed capacitor units beside each bank; the last integrator carries a half unit for its load
-    parameter real FIXED_UNITS = 3.0,
-    parameter real OUTPUT_FIXED_UNITS = 2.5,
-    parameter int BANK_UNITS = 7,
-
     // integration step (ns)
     parameter real STEP = 1.0
 ) (
@@ -37,12 +16,24 @@ module complex_filter #(
 
     // Node index: stage + path, path 0 for I and 1 for Q; the inputs are nodes too
     localparam int PRE = 0, B1V1 = 2, B1OUT = 4, B2V1 = 6, B2OUT = 8, IN = 10, NODES = 12;
+
+    // Arrays of units, each with an I and a Q copy
+    localparam int PREAMP_INPUT = 0, PREAMP_LOAD = 1,
+                   B1_INPUT = 2, B1_DAMPING = 3, B1_FORWARD = 4, B1_FEEDBACK = 5, B1_CROSS1 = 6, B1_CROSS2 = 7,
+                   B2_INPUT = 8, B2_DAMPING = 9, B2_FORWARD = 10, B2_FEEDBACK = 11, B2_CROSS1 = 12, B2_CROSS2 = 13,
+                   ARRAYS = 14;
+
+    // Capacitor arrays on a node: the three bank groups, the fixed units and the half units
+    localparam int GROUPS = 3, FIXED = 3, HALF = 4, CAP_ARRAYS = 5;
+
+    // Curves over vctrl: capacitance and loss conductance of the unit and of the half unit
+    localparam int CU = 0, GU = 1, CH = 2, GH = 3, CURVES = 4;
     localparam int SUPPLIES = 3, VCTRL_POINTS = 28;
     localparam real VCTRL_FIRST = 0.3, VCTRL_PITCH = 0.1;
 
     // Block parameters at vdd - 50 mV, vdd and vdd + 50 mV
     real supply_at [0:SUPPLIES-1];
-    real trip_at [0:SUPPLIES-1];  // plate common mode of the cu table
+    real trip_at [0:SUPPLIES-1];  // plate common mode of the capacitor curves
     real g1_at [0:SUPPLIES-1];
     real g3_at [0:SUPPLIES-1];
     real gout_at [0:SUPPLIES-1];
@@ -56,11 +47,24 @@ module complex_filter #(
     real gcm_at [0:SUPPLIES-1];
     real switch_on_at [0:SUPPLIES-1];
     real switch_off_at [0:SUPPLIES-1];
-    real cu_at [0:SUPPLIES-1][0:VCTRL_POINTS-1];
+    real curve_at [0:CURVES-1][0:SUPPLIES-1][0:VCTRL_POINTS-1];
+
+    // Unit counts as the netlists hold them
+    int units [0:ARRAYS-1][0:1];
+    real fixed_units [0:NODES-1];
+    real half_units [0:NODES-1];
+    int banks [0:NODES-1];
+    int group_units [0:GROUPS-1];
+    int group_switches [0:GROUPS-1];
 
     // Wiring and load of each node, and of each bank group when it is switched in
     real wiring [0:NODES-1];
     real group_wiring [0:NODES-1][0:2];
+
+    // Mismatch of each array: relative gm, output conductance per unit (S) and relative capacitance
+    real gm_error [0:ARRAYS-1][0:1];
+    real gout_error [0:ARRAYS-1][0:1];
+    real cap_error [0:NODES-1][0:CAP_ARRAYS-1];
 
     // I to Q imbalance at the Q input
     real iq_gain_error;
@@ -72,10 +76,23 @@ module complex_filter #(
     // Common mode of the unit: its gm rises by alpha per volt of input common mode, and it sources
     // k2 v_in^2 + gcmi vcm_in into its outputs, which the diodes of every unit on the node sink by gcm
     real alpha, k2, gcmi, gcm;
-    real cu, switch_on, switch_off;
+    real cu, gu, ch, gh, switch_on, switch_off;
     real cap [0:NODES-1];
+    real loss [0:NODES-1];
     int inputs_on [0:NODES-1];
     int outputs_on [0:NODES-1];
+
+    // Common-mode network: units from each node into each node, and the solution vcm = k2 sum of weight v^2
+    // at the last gcm and gcmi, kept as the nonzero weights of each node
+    int feeds [0:IN-1][0:NODES-1];
+    real work [0:IN-1][0:2*IN-1];
+    localparam int MOST_WEIGHTS = IN * NODES;
+    int weights;
+    int weight_row [0:MOST_WEIGHTS-1];
+    int weight_node [0:MOST_WEIGHTS-1];
+    real weight [0:MOST_WEIGHTS-1];
+    real square [0:NODES-1];
+    real solved_gcm, solved_gcmi;
 
     // Node voltages (differential), now and at the Euler trial point, with their slopes
     localparam int NOW = 0, TRIAL = 1;
@@ -84,9 +101,8 @@ module complex_filter #(
     real current [0:NODES-1];
     real rate [0:NODES-1];
     real vcm [0:NODES-1];
-    real cm_current [0:NODES-1];
     int at;
-    localparam int COUNT = 0, DIFFERENTIAL = 1, COMMON = 2;
+    localparam int COUNT = 0, DIFFERENTIAL = 1;
     int mode;
 
     // Unit transconductance at an input common mode
@@ -96,17 +112,20 @@ module complex_filter #(
 
     // One array of units from node from to node to, sign -1 for crossed outputs.
     // The transcapacitances take the slopes of the last evaluation, since they are about 1 % of each node's capacitance.
-    task automatic connect(input int count, input int from, input int to, input real sign);
+    task automatic connect(input int array, input int path, input int from, input int to, input real sign);
+        int count;
+        count = units[array][path];
         case (mode)
             COUNT: begin
                 outputs_on[to] += count;
                 inputs_on[from] += count;
+                feeds[to][from] += count;
             end
             DIFFERENTIAL: begin
-                current[to] += count * sign * (g(v[at][from], vcm[from]) - cm * rate[from]);
+                current[to] += count * (sign * (1.0 + gm_error[array][path]) * (g(v[at][from], vcm[from]) - cm * rate[from])
+                                        - (gout + gout_error[array][path]) * v[at][to]);
                 current[from] -= count * sign * cr * rate[to];
             end
-            default: cm_current[to] += count * (k2 * v[NOW][from] * v[NOW][from] + gcmi * vcm[from]);
         endcase
     endtask
 
@@ -119,24 +138,24 @@ module complex_filter #(
             sign = (p == 0) ? -1.0 : 1.0;
 
             // pre-amplifier: input array into a diode-connected load
-            connect(PREAMP_INPUT, IN + p, PRE + p, 1.0);
-            connect(PREAMP_LOAD, PRE + p, PRE + p, -1.0);
+            connect(PREAMP_INPUT, p, IN + p, PRE + p, 1.0);
+            connect(PREAMP_LOAD, p, PRE + p, PRE + p, -1.0);
 
             // first biquad
-            connect(B1_INPUT, PRE + p, B1V1 + p, 1.0);
-            connect(B1_DAMPING, B1V1 + p, B1V1 + p, -1.0);
-            connect(B1_FEEDBACK, B1OUT + p, B1V1 + p, -1.0);
-            connect(B1_FORWARD, B1V1 + p, B1OUT + p, 1.0);
-            connect(B1_CROSS1, B1V1 + q, B1V1 + p, sign);
-            connect(B1_CROSS2, B1OUT + q, B1OUT + p, sign);
+            connect(B1_INPUT, p, PRE + p, B1V1 + p, 1.0);
+            connect(B1_DAMPING, p, B1V1 + p, B1V1 + p, -1.0);
+            connect(B1_FEEDBACK, p, B1OUT + p, B1V1 + p, -1.0);
+            connect(B1_FORWARD, p, B1V1 + p, B1OUT + p, 1.0);
+            connect(B1_CROSS1, p, B1V1 + q, B1V1 + p, sign);
+            connect(B1_CROSS2, p, B1OUT + q, B1OUT + p, sign);
 
             // second biquad
-            connect(B2_INPUT, B1OUT + p, B2V1 + p, 1.0);
-            connect(B2_DAMPING, B2V1 + p, B2V1 + p, -1.0);
-            connect(B2_FEEDBACK, B2OUT + p, B2V1 + p, -1.0);
-            connect(B2_FORWARD, B2V1 + p, B2OUT + p, 1.0);
-            connect(B2_CROSS1, B2V1 + q, B2V1 + p, sign);
-            connect(B2_CROSS2, B2OUT + q, B2OUT + p, sign);
+            connect(B2_INPUT, p, B1OUT + p, B2V1 + p, 1.0);
+            connect(B2_DAMPING, p, B2V1 + p, B2V1 + p, -1.0);
+            connect(B2_FEEDBACK, p, B2OUT + p, B2V1 + p, -1.0);
+            connect(B2_FORWARD, p, B2V1 + p, B2OUT + p, 1.0);
+            connect(B2_CROSS1, p, B2V1 + q, B2V1 + p, sign);
+            connect(B2_CROSS2, p, B2OUT + q, B2OUT + p, sign);
         end
     endtask
 
@@ -144,18 +163,62 @@ module complex_filter #(
     task automatic slopes(input int stage);
         at = stage;
         mode = DIFFERENTIAL;
-        for (int n = 0; n < NODES; n++) current[n] = -outputs_on[n] * gout * v[at][n];
+        for (int n = 0; n < NODES; n++) current[n] = -loss[n] * v[at][n];
         network();
         for (int n = 0; n < IN; n++) slope[at][n] = current[n] / cap[n];
     endtask
 
-    // Common mode of every node, quasi-static: its pole lies near 10 MHz, above the products of interest.
-    // One relaxation sweep a step from the last values, because the loops of the common mode have gains below one.
-    task automatic common_modes;
-        mode = COMMON;
-        for (int n = 0; n < NODES; n++) cm_current[n] = 0.0;
-        network();
-        for (int n = 0; n < IN; n++) vcm[n] = cm_current[n] / (outputs_on[n] * gcm);
+    // Solve gcm (units on the node) - gcmi (units fed from each node) by Gauss-Jordan elimination against the feeds
+    task automatic solve_common_mode;
+        int pivot;
+        real scale, swap, sum;
+        for (int r = 0; r < IN; r++)
+            for (int c = 0; c < IN; c++) begin
+                work[r][c] = -gcmi * feeds[r][c] + ((r == c) ? gcm * outputs_on[r] : 0.0);
+                work[r][IN + c] = (r == c) ? 1.0 : 0.0;
+            end
+        for (int c = 0; c < IN; c++) begin
+            pivot = c;
+            for (int r = c + 1; r < IN; r++) if (work[r][c] * work[r][c] > work[pivot][c] * work[pivot][c]) pivot = r;
+            if (work[pivot][c] == 0.0) $fatal(1, "model: the common-mode network is singular");
+            for (int k = 0; k < 2 * IN; k++) begin
+                swap = work[c][k];
+                work[c][k] = work[pivot][k];
+                work[pivot][k] = swap;
+            end
+            scale = work[c][c];
+            for (int k = 0; k < 2 * IN; k++) work[c][k] /= scale;
+            for (int r = 0; r < IN; r++)
+                if (r != c) begin
+                    scale = work[r][c];
+                    for (int k = 0; k < 2 * IN; k++) work[r][k] -= scale * work[c][k];
+                end
+        end
+        weights = 0;
+        for (int r = 0; r < IN; r++)
+            for (int m = 0; m < NODES; m++) begin
+                sum = 0.0;
+                for (int c = 0; c < IN; c++) sum += work[r][IN + c] * feeds[c][m];
+                if (sum != 0.0) begin
+                    weight_row[weights] = r;
+                    weight_node[weights] = m;
+                    weight[weights] = sum;
+                    weights++;
+                end
+            end
+        solved_gcm = gcm;
+        solved_gcmi = gcmi;
+    endtask
+
+    // Common mode of every node at a stage, quasi-static: its pole lies near 10 MHz, above the products of interest.
+    // Solve the linear network exactly at each stage, because a relaxation sweep lags the signal by several steps.
+    task automatic common_modes(input int stage);
+        if (gcm != solved_gcm || gcmi != solved_gcmi) solve_common_mode();
+        for (int m = 0; m < NODES; m++) begin
+            square[m] = k2 * v[stage][m] * v[stage][m];
+            vcm[m] = 0.0;
+        end
+        for (int k = 0; k < weights; k++) vcm[weight_row[k]] += weight[k] * square[weight_node[k]];
     endtask
 
     // Interpolate a parameter between the three supplies
@@ -165,8 +228,8 @@ module complex_filter #(
         return middle + (high - middle) * (supply - supply_at[1]) / (supply_at[2] - supply_at[1]);
     endfunction
 
-    // Capacitor unit at vctrl, held inside the measured range
-    function automatic real unit_cap(input int s, input real control);
+    // Capacitor curve at vctrl, held inside the measured range
+    function automatic real curve(input int kind, input int s, input real control);
         real position;
         int k;
         position = (control - VCTRL_FIRST) / VCTRL_PITCH;
@@ -174,13 +237,24 @@ module complex_filter #(
         if (position > VCTRL_POINTS - 1) position = VCTRL_POINTS - 1;
         k = $floor(position);
         if (k > VCTRL_POINTS - 2) k = VCTRL_POINTS - 2;
-        return cu_at[s][k] + (cu_at[s][k+1] - cu_at[s][k]) * (position - k);
+        return curve_at[kind][s][k] + (curve_at[kind][s][k+1] - curve_at[kind][s][k]) * (position - k);
     endfunction
 
-    // Parameters and node capacitances at this step
+    function automatic real curve_now(input int kind);
+        return at_supply(curve(kind, 0, vctrl), curve(kind, 1, vctrl), curve(kind, 2, vctrl), vdd);
+    endfunction
+
+    // Parameters and node capacitances at this step, skipped while vdd, vctrl and the bank hold still
+    real updated_vdd, updated_vctrl;
+    logic [2:0] updated_bank;
+    logic updated;
     task automatic update_parameters;
-        real units;
-        int on;
+        real full, half, closed, idle;
+        if (updated && vdd == updated_vdd && vctrl == updated_vctrl && bank === updated_bank) return;
+        updated = 1'b1;
+        updated_vdd = vdd;
+        updated_vctrl = vctrl;
+        updated_bank = bank;
         g1 = at_supply(g1_at[0], g1_at[1], g1_at[2], vdd);
         g3 = at_supply(g3_at[0], g3_at[1], g3_at[2], vdd);
         gout = at_supply(gout_at[0], gout_at[1], gout_at[2], vdd);
@@ -194,17 +268,29 @@ module complex_filter #(
         gcm = at_supply(gcm_at[0], gcm_at[1], gcm_at[2], vdd);
         switch_on = at_supply(switch_on_at[0], switch_on_at[1], switch_on_at[2], vdd);
         switch_off = at_supply(switch_off_at[0], switch_off_at[1], switch_off_at[2], vdd);
-        cu = at_supply(unit_cap(0, vctrl), unit_cap(1, vctrl), unit_cap(2, vctrl), vdd);
+        cu = curve_now(CU);
+        gu = curve_now(GU);
+        ch = curve_now(CH);
+        gh = curve_now(GH);
 
-        // units, switches and bank wiring on every integrator, then the unit ports and wiring of every node
-        on = bank;
+        // fixed and switched-in units, switches and bank wiring, then the unit ports and wiring of every node
         for (int n = 0; n < IN; n++) begin
+            full = fixed_units[n] * (1.0 + cap_error[n][FIXED]);
+            half = half_units[n] * (1.0 + cap_error[n][HALF]);
+            closed = 0.0;
+            idle = 0.0;
             cap[n] = wiring[n] + inputs_on[n] * cin + outputs_on[n] * cout;
-            if (n >= B1V1) begin
-                units = ((n >= B2OUT) ? OUTPUT_FIXED_UNITS : FIXED_UNITS) + on;
-                cap[n] += units * cu + on * switch_on + (BANK_UNITS - on) * switch_off;
-                for (int k = 0; k < 3; k++) if (bank[k]) cap[n] += group_wiring[n][k];
+            for (int k = 0; k < GROUPS; k++) begin
+                if (bank[k]) begin
+                    full += banks[n] * group_units[k] * (1.0 + cap_error[n][k]);
+                    closed += banks[n] * group_switches[k];
+                    cap[n] += group_wiring[n][k];
+                end else begin
+                    idle += banks[n] * group_switches[k];
+                end
             end
+            cap[n] += full * cu + half * ch + closed * switch_on + idle * switch_off;
+            loss[n] = full * gu + half * gh;
         end
     endtask
 
@@ -214,7 +300,7 @@ module complex_filter #(
         v[stage][IN+1] = (1.0 + iq_gain_error) * (in_q * $cos(iq_phase) - in_i * $sin(iq_phase));
     endtask
 
-    // Read the parameter file: lines of name, three indices and a value
+    // Read a parameter or mismatch file: lines of name, three indices and a value
     task automatic read_parameters(input string path);
         int file, count, i, j, k;
         string name;
@@ -239,35 +325,80 @@ module complex_filter #(
             else if (name == "gcm") gcm_at[i] = value;
             else if (name == "switch_on") switch_on_at[i] = value;
             else if (name == "switch_off") switch_off_at[i] = value;
-            else if (name == "cu") cu_at[i][j] = value;
+            else if (name == "cu") curve_at[CU][i][j] = value;
+            else if (name == "gu") curve_at[GU][i][j] = value;
+            else if (name == "ch") curve_at[CH][i][j] = value;
+            else if (name == "gh") curve_at[GH][i][j] = value;
+            else if (name == "units") units[i][j] = $rtoi(value);
+            else if (name == "fixed_units") fixed_units[i] = value;
+            else if (name == "half_units") half_units[i] = value;
+            else if (name == "banks") banks[i] = $rtoi(value);
+            else if (name == "group_units") group_units[i] = $rtoi(value);
+            else if (name == "group_switches") group_switches[i] = $rtoi(value);
             else if (name == "wiring") wiring[i] = value;
             else if (name == "group_wiring") group_wiring[i][j] = value;
+            else if (name == "gm_error") gm_error[i][j] = value;
+            else if (name == "gout_error") gout_error[i][j] = value;
+            else if (name == "cap_error") cap_error[i][j] = value;
             else $fatal(1, "model: unknown parameter %s in %s", name, path);
         end
         $fclose(file);
     endtask
 
+    // Stop on a count that the parameter file left out, because an old file has none
+    task automatic check_counts(input string path);
+        for (int a = 0; a < ARRAYS; a++)
+            for (int p = 0; p < 2; p++)
+                if (units[a][p] < 0) $fatal(1, "model: %s gives no unit count for array %0d path %0d", path, a, p);
+        for (int n = 0; n < IN; n++)
+            if (fixed_units[n] < 0.0 || half_units[n] < 0.0 || banks[n] < 0)
+                $fatal(1, "model: %s gives no capacitor counts for node %0d", path, n);
+        for (int k = 0; k < GROUPS; k++)
+            if (group_units[k] < 0 || group_switches[k] < 0) $fatal(1, "model: %s gives no count for bank group %0d", path, k);
+    endtask
+
     // Heun steps
     initial begin
-        string path;
+        string path, mismatch_path;
         real phase_deg;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "model: give +params=FILE");
         for (int n = 0; n < NODES; n++) begin
             wiring[n] = 0.0;
+            fixed_units[n] = -1.0;
+            half_units[n] = -1.0;
+            banks[n] = -1;
             for (int k = 0; k < 3; k++) group_wiring[n][k] = 0.0;
+            for (int k = 0; k < CAP_ARRAYS; k++) cap_error[n][k] = 0.0;
+        end
+        for (int a = 0; a < ARRAYS; a++)
+            for (int p = 0; p < 2; p++) begin
+                units[a][p] = -1;
+                gm_error[a][p] = 0.0;
+                gout_error[a][p] = 0.0;
+            end
+        for (int k = 0; k < GROUPS; k++) begin
+            group_units[k] = -1;
+            group_switches[k] = -1;
         end
         read_parameters(path);
+        check_counts(path);
+        if ($value$plusargs("mismatch=%s", mismatch_path)) read_parameters(mismatch_path);
         if (!$value$plusargs("iq_gain_error=%g", iq_gain_error)) iq_gain_error = 0.0;
         if (!$value$plusargs("iq_phase_deg=%g", phase_deg)) phase_deg = 0.0;
         iq_phase = phase_deg * 3.141592653589793 / 180.0;
 
-        // Count the unit ports on each node
+        // Count the unit ports on each node and the units between nodes
         mode = COUNT;
         for (int n = 0; n < NODES; n++) begin
             inputs_on[n] = 0;
             outputs_on[n] = 0;
         end
+        for (int r = 0; r < IN; r++)
+            for (int c = 0; c < NODES; c++) feeds[r][c] = 0;
         network();
+        solved_gcm = 0.0;
+        solved_gcmi = 0.0;
+        updated = 1'b0;
 
         // The inputs count as zero before the first step.
         for (int n = 0; n < NODES; n++) begin
@@ -280,15 +411,16 @@ module complex_filter #(
         forever begin
             #(STEP);
             update_parameters();
-            common_modes();
             sample_inputs(TRIAL);
             for (int n = IN; n < NODES; n++) rate[n] = (v[TRIAL][n] - v[NOW][n]) / (STEP * 1e-9);
             for (int n = 0; n < IN; n++) rate[n] = slope[TRIAL][n];
+            common_modes(NOW);
             slopes(NOW);
             for (int n = 0; n < IN; n++) begin
                 v[TRIAL][n] = v[NOW][n] + STEP * 1e-9 * slope[NOW][n];
                 rate[n] = slope[NOW][n];
             end
+            common_modes(TRIAL);
             slopes(TRIAL);
             for (int n = 0; n < IN; n++) v[NOW][n] += 0.5 * STEP * 1e-9 * (slope[NOW][n] + slope[TRIAL][n]);
             v[NOW][IN] = v[TRIAL][IN];

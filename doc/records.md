@@ -8,30 +8,34 @@ Tone levels are differential peak values per tone. A positive frequency is a sig
 
 The records sit outside CI. You make them with `make records` from the project's root, with PDK_ROOT set as for the other targets.
 It first makes each signoff run that is missing or older than its bench, the model or the extracted core, and leaves a stamp build/records/NAME.done beside the run's folder with the command and its finishing time. Delete a stamp to make that run again.
-With `make -j3 records` three signoff runs go at once, and the imbalance run, which shares three cores among its eight samples, waits for the others.
-Then benches/model_records.tcl drives the model, three runs at a time, and rewrites this file. Its tone files, outputs and logs are in build/records/model_runs.
+With `make -j2 records` two signoff runs go at once. The imbalance run and the transistor samples of the Monte Carlo share two cores among their eight samples each.
+The Monte Carlo of the model (`make monte-carlo`, benches/model_monte_carlo.tcl) runs before, from the model bench's run at tt, a block spread run and the transistor samples of the response bench. Its tone files, mismatch files, outputs and logs are in build/records/monte_carlo.tt.
+Then benches/model_records.tcl drives the model, two runs at a time, and rewrites this file. Its tone files, outputs and logs are in build/records/model_runs. To rewrite this file from the last model runs without running them again, give the script -reuse after its two arguments.
 Every figure below comes from the runs in the next table.
 
 | Command | Finished |
 | --- | --- |
-| `signoff sim signoff/complex_filter.toml model --corner tt --out build/records/model.tt -j 1` | 2026-12-23 06:02 UTC |
-| `signoff sim signoff/complex_filter.toml im3 --corner tt --out build/records/im3.tt -j 1` | 2026-12-23 04:34 UTC |
-| `signoff sim signoff/complex_filter.toml model --corner slow_cold --out build/records/model.slow_cold -j 1` | 2026-12-23 06:02 UTC |
-| `signoff sim signoff/complex_filter.toml im3 --corner slow_cold --out build/records/im3.slow_cold -j 1` | 2026-12-23 04:34 UTC |
-| `signoff sim signoff/complex_filter.toml model --corner fast_hot --out build/records/model.fast_hot -j 1` | 2026-12-23 06:01 UTC |
-| `signoff sim signoff/complex_filter.toml im3 --corner fast_hot --out build/records/im3.fast_hot -j 1` | 2026-12-23 04:34 UTC |
-| `signoff sim build/records.toml imbalance --corner slow_cold --samples 8 --out build/records/imbalance.slow_cold -j 3` | 2026-12-23 04:49 UTC |
-| `tclsh benches/model_records.tcl build/records doc/records.md`, the model runs | 2026-12-23 06:02 UTC to 2026-12-23 06:18 UTC |
+| `signoff sim signoff/complex_filter.toml model --corner tt --out build/records/model.tt -j 1` | 2026-12-23 13:29 UTC |
+| `signoff sim signoff/complex_filter.toml im3 --corner tt --out build/records/im3.tt -j 1` | 2026-12-23 13:26 UTC |
+| `signoff sim signoff/complex_filter.toml model --corner slow_cold --out build/records/model.slow_cold -j 1` | 2026-12-23 13:32 UTC |
+| `signoff sim signoff/complex_filter.toml im3 --corner slow_cold --out build/records/im3.slow_cold -j 1` | 2026-12-23 13:34 UTC |
+| `signoff sim signoff/complex_filter.toml model --corner fast_hot --out build/records/model.fast_hot -j 1` | 2026-12-23 13:29 UTC |
+| `signoff sim signoff/complex_filter.toml im3 --corner fast_hot --out build/records/im3.fast_hot -j 1` | 2026-12-23 13:34 UTC |
+| `signoff sim build/records.toml imbalance --corner slow_cold --samples 8 --out build/records/imbalance.slow_cold -j 2` | 2026-12-23 13:39 UTC |
+| `signoff sim build/records.toml model_blocks --corner tt --samples 100 --out build/records/blocks.tt -j 1` | 2026-12-23 13:32 UTC |
+| `signoff sim signoff/complex_filter.toml response --corner tt --samples 8 --out build/records/response.tt -j 2` | 2026-12-23 13:19 UTC |
+| `tclsh benches/model_monte_carlo.tcl build/records tt build/records/monte_carlo.tt.txt`, the Monte Carlo model runs | 2026-12-23 13:39 UTC to 2026-12-23 13:57 UTC |
+| `tclsh benches/model_records.tcl build/records doc/records.md`, the model runs | 2026-12-23 13:57 UTC to 2026-12-23 14:20 UTC |
 
 The filter runs of these benches use the extracted first biquad. The imbalance bench (benches/imbalance.tcl) tunes the filter, runs the response bench's sweep and prints rejection_db and the I to Q imbalance at 2.5 MHz, for the same eight fixed-seed mismatch samples as the image rejection row.
 
-| Corner | vdd (V) | Code | vctrl (V) | Model gain (dB) | Transistor gain (dB) | Gain change at half step (dB) | Code, im3 run | vctrl, im3 run (V) |
+| Corner | vdd (V) | Code | vctrl (V) | Model gain (dB) | Transistor gain (dB) | Largest change at half step (dB) | Code, im3 run | vctrl, im3 run (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 3.300 | 1 | 1.3725 | 11.03 | 10.99 | 0.000058 | 1 | 1.3725 |
-| slow_cold | 3.135 | 1 | 1.4043 | 11.15 | 11.11 | 0.000069 | 1 | 1.4043 |
-| fast_hot | 3.465 | 1 | 1.3526 | 10.85 | 10.81 | 0.000044 | 1 | 1.3526 |
+| tt | 3.300 | 2 | 2.1245 | 11.18 | 11.12 | 0.005132 | 2 | 2.1245 |
+| slow_cold | 3.135 | 1 | 1.1953 | 11.31 | 11.25 | 0.004324 | 1 | 1.1953 |
+| fast_hot | 3.465 | 2 | 1.9999 | 11.00 | 10.95 | 0.006072 | 2 | 1.9999 |
 
-Gain is the worse of the I and Q gains at 2.5 MHz, as the model bench prints it. The model bench runs the model again at a 0.5 ns step and prints the change of its gain, which is the step-halving record. The im3 bench tunes the transistors again, and its code and vctrl are given beside.
+Gain is the worse of the I and Q gains at 2.5 MHz, as the model bench prints it. The model bench runs the gain at 2.5 and 7.5 MHz and IM3 with two 15 mV tones again at a 0.5 ns step, and prints the largest change of the three as step_change_db, which is the step-halving record. The im3 bench tunes the transistors again, and its code and vctrl are given beside.
 
 ## IM3 against tone amplitude
 
@@ -41,25 +45,25 @@ The same runs are read again over 14 to 24 us, where less of the start-up transi
 
 | Tone (mV) | IM3 tt, 4 to 14 us (dBc) | IM3 tt, 14 to 24 us (dBc) | IM3 slow_cold, 4 to 14 us (dBc) | IM3 slow_cold, 14 to 24 us (dBc) | IM3 fast_hot, 4 to 14 us (dBc) | IM3 fast_hot, 14 to 24 us (dBc) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 5 | -67.10 | -66.54 | -62.10 | -61.77 | -71.73 | -70.83 |
-| 10 | -54.65 | -54.51 | -49.83 | -49.75 | -59.02 | -58.80 |
-| 15 | -47.55 | -47.49 | -42.77 | -42.73 | -51.87 | -51.77 |
-| 20 | -42.56 | -42.52 | -37.80 | -37.78 | -46.85 | -46.79 |
-| 30 | -35.57 | -35.56 | -30.86 | -30.85 | -39.83 | -39.81 |
-| 40 | -30.68 | -30.67 | -26.02 | -26.01 | -34.90 | -34.89 |
-| 50 | -26.93 | -26.92 | -22.33 | -22.32 | -31.12 | -31.11 |
-| 60 | -23.92 | -23.91 | -19.37 | -19.36 | -28.06 | -28.05 |
+| 5 | -66.71 | -66.42 | -62.18 | -61.88 | -71.18 | -70.74 |
+| 10 | -54.48 | -54.40 | -49.95 | -49.87 | -58.83 | -58.71 |
+| 15 | -47.43 | -47.40 | -42.91 | -42.88 | -51.75 | -51.70 |
+| 20 | -42.47 | -42.45 | -37.97 | -37.95 | -46.77 | -46.74 |
+| 30 | -35.57 | -35.56 | -31.12 | -31.11 | -39.81 | -39.80 |
+| 40 | -30.76 | -30.76 | -26.39 | -26.38 | -34.95 | -34.94 |
+| 50 | -27.13 | -27.13 | -22.84 | -22.83 | -31.25 | -31.25 |
+| 60 | -24.25 | -24.24 | -20.04 | -20.03 | -28.30 | -28.29 |
 
 IIP3 is the tone level at which a line of slope 2 through the slope-2 part reaches 0 dBc, in mV differential peak per tone. The slope-2 part is the first run of at least three neighbouring levels whose IM3 rises by 2 +/- 0.2 dB per dB of tone, and the line is placed by the mean of those points. The fitted slope over the same points is given as a check.
 The transistor IM3 comes from the im3 bench at 15 mV, read over 4 to 14 us, and the difference is the model's figure in the same window less the transistor's.
 
 | Corner | IIP3, 4 to 14 us (mV) | Points used, 4 to 14 us (mV) | Fitted slope, 4 to 14 us | IIP3, 14 to 24 us (mV) | Points used, 14 to 24 us (mV) | Fitted slope, 14 to 24 us | Model IM3 at 15 mV (dBc) | Transistor IM3 at 15 mV (dBc) | Difference (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 234.2 | 5, 10, 15, 20, 30, 40, 50, 60 | 2.00 | 232.8 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.98 | -47.55 | -45.44 | -2.11 |
-| slow_cold | 178.3 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.98 | 177.7 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.97 | -42.77 | -42.37 | -0.40 |
-| fast_hot | 300.0 | 5, 10, 15, 20, 30, 40, 50, 60 | 2.02 | 297.1 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.98 | -51.87 | -48.64 | -3.22 |
+| tt | 233.9 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.97 | 233.2 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.96 | -47.43 | -43.55 | -3.88 |
+| slow_cold | 180.1 | 5, 10, 15, 20, 30, 40, 50 | 1.97 | 179.4 | 5, 10, 15, 20, 30, 40, 50 | 1.96 | -42.91 | -42.99 | +0.08 |
+| fast_hot | 298.8 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.99 | 297.4 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.97 | -51.75 | -46.33 | -5.42 |
 
-At 15 mV the model's IM3 differs from the transistors' by -3.2 to -0.4 dB over the corners.
+At 15 mV the model's IM3 differs from the transistors' by -5.4 to +0.1 dB over the corners.
 Most of the model's IM3 comes from the unit's common-mode terms (doc/model.md). Its capacitor units depend on vctrl and vdd alone and its output conductance is linear, so it leaves out any distortion from signal-dependent capacitance or output conductance.
 The columns amplitude_mv and im3_dbc (read over 4 to 14 us) of each corner are in build/records/im3.CORNER.dat for plotting.
 
@@ -71,23 +75,23 @@ The shift per mV is the change of the centre between vctrl (or vdd) moved by +20
 
 | Corner | Centre (MHz) | Lower -3 dB (MHz) | Upper -3 dB (MHz) | Centre, vctrl -20 mV (MHz) | Centre, vctrl +20 mV (MHz) | Shift per mV of vctrl (Hz/mV) | Centre, vdd -20 mV (MHz) | Centre, vdd +20 mV (MHz) | Shift per mV of vdd (Hz/mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.5113 | 1.0246 | 3.9981 | 2.4988 | 2.5239 | +626.6 | 2.4900 | 2.5325 | +1062.9 |
-| slow_cold | 2.5123 | 1.0250 | 3.9997 | 2.4995 | 2.5254 | +647.9 | 2.4843 | 2.5401 | +1395.4 |
-| fast_hot | 2.5117 | 1.0273 | 3.9962 | 2.4991 | 2.5244 | +632.2 | 2.4947 | 2.5285 | +846.1 |
+| tt | 2.5121 | 1.0321 | 3.9921 | 2.5073 | 2.5170 | +241.7 | 2.4887 | 2.5354 | +1167.0 |
+| slow_cold | 2.5113 | 1.0282 | 3.9945 | 2.5027 | 2.5216 | +472.7 | 2.4824 | 2.5402 | +1446.7 |
+| fast_hot | 2.5134 | 1.0355 | 3.9912 | 2.5065 | 2.5193 | +320.6 | 2.4948 | 2.5319 | +927.2 |
 
 For the ripple record a 2.50 MHz tone of 5 mV drives the model while a 100 kHz sine of 10 mV peak rides on vctrl or, in a separate run, on vdd. The sideband level is the output tone at 2.40 MHz or 2.60 MHz against the tone at 2.50 MHz, read by measure::complex_amplitude over 6 to 26 us. The run without ripple shows the floor of the measurement.
 
 | Corner | Ripple on | Sideband at 2.40 MHz (dBc) | Sideband at 2.60 MHz (dBc) |
 | --- | --- | --- | --- |
-| tt | none | -133.7 | -132.6 |
-| tt | vctrl | -43.5 | -43.1 |
-| tt | vdd | -38.5 | -38.3 |
-| slow_cold | none | -133.8 | -132.7 |
-| slow_cold | vctrl | -43.2 | -42.8 |
-| slow_cold | vdd | -36.2 | -36.0 |
-| fast_hot | none | -134.0 | -132.8 |
-| fast_hot | vctrl | -43.4 | -43.0 |
-| fast_hot | vdd | -40.5 | -40.3 |
+| tt | none | -136.7 | -135.6 |
+| tt | vctrl | -51.9 | -51.6 |
+| tt | vdd | -37.8 | -37.6 |
+| slow_cold | none | -134.8 | -133.7 |
+| slow_cold | vctrl | -46.2 | -45.9 |
+| slow_cold | vdd | -35.8 | -35.6 |
+| fast_hot | none | -137.0 | -135.9 |
+| fast_hot | vctrl | -49.4 | -49.0 |
+| fast_hot | vdd | -39.8 | -39.6 |
 
 ## Blocker SFDR
 
@@ -100,27 +104,28 @@ The imbalance bench gives three figures for each transistor sample at slow_cold.
 Rejection is the worse over the I and Q outputs of the 2.5 MHz output tone for a signal-side input against that for an image-side input of the same level, as rejection_db of the response bench defines it.
 The output imbalance comes from the ratio HQplus / (-j HIplus) at 2.5 MHz, which is (1 + gain error) exp(j phase), with the gain error in percent and the phase in degrees.
 The leak-matched imbalance is the imbalance at the filter input, in the same form, that puts the same share of a -2.5 MHz tone onto the +2.5 MHz output as the sample does. That share is the leak, in dB.
+The leak-matched imbalance is a calibrated impairment. It is solved from the sample's own leak at -2.5 MHz, so the model's rejection with it matches the sample's by construction, and it checks nothing about the model. It serves only to load the model with a realistic image for the SFDR runs. The Monte Carlo section below is the check of the model's image response.
 The model's +iq_phase_deg delays Q and so turns the ratio by minus its value, so the script passes the negated phase and the model's Q input carries the ratio as given.
 
 | Sample | Rejection (dB) | Output gain error (%) | Output phase (deg) | Leak (dB) | Leak-matched gain error (%) | Leak-matched phase (deg) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 37.75 | -0.055 | +0.008 | -39.16 | +2.018 | +0.532 |
-| 2 | 45.80 | +0.258 | -0.120 | -49.21 | -0.480 | -0.285 |
-| 3 | 32.84 | +0.148 | -0.043 | -33.59 | +3.902 | +0.971 |
-| 4 | 47.15 | +0.058 | +0.060 | -51.39 | -0.064 | -0.306 |
-| 5 | 40.07 | +0.066 | +0.180 | -41.70 | -1.331 | -0.546 |
-| 6 | 44.84 | -0.467 | -0.129 | -49.48 | +0.645 | +0.110 |
-| 7 | 33.33 | -0.234 | +0.041 | -34.22 | -3.635 | -0.684 |
-| 8 | 46.72 | +0.819 | -0.010 | -54.55 | +0.342 | -0.089 |
+| 1 | 37.69 | +0.023 | +0.021 | -38.86 | +1.983 | +0.664 |
+| 2 | 46.40 | +0.370 | -0.121 | -52.18 | -0.458 | -0.102 |
+| 3 | 33.01 | +0.075 | -0.053 | -33.68 | +3.703 | +1.134 |
+| 4 | 45.26 | +0.137 | +0.061 | -49.34 | -0.597 | -0.188 |
+| 5 | 41.03 | -0.091 | +0.184 | -42.95 | -1.199 | -0.434 |
+| 6 | 48.34 | -0.446 | -0.138 | -53.48 | +0.260 | +0.192 |
+| 7 | 33.61 | -0.200 | +0.046 | -34.41 | -3.397 | -0.917 |
+| 8 | 49.62 | +0.674 | -0.005 | -64.50 | -0.119 | +0.006 |
 
 Sample 3 has the lowest rejection. The model's rejection is read at slow_cold with a tone of 5 mV by measure::tone_amplitude over 6 to 26 us.
 
 | At slow_cold | Rejection (dB) |
 | --- | --- |
-| transistors, sample 3 | 32.84 |
-| model with the output imbalance | 48.40 |
-| model with the leak-matched imbalance | 32.81 |
-| model without imbalance | 50.53 |
+| transistors, sample 3 | 33.01 |
+| model with the output imbalance | 49.31 |
+| model with the leak-matched imbalance (calibrated to this sample, no check) | 32.96 |
+| model without imbalance | 50.82 |
 
 ### SFDR
 
@@ -130,27 +135,84 @@ The image blocker runs once with each imbalance of sample 3, at every corner. Th
 
 | Blocker (MHz) | Imbalance | Blocker (mV) | SFDR tt (dB) | Largest line tt (MHz) | SFDR slow_cold (dB) | Largest line slow_cold (MHz) | SFDR fast_hot (dB) | Largest line fast_hot (MHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -2.5 | output | 5 | 59.2 | 2.50 | 59.3 | 2.50 | 59.2 | 2.50 |
-| -2.5 | output | 15 | 49.7 | 2.50 | 49.7 | 2.50 | 49.6 | 2.50 |
-| -2.5 | output | 50 | 39.2 | 2.50 | 39.2 | 2.50 | 39.2 | 2.50 |
-| -2.5 | leak-matched | 5 | 33.5 | 2.50 | 33.5 | 2.50 | 33.5 | 2.50 |
-| -2.5 | leak-matched | 15 | 24.0 | 2.50 | 24.0 | 2.50 | 23.9 | 2.50 |
-| -2.5 | leak-matched | 50 | 13.5 | 2.50 | 13.6 | 2.50 | 13.5 | 2.50 |
-| +7.5 | none | 5 | 128.5 | 3.70 (floor) | 128.7 | 3.70 (floor) | 128.8 | 3.70 (floor) |
-| +7.5 | none | 15 | 126.6 | 3.70 (floor) | 126.7 | 3.70 (floor) | 126.8 | 3.70 (floor) |
-| +7.5 | none | 50 | 109.9 | 3.70 (floor) | 110.0 | 3.70 (floor) | 110.1 | 3.70 (floor) |
-| -7.5 | none | 5 | 89.9 | 3.50 | 84.4 | 3.50 | 94.8 | 3.50 |
-| -7.5 | none | 15 | 80.3 | 3.50 | 74.8 | 3.50 | 85.2 | 3.50 |
-| -7.5 | none | 50 | 69.8 | 3.50 | 64.4 | 3.50 | 74.7 | 3.50 |
+| -2.5 | output | 5 | 62.3 | 2.50 | 62.5 | 2.50 | 62.2 | 2.50 |
+| -2.5 | output | 15 | 52.7 | 2.50 | 52.9 | 2.50 | 52.7 | 2.50 |
+| -2.5 | output | 50 | 42.2 | 2.50 | 42.4 | 2.50 | 42.2 | 2.50 |
+| -2.5 | leak-matched, calibrated | 5 | 33.5 | 2.50 | 33.6 | 2.50 | 33.5 | 2.50 |
+| -2.5 | leak-matched, calibrated | 15 | 24.0 | 2.50 | 24.1 | 2.50 | 24.0 | 2.50 |
+| -2.5 | leak-matched, calibrated | 50 | 13.5 | 2.50 | 13.7 | 2.50 | 13.5 | 2.50 |
+| +7.5 | none | 5 | 131.7 | 3.70 (floor) | 129.8 | 3.70 (floor) | 132.1 | 3.70 (floor) |
+| +7.5 | none | 15 | 130.1 | 3.70 (floor) | 127.9 | 3.70 (floor) | 130.3 | 3.70 (floor) |
+| +7.5 | none | 50 | 113.2 | 3.70 (floor) | 111.2 | 3.70 (floor) | 113.5 | 3.70 (floor) |
+| -7.5 | none | 5 | 89.6 | 3.50 | 84.3 | 3.50 | 94.5 | 3.50 |
+| -7.5 | none | 15 | 80.0 | 3.50 | 74.8 | 3.50 | 84.9 | 3.50 |
+| -7.5 | none | 50 | 69.5 | 3.50 | 64.3 | 3.50 | 74.4 | 3.50 |
+
+## Monte Carlo against the transistor samples
+
+The model runs 100 mismatch samples at tt, each at the code 2 and vctrl 2.1245 V of the model bench's run there, and one run without mismatch.
+Every array of gm units of each path draws its own relative gm error and its own output conductance per unit, and every capacitor array of each integrator (the fixed units, each bank group and the half unit) draws its own relative capacitance error. An array of n units draws sigma / sqrt(n), where sigma is the spread of one unit.
+The sigmas come from 100 fixed-seed mismatch samples of the model's block deck (benches/model_blocks.tcl) at tt, as g1 of the transfer fit, gout at 2.5 MHz, and the capacitance of the unit and of the half unit at 2.5 MHz at the model's vctrl.
+The draws come from Tcl's rand() with the fixed seed 1. The unit's offsets, its common-mode terms, the switches and the wiring are not drawn.
+
+| Spread of one unit | Sigma |
+| --- | --- |
+| gm (g1) | 0.359 % |
+| output conductance gout | 33.384 nS (mean 12.988 nS) |
+| capacitor unit | 0.083 % |
+| half unit | 0.127 % |
+
+Each sample runs twice, once with 25 signal-side and once with 25 image-side complex tones of 0.1 mV on a 100 kHz grid from 1.30 to 3.70 MHz, with Schroeder phases. Each output tone is read over 6 to 16 us, which holds whole periods of every tone.
+Rejection is defined as for rejection_db of the response bench, the worse of I and Q at 2.5 MHz. The image response at a frequency f is the output at f for an image-side tone at -f against the same output's signal-side gain at 2.5 MHz, the larger of I and Q.
+The transistor samples are the 8 fixed-seed samples of the response bench at tt, the samples of the image rejection row, read from each sample's AC sweep in the same way. Each transistor sample tunes itself, while the model's samples keep the nominal tuning. The transistor record of 40 samples is the mismatch record in doc/design_notes.md (section Mismatch record, made by make mismatch), which gives its mean, sigma and worst only.
+
+| Rejection at tt | Mean (dB) | Sigma (dB) | Worst (dB) | Below 30 dB |
+| --- | --- | --- | --- | --- |
+| model, 100 samples | 42.3 | 4.4 | 31.4 | 0 of 100 |
+| model without mismatch | 50.7 |  |  |  |
+| transistors without mismatch | 51.0 |  |  |  |
+| transistors, 8 samples of the response bench | 42.7 | 6.2 | 33.5 | 0 of 8 |
+| transistors, 40 samples of the mismatch record | 41.6 | 4.7 | 31.6 |  |
+
+The response bench's own rejection_db of each transistor sample is given beside the value read here, as a check of the reading.
+
+| Transistor sample | Rejection read here (dB) | rejection_db of the bench (dB) |
+| --- | --- | --- |
+| 1 | 38.20 | 38.20 |
+| 2 | 47.44 | 47.44 |
+| 3 | 33.49 | 33.49 |
+| 4 | 47.65 | 47.65 |
+| 5 | 43.12 | 43.12 |
+| 6 | 45.33 | 45.33 |
+| 7 | 36.01 | 36.01 |
+| 8 | 50.64 | 50.64 |
+
+| Image tone (MHz) | Model mean (dB) | Model sigma (dB) | Model largest (dB) | Model without mismatch (dB) | Transistors without mismatch (dB) | Transistor mean (dB) | Transistor sigma (dB) | Transistor largest (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| -1.3 | -37.1 | 2.2 | -29.7 | -40.3 | -40.3 | -36.7 | 3.1 | -31.3 |
+| -1.6 | -38.8 | 2.7 | -30.5 | -43.2 | -43.1 | -39.0 | 4.3 | -32.2 |
+| -1.9 | -39.5 | 3.5 | -30.4 | -46.0 | -45.7 | -40.0 | 5.2 | -32.1 |
+| -2.2 | -40.7 | 4.0 | -30.8 | -48.5 | -48.3 | -41.1 | 5.7 | -32.7 |
+| -2.5 | -42.3 | 4.4 | -31.4 | -50.7 | -51.0 | -42.7 | 6.2 | -33.5 |
+| -2.8 | -43.7 | 4.6 | -32.1 | -52.8 | -52.3 | -44.5 | 6.8 | -34.4 |
+| -3.1 | -43.9 | 5.0 | -32.3 | -55.0 | -53.3 | -45.4 | 7.5 | -34.6 |
+| -3.4 | -44.6 | 5.3 | -32.9 | -57.6 | -54.9 | -46.1 | 7.5 | -35.4 |
+| -3.7 | -45.0 | 5.6 | -32.9 | -58.9 | -57.1 | -46.9 | 8.3 | -35.5 |
+
+No parameter of the model was adjusted to any transistor figure of this section, and the sigmas come from the block runs alone, so every agreement below is a check.
+Without mismatch the model's rejection is 50.7 dB against 51.0 dB on the transistors, and its image response lies within 0.9 dB of theirs from -1.30 to -2.90 MHz. Beyond -2.90 MHz, where the transistors' image lies 53 dB or more below the signal, the two part by up to 2.8 dB, the model's image being the lower.
+Under mismatch the model's mean rejection is 42.3 dB, +0.7 dB from the 41.6 dB of the 40-sample record and -0.5 dB from the 42.7 dB of the 8 response samples. Its sigma is 4.4 dB against 4.7 dB, and the worst of its 100 samples is 31.4 dB against 31.6 dB, the worst of the record's 40.
+The rejection at -2.5 MHz under mismatch agrees with the transistors in mean and spread.
+Over the image band the model's mean image response lies within 1.9 dB of the mean of the 8 response samples. Its sigma is narrower at 25 of the 25 frequencies, by up to 2.7 dB. A sigma from 8 samples is itself uncertain by about 27 %, so that difference is only partly resolved, and it stays open until the transistors' image response is recorded over more samples.
+At -2.5 MHz the sigma of the 8 samples is 6.2 dB against 4.7 dB in the 40-sample record, so the few samples read wider there than the larger set.
 
 ## Against the specification
 
-Two rows of the specification bear on these records, IM3 of at most -35 dBc with two 15 mV tones and image rejection of at least 30 dB under mismatch. They are judged on the transistors, and the table below only compares the model's figures with them.
+Two rows of the specification bear on these records, IM3 of at most -35 dBc with two 15 mV tones and image rejection of at least 30 dB under mismatch. They are judged on the transistors, and the table below only compares the model's figures with them. The run with the leak-matched imbalance is calibrated to the transistors' rejection, so it is left out.
 
 | Figure | Limit | Value | Result |
 | --- | --- | --- | --- |
-| model IM3 at 15 mV, tt | -35 dBc max | -47.55 | met |
-| model IM3 at 15 mV, slow_cold | -35 dBc max | -42.77 | met |
-| model IM3 at 15 mV, fast_hot | -35 dBc max | -51.87 | met |
-| model rejection with the output imbalance, slow_cold | 30 dB min | 48.40 | met |
-| model rejection with the leak-matched imbalance, slow_cold | 30 dB min | 32.81 | met |
+| model IM3 at 15 mV, tt | -35 dBc max | -47.43 | met |
+| model IM3 at 15 mV, slow_cold | -35 dBc max | -42.91 | met |
+| model IM3 at 15 mV, fast_hot | -35 dBc max | -51.75 | met |
+| model rejection with the output imbalance, slow_cold | 30 dB min | 49.31 | met |
