@@ -2,16 +2,17 @@
 .subckt biquad1 inip inin inqp inqn outip outin outqp outqn vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss
 
 * I input, n1 = 2
-* Gain 2/3 here and 3/5 in biquad2 keeps the inner swing low for IM3; the preamp gives 10.
+* Gain 2/3 here and 3/5 in biquad2 keeps the inner swing low for IM3; the preamp gives 9.
 xini_1 inip inin v1ip v1in vdd vss gm_unit
 xini_2 inip inin v1ip v1in vdd vss gm_unit
 
-* I damping, n2 = 5
-xdampi_1 v1ip v1in v1in v1ip vdd vss gm_unit
-xdampi_2 v1ip v1in v1in v1ip vdd vss gm_unit
-xdampi_3 v1ip v1in v1in v1ip vdd vss gm_unit
-xdampi_4 v1ip v1in v1in v1ip vdd vss gm_unit
-xdampi_5 v1ip v1in v1in v1ip vdd vss gm_unit
+* I damping on the second node, n2 = 5
+* A current into the second node does not reach the output at the centre, so the damping units add no noise there.
+xdampi_1 outip outin outin outip vdd vss gm_unit
+xdampi_2 outip outin outin outip vdd vss gm_unit
+xdampi_3 outip outin outin outip vdd vss gm_unit
+xdampi_4 outip outin outin outip vdd vss gm_unit
+xdampi_5 outip outin outin outip vdd vss gm_unit
 
 * I forward, n3 = 3
 xfwdi_1 v1ip v1in outip outin vdd vss gm_unit
@@ -51,12 +52,12 @@ xf2i outip outin vctrl vss cap_unit
 xinq_1 inqp inqn v1qp v1qn vdd vss gm_unit
 xinq_2 inqp inqn v1qp v1qn vdd vss gm_unit
 
-* Q damping, n2 = 5
-xdampq_1 v1qp v1qn v1qn v1qp vdd vss gm_unit
-xdampq_2 v1qp v1qn v1qn v1qp vdd vss gm_unit
-xdampq_3 v1qp v1qn v1qn v1qp vdd vss gm_unit
-xdampq_4 v1qp v1qn v1qn v1qp vdd vss gm_unit
-xdampq_5 v1qp v1qn v1qn v1qp vdd vss gm_unit
+* Q damping on the second node, n2 = 5
+xdampq_1 outqp outqn outqn outqp vdd vss gm_unit
+xdampq_2 outqp outqn outqn outqp vdd vss gm_unit
+xdampq_3 outqp outqn outqn outqp vdd vss gm_unit
+xdampq_4 outqp outqn outqn outqp vdd vss gm_unit
+xdampq_5 outqp outqn outqn outqp vdd vss gm_unit
 
 * Q forward, n3 = 3
 xfwdq_1 v1qp v1qn outqp outqn vdd vss gm_unit

@@ -6,9 +6,9 @@ xini_1 inip inin v1ip v1in vdd vss gm_unit
 xini_2 inip inin v1ip v1in vdd vss gm_unit
 xini_3 inip inin v1ip v1in vdd vss gm_unit
 
-* I damping, n2 = 2
-xdampi_1 v1ip v1in v1in v1ip vdd vss gm_unit
-xdampi_2 v1ip v1in v1in v1ip vdd vss gm_unit
+* I damping on the second node, n2 = 2
+xdampi_1 outip outin outin outip vdd vss gm_unit
+xdampi_2 outip outin outin outip vdd vss gm_unit
 
 * I forward, n3 = 4
 xfwdi_1 v1ip v1in outip outin vdd vss gm_unit
@@ -54,9 +54,9 @@ xinq_1 inqp inqn v1qp v1qn vdd vss gm_unit
 xinq_2 inqp inqn v1qp v1qn vdd vss gm_unit
 xinq_3 inqp inqn v1qp v1qn vdd vss gm_unit
 
-* Q damping, n2 = 2
-xdampq_1 v1qp v1qn v1qn v1qp vdd vss gm_unit
-xdampq_2 v1qp v1qn v1qn v1qp vdd vss gm_unit
+* Q damping on the second node, n2 = 2
+xdampq_1 outqp outqn outqn outqp vdd vss gm_unit
+xdampq_2 outqp outqn outqn outqp vdd vss gm_unit
 
 * Q forward, n3 = 4
 xfwdq_1 v1qp v1qn outqp outqn vdd vss gm_unit
@@ -96,19 +96,19 @@ xf1q v1qp v1qn vctrl vss cap_unit
 xf2q outqp outqn vctrl vss cap_half
 
 * wire load as the drawn first biquad extracts it, device cells left out: nodes with their fixed tiles, then the bank groups
-* The output node carries half a capacitor tile less (19 fF to ground, 11 fF between p and n), for its half unit.
-cw_v1ip v1ip vss 230f
-cw_v1in v1in vss 245f
-cw_v1i v1ip v1in 255f
-cw_v1qp v1qp vss 230f
-cw_v1qn v1qn vss 245f
-cw_v1q v1qp v1qn 255f
-cw_outip outip vss 214f
-cw_outin outin vss 228f
-cw_outi outip outin 213f
-cw_outqp outqp vss 214f
-cw_outqn outqn vss 228f
-cw_outq outqp outqn 213f
+* The output node carries half a capacitor tile less (18 fF to ground, 17 fF between p and n), for its half unit.
+cw_v1ip v1ip vss 285f
+cw_v1in v1in vss 285f
+cw_v1i v1ip v1in 224f
+cw_v1qp v1qp vss 285f
+cw_v1qn v1qn vss 285f
+cw_v1q v1qp v1qn 224f
+cw_outip outip vss 271f
+cw_outin outin vss 271f
+cw_outi outip outin 229f
+cw_outqp outqp vss 271f
+cw_outqn outqn vss 271f
+cw_outq outqp outqn 229f
 xw1i c1i_g0p c1i_g0n c1i_g1p c1i_g1n c1i_g2p c1i_g2n vss bank_wiring
 xw2i c2i_g0p c2i_g0n c2i_g1p c2i_g1n c2i_g2p c2i_g2n vss bank_wiring
 xw1q c1q_g0p c1q_g0n c1q_g1p c1q_g1n c1q_g2p c1q_g2n vss bank_wiring

@@ -34,7 +34,7 @@ class Tile:
 def draw_gm(layout, dummy=False):
     tile = Tile(layout, "gm_tile_dummy" if dummy else "gm_tile")
     activ_length = 5.68
-    width = 11.35
+    width = 11.46
     height = 16.1
     center_gap = 1.09
     column_gap = 0.85
@@ -61,13 +61,12 @@ def draw_gm(layout, dummy=False):
             "vdd": ntap_bottom + ntap_height / 2}
 
     # List columns outer to inner as (nmos w, pmos w, drain net, gate net)
-    # The schematic's 0.644, 0.654 and 0.322 um are off the 5 nm grid, so the nearest widths are drawn.
-    left = [("0.655u", "0.32u", "outn", "outp"),
-            ("0.645u", "0.32u", "outn", "outn"),
-            ("1.17u", "0.585u", "outn", "inp")]
-    right = [("0.655u", "0.32u", "outp", "outn"),
-             ("0.645u", "0.32u", "outp", "outp"),
-             ("1.17u", "0.585u", "outp", "inn")]
+    left = [("0.67u", "0.325u", "outn", "outp"),
+            ("0.66u", "0.325u", "outn", "outn"),
+            ("1.195u", "0.595u", "outn", "inp")]
+    right = [("0.67u", "0.325u", "outp", "outn"),
+             ("0.66u", "0.325u", "outp", "outp"),
+             ("1.195u", "0.595u", "outp", "inn")]
 
     # Draw each half as the left one, the right through the mirror
     for half, trans in ((left, None), (right, mirror)):
@@ -441,7 +440,7 @@ SWITCH_SLOT = 19.5   # switch pitch, so that four switches span three capacitor 
 # Arrays of gm units per path: name, count, (inp, inn, outp, outn) of I, of Q
 GM_ROWS = [
     [("in", 2, ("inip", "inin", "v1ip", "v1in"), ("inqp", "inqn", "v1qp", "v1qn")),
-     ("damp", 5, ("v1ip", "v1in", "v1in", "v1ip"), ("v1qp", "v1qn", "v1qn", "v1qp")),
+     ("damp", 5, ("outip", "outin", "outin", "outip"), ("outqp", "outqn", "outqn", "outqp")),
      ("fwd", 3, ("v1ip", "v1in", "outip", "outin"), ("v1qp", "v1qn", "outqp", "outqn")),
      ("fb", 3, ("outip", "outin", "v1in", "v1ip"), ("outqp", "outqn", "v1qn", "v1qp"))],
     [("x1", 8, ("v1qp", "v1qn", "v1in", "v1ip"), ("v1ip", "v1in", "v1qp", "v1qn")),

@@ -10,11 +10,12 @@ Every capacitor follows from its crossing count, C = nx gu / wIF, so the pole po
 
 | Section | nx1 | nx2 | n1 | n2 | n3 x n4 | Gain at the centre | Units per path |
 |---|---|---|---|---|---|---|---|
-| preamp | | | 10 | | load 1 | 10 | 11 |
+| preamp | | | 9 | | load 1 | 9 | 10 |
 | biquad1 (0.9471 MHz, Q 0.6188) | 8 | 8 | 2 | 5 | 3 x 3 | 2/3 | 29 |
 | biquad2 (1.3839 MHz, Q 2.1829) | 8 | 8 | 3 | 2 | 4 x 5 | 3/5 | 30 |
 
-With the trip-point reference unit, the filter has 141 units.
+With the two trip-point reference units, the filter has 141 units.
+Both biquads damp their second node (see Noise at 85 C).
 The balanced sets (nx1 = nx2 = 8) were chosen because they put the fewest noise units per signal unit at each node among the small integer sets.
 The pole errors of these sets are -1.0 % in w0 and +2.1 % in w0/Q for biquad1, and +1.0 % and -1.4 % for biquad2.
 The complex response at tt gives 50.9 dB of image rejection without mismatch (response bench, tt), close to the prototype's 50.8 dB.
@@ -22,12 +23,31 @@ The complex response at tt gives 50.9 dB of image rejection without mismatch (re
 ## Gain distribution
 
 Noise asks for the gain as early as possible, and IM3 asks for small swings inside the biquads.
-The preamp carries a gain of 10 (ten input units over one diode-connected unit), so the biquads' noise is divided by 100 in power.
-It had nine input units until the first biquad was drawn. The drawn core's wiring loads the preamp output, whose pole lies near 4 MHz, and the noise row at fast_hot rose from 75.5 to 82.3 uVrms (noise bench, extracted core). The tenth unit brought it back to 73.8 uVrms for 0.1 mW (power 7.35 mW at tt).
+The preamp carries a gain of 9 (nine input units over one diode-connected unit), biquad1 2/3 and biquad2 3/5, so the gain at low frequency is 3.6 (11.1 dB) and the preamp's output pole takes 0.5 to 1.8 dB of it at 2.5 MHz.
+The filter's gain over the nine tuning points is 9.6 to 10.7 dB, centred on the specification's 10 dB (noise_hot attempt 6).
 The first cut had biquad1 at 0 dB and biquad2 at 2/5. Its biquad1 output and biquad2 input then carried about 120 mV per tone, and IM3 was -34.7 dBc at slow_cold (im3 bench).
 Moving gain from biquad1 (2/3) to biquad2 (3/5) lowers the swing at the biquad1 output and the biquad2 input by a third at the same total gain.
 
 A run of the im3 bench with extra section outputs saved (slow_cold, first cut) gave IM3 of -54 dBc at the preamp output and -39.8 dBc at the biquad1 output, so the biquad input and feedback arrays set IM3, not the preamp.
+
+### Preamp section
+
+The preamp bench (benches/preamp.tcl) drives each path alone from the 1 kOhm sources and reads the preamp's outputs in place, loaded by the drawn first biquad.
+Its output holds the output capacitance of every preamp unit and about 20 fF of track against the gm of one load unit, so its pole sits near f_unit / (G + 1) and moves with gm over the corners.
+With ten input units, before the damping move (`signoff sim` of the preamp bench on the corrected extraction, 2026-12-23):
+
+| Point | Gain at 10 kHz | 1.3 MHz | 2.5 MHz | 3.7 MHz | -3 dB corner |
+|---|---|---|---|---|---|
+| tt | 19.89 dB | 19.57 dB | 18.82 dB | 17.81 dB | 4.73 MHz |
+| slow_cold | 19.93 dB | 19.64 dB | 18.92 dB | 17.96 dB | 4.88 MHz |
+| fast_hot | 19.81 dB | 19.47 dB | 18.68 dB | 17.63 dB | 4.58 MHz |
+| ss, 85 C, 3.135 V | 19.88 dB | 19.28 dB | 17.98 dB | 16.47 dB | 3.39 MHz |
+| ff, -40 C, 3.465 V | 19.90 dB | 19.75 dB | 19.36 dB | 18.81 dB | 6.90 MHz |
+
+The pole lies inside or near the channel at every point, so the preamp tilts the passband by 1 to 3 dB and refers the biquads' noise through less than its low-frequency gain at the upper band edge.
+More input and load units at the same gain do not move it, a lower gain raises the biquads' noise, and crossing units at the preamp output would centre the pole at n_x f_p, which the bank and vctrl do not track.
+The pole is therefore kept, and the gain spread that it causes over the corners (1.1 dB) is what the gain window is centred on.
+The flatness goal stays open in signoff/pending with the figures of the sign-off run.
 
 ## Transconductor unit
 
@@ -43,37 +63,67 @@ The gm_unit bench gives the figures of the unit at all nine points of the tuning
 ## Noise budget
 
 A unit's input-referred noise density is S_u (gm_unit bench, noise_nv squared).
-At the centre frequency, noise current at an integrator's first node is referred to the section's input by its input units, and noise at the second node by the loop, so each section's input-referred noise in units of S_u is the following:
+At the centre frequency, noise current at an integrator's first node is referred to the section's input by its input units.
+A current into the second node, which carries the damping, does not reach the output at the centre, because the first integrator holds the output at g1 Vin / g4 there.
+Each section's input-referred noise at the centre in units of S_u is then the following:
 
 | Node | Units at the node | Referred factor | Contribution to the filter input (S_u) |
 |---|---|---|---|
-| preamp output | 10 input + 1 load | 11 / 10^2 | 0.110 |
-| biquad1 first node | 2 + 5 + 3 + 8 = 18 | 18 / 2^2, divided by 10^2 | 0.045 |
-| biquad1 second node | 3 + 8 = 11 | 11 (5 / (3 x 2))^2, divided by 10^2 | 0.076 |
-| biquad2 first node | 3 + 2 + 5 + 8 = 18 | 18 / 3^2, divided by 6.67^2 | 0.045 |
-| biquad2 second node | 4 + 8 = 12 | 12 (2 / (4 x 3))^2, divided by 6.67^2 | 0.008 |
-| total | | | 0.284 |
+| preamp output | 9 input + 1 load | 10 / 9^2 | 0.123 |
+| biquad1 first node | 2 + 3 + 8 = 13 | 13 / 2^2, divided by 9^2 | 0.040 |
+| biquad1 second node | 3 + 5 + 8 = 16 | none at the centre | 0 |
+| biquad2 first node | 3 + 5 + 8 = 16 | 16 / 3^2, divided by 6^2 | 0.049 |
+| biquad2 second node | 4 + 2 + 8 = 14 | none at the centre | 0 |
+| total | | | 0.212 |
 
-With S_u from the unit bench (60.6 nV/rtHz at tt), the budget gives 32 nV/rtHz per input path and 50 uVrms over 1.3 to 3.7 MHz.
-The noise bench reads about 1.25 times more, because the second nodes' transfer grows away from the centre and the band edges carry more noise than the centre.
+The second nodes' noise grows away from the centre, and the band edges carry more noise than the centre, where biquad1's gain falls to about 0.3 and the preamp's pole takes up to 3 dB.
 The budget is therefore used to rank choices, and the noise bench judges them.
 
 ## Noise at 85 C, attempts
 
-The project row noise_hot holds the noise bench to 80 uVrms at 85 C at every corner.
-The slow corner at 85 C is the worst case, since the unit's gm there is 0.70 of typical.
+The project row noise_hot holds the noise bench to 80 uVrms at 85 C and 3.135 V at every corner.
+The slow corner at 85 C is the worst case, since the unit's gm there is 0.70 of typical and its noise density 1.32 times typical.
+
+### Bound
+
+The noise of a filter built from one unit scales as 1 / (units) in power while its power scales as the units, so for a given set of ratios noise^2 x power is fixed, and only the unit counts' shape and the split of power between sections move it.
+The per-generator .noise breakdown of the first extracted design at ss, 85 C, 3.135 V (94.0 uVrms, 7.40 mW at tt, design review finding R30) splits the noise power as follows: preamp input units 17.4 %, preamp load 1.7 %, biquad1 first node 13.4 %, second node 27.9 %, biquad2 first node 25.2 %, second node 14.2 %, flicker 2.6 %.
+The crossing units that the 2.5 MHz shift needs carry 8 of the 18, 11, 18 and 12 units of those four nodes, so they give 46.9 % of the noise power through that design's preamp, and about 24.5 % through a preamp flat at its low-frequency gain (the preamp bench gives 0.52 of its low-frequency power gain over the upper part of the band at ss 85 C, where the noise density peaks).
+
+| Case | Noise power kept | Best split of 7.5 mW between the preamp (22 units) and the biquads (118 units) | Noise at ss, 85 C |
+|---|---|---|---|
+| crossing units and preamp alone, preamp flat | 19.1 % + 24.5 % | preamp 1.25x, biquads 0.97x | 58.6 uVrms |
+| every unit of the balanced sets, preamp flat | 19.1 % + 40.7 % + 2.6 % | preamp 1.1x, biquads 0.98x | 72.4 uVrms |
+| the first extracted design as it was | 100 % | as drawn | 94.0 uVrms |
+
+Each split minimises A / p + B / b for a preamp scaled by p and biquads scaled by b within 144 units of 52.1 uW (7.5 mW at tt), two of them the reference.
+The bound is therefore 58.6 uVrms, below the 80 uVrms of the row, so the row is not out of reach by analysis.
+The flat preamp of the two bounds has no circuit with this unit inside the power row (see Preamp section), and the shape of the synthesis sets, not the power, is what the attempts work on.
+
+### Candidates
+
+| Candidate | Units | Noise budget against the first design | Risk |
+|---|---|---|---|
+| damping arrays on the second nodes | none | biquad1 first node 13 units instead of 18, biquad2 16 instead of 18, second nodes silent at the centre; 78 to 81 uVrms on paper | the first nodes carry n2 / n3 of the output at the centre, so IM3 |
+| preamp of nine input units | 2 fewer | preamp 10/81 instead of 11/100, biquads referred through 0.9 dB less gain, about +8 % noise | none; centres the gain and lowers every inner swing by 0.9 dB |
+| unit 2 % wider | none, 2 % more current | -1 % noise | power row margin |
+| common-mode ratio 0.50 | none, 5 % less current | 89.5 uVrms on paper | the common-mode loop gain reaches one |
+
+### Attempts
 
 | Attempt | Change | noise at slow_cold, 85 C | Other rows | Result |
 |---|---|---|---|---|
 | first cut | k = 0.65, biquad gains 1 and 2/5 | 94.3 uVrms | IM3 -34.7 dBc at slow_cold | noise_hot and im3 missed |
 | 1 | n-skewed unit (nmos 3.2/5, pmos 0.4/5, trip 0.93 V), same power | 67.0 uVrms at tt 85 C | IM3 -26.4 dBc at tt | rejected: the moderate-inversion nmos costs about 11 dB of IM3 |
-| 2 | k = 0.55, 7 % more unit current, biquad gains 2/3 and 3/5 | 92.6 uVrms | IM3 -41.0 dBc at slow_cold, noise 75.5 uVrms at fast_hot | kept; noise_hot still missed |
+| 2 | k = 0.55, 7 % more unit current, biquad gains 2/3 and 3/5 | 92.6 uVrms | IM3 -41.0 dBc at slow_cold, noise 75.5 uVrms at fast_hot | kept then; noise_hot still missed |
 | 3 | attempt 2 with a mild n skew (nmos 2.13/5, pmos 0.47/5, trip 1.03 V), capacitor unit scaled with gm, 7.2 mW | 85.2 uVrms | IM3 -33.9 dBc at slow_cold | rejected: IM3 missed and noise still over 80 |
+| 4 | damping arrays on the second nodes | 74.3 uVrms | IM3 -34.2 dBc, gain up to 11.55 dB | rejected: IM3 and gain_temps missed |
+| 5 | attempt 4 with a preamp of nine input units | 80.5 uVrms | IM3 -35.8 dBc, gain 9.58 to 10.71 dB, 7.29 mW | noise_hot missed by 0.5 uVrms |
+| 6 | attempt 5 with every unit device 2 % wider | 79.7 uVrms | IM3 -35.7 dBc, gain 9.57 to 10.70 dB, 7.41 mW | kept |
 
-The figures of attempts 1 to 3 come from `signoff sim` runs of the noise, im3 and response benches on those circuits, at the corners named.
-Noise and power trade directly through the unit, and IM3 limits both the skew and the inner swing.
-At slow_cold 85 C the unit's gm is 0.70 of typical while its noise density is 1.32 times typical, so the filter needs about 1.4 times the noise-power product that meets 80 uVrms at tt.
-The three attempts show that this cannot be had from the unit's skew or the gain distribution without losing IM3, so noise_hot stays open in signoff/pending with these records.
+Attempts 1 to 3 were made on the schematic before the core was drawn, and attempts 4 to 6 on the corrected extraction; each has its record in doc/attempts.
+The figures come from `signoff sim` runs of the noise, im3, power, cm_step and response benches at the corners named there.
+Moving the damping gave the noise, and the preamp's ninth unit and the wider unit bought IM3 and the power back, so every row is met with small margins.
 
 ## Capacitor unit and tuning
 
