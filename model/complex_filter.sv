@@ -143,7 +143,7 @@ module complex_filter #(
 
             // first biquad
             connect(B1_INPUT, p, PRE + p, B1V1 + p, 1.0);
-            connect(B1_DAMPING, p, B1V1 + p, B1V1 + p, -1.0);
+            connect(B1_DAMPING, p, B1OUT + p, B1OUT + p, -1.0);
             connect(B1_FEEDBACK, p, B1OUT + p, B1V1 + p, -1.0);
             connect(B1_FORWARD, p, B1V1 + p, B1OUT + p, 1.0);
             connect(B1_CROSS1, p, B1V1 + q, B1V1 + p, sign);
@@ -151,7 +151,7 @@ module complex_filter #(
 
             // second biquad
             connect(B2_INPUT, p, B1OUT + p, B2V1 + p, 1.0);
-            connect(B2_DAMPING, p, B2V1 + p, B2V1 + p, -1.0);
+            connect(B2_DAMPING, p, B2OUT + p, B2OUT + p, -1.0);
             connect(B2_FEEDBACK, p, B2OUT + p, B2V1 + p, -1.0);
             connect(B2_FORWARD, p, B2V1 + p, B2OUT + p, 1.0);
             connect(B2_CROSS1, p, B2V1 + q, B2V1 + p, sign);

@@ -11,13 +11,13 @@ namespace eval modelrun {
         0 0 preamp xin_ {inp inn outp outn}           0 1 preamp xin_ {inp inn outp outn}
         1 0 preamp xload_ {outp outn outn outp}       1 1 preamp xload_ {outp outn outn outp}
         2 0 biquad1 xini_ {inip inin v1ip v1in}       2 1 biquad1 xinq_ {inqp inqn v1qp v1qn}
-        3 0 biquad1 xdampi_ {v1ip v1in v1in v1ip}     3 1 biquad1 xdampq_ {v1qp v1qn v1qn v1qp}
+        3 0 biquad1 xdampi_ {outip outin outin outip} 3 1 biquad1 xdampq_ {outqp outqn outqn outqp}
         4 0 biquad1 xfwdi_ {v1ip v1in outip outin}    4 1 biquad1 xfwdq_ {v1qp v1qn outqp outqn}
         5 0 biquad1 xfbi_ {outip outin v1in v1ip}     5 1 biquad1 xfbq_ {outqp outqn v1qn v1qp}
         6 0 biquad1 xx1i_ {v1qp v1qn v1in v1ip}       6 1 biquad1 xx1q_ {v1ip v1in v1qp v1qn}
         7 0 biquad1 xx2i_ {outqp outqn outin outip}   7 1 biquad1 xx2q_ {outip outin outqp outqn}
         8 0 biquad2 xini_ {inip inin v1ip v1in}       8 1 biquad2 xinq_ {inqp inqn v1qp v1qn}
-        9 0 biquad2 xdampi_ {v1ip v1in v1in v1ip}     9 1 biquad2 xdampq_ {v1qp v1qn v1qn v1qp}
+        9 0 biquad2 xdampi_ {outip outin outin outip} 9 1 biquad2 xdampq_ {outqp outqn outqn outqp}
         10 0 biquad2 xfwdi_ {v1ip v1in outip outin}   10 1 biquad2 xfwdq_ {v1qp v1qn outqp outqn}
         11 0 biquad2 xfbi_ {outip outin v1in v1ip}    11 1 biquad2 xfbq_ {outqp outqn v1qn v1qp}
         12 0 biquad2 xx1i_ {v1qp v1qn v1in v1ip}      12 1 biquad2 xx1q_ {v1ip v1in v1qp v1qn}

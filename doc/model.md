@@ -42,7 +42,7 @@ A gm_unit instance belongs to an array by its name prefix, and its input and out
 | preamp input | xin_ | xin_ (second preamp) | filter input | preamp output |
 | preamp load | xload_ | xload_ | preamp output | preamp output, crossed |
 | input | xini_ | xinq_ | biquad input | v1 |
-| damping | xdampi_ | xdampq_ | v1 | v1, crossed |
+| damping | xdampi_ | xdampq_ | out | out, crossed |
 | forward | xfwdi_ | xfwdq_ | v1 | output |
 | feedback | xfbi_ | xfbq_ | output | v1, crossed |
 | first crossing | xx1i_ | xx1q_ | v1 of the other path | v1 |
