@@ -2,6 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed (R1 to R11), a second reading of the plan added two cases (R12 and R13), and R14 was found in simulation.
+Later reviews of the whole filter (R15 to R23) and of the drawn core, the model and the datasheet (R24 to R32) follow the same form.
 Each finding below is listed with the fix that was made and the test or run that covers it.
 The runs named here are the benches of signoff/complex_filter.toml under ``signoff run`` or ``signoff sim``.
 
@@ -129,3 +130,48 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
      - medium
      - The output integrator of the second biquad takes a half unit in place of its third fixed unit. On the schematic the ripple from 1.3 to 3.7 MHz fell from 1.94 to 0.65 dB at tt (0.73 at -40 C, 0.78 at 85 C). With the extracted first biquad it reads 1.2 to 2.1 dB; see the design notes.
      - ripple printed by the response bench at every corner
+   * - R24
+     - The extracted wiring was about 30 % double-counted: a flat Magic run kept the capacitance inside the kit's varactor cells (Magic types their gates as stray lv pmos and adds its own gate-to-gate and gate-to-well capacitance), which the varactor model already carries.
+     - high
+     - layout/extract.tcl extracts the core cell by cell and leaves out the capacitance inside every kit device cell; the MIM plates keep their capacitance to the substrate, which the kit leaves to extraction. It stops when Magic's devices differ in number or kind from the kit deck's. The nodes fell from 733 to 831 fF to 440 to 501 fF on the same drawing, and the second biquad's and the preamp's estimates follow.
+     - tests/test_extract.tcl (a missing and a stray device make it stop); the wiring table of ``make layout`` in the design notes
+   * - R25
+     - p and n, and I and Q, did not see the same wiring (up to 21 fF between p and n of a node).
+     - high
+     - The core is redrawn with strap lanes in mirrored order, vctrl in its own shielded lane, mirrored switch bars, stacked and mirrored MIMs, alternate units with inputs and outputs swapped, and one bank channel in reversed I and Q order. p to n is now at most 3.0 fF on every pair; I to Q is at most 3.7 fF except 5.0 fF on the first node's p, which stays open in signoff/pending.
+     - the p - n and I - Q report of ``make layout``
+   * - R26
+     - The channel code of the drawing script searched for free lanes, and its three tile drawers had three styles.
+     - medium
+     - Written lane tables per channel and one tile helper in all three drawers; a check stops the script when two straps of different nets come closer than 0.8 um.
+     - ``make layout``; drc and lvs of signoff/biquad1.toml
+   * - R27
+     - The preamp's pole lies inside the channel: 4.73 MHz at tt and 3.39 MHz at ss, 85 C, 3.135 V, with the gain falling 1.8 and 2.8 dB from 1.3 to 3.7 MHz.
+     - high
+     - Not removed. More units at the same gain do not move it, a lower gain raises the biquads' noise, and crossing units at its output would centre it where the bank and vctrl do not follow. The gain window is centred on the spread that it causes, and the biquads' noise was cut by moving their damping instead. The flatness goal stays open in signoff/pending.
+     - preamp bench (benches/preamp.tcl) at every corner; the preamp section of the design notes
+   * - R28
+     - A --schematic run of the whole filter is no longer a filter, and the sensitivity bench ran that way.
+     - medium
+     - The sensitivity bench moves the drawn biquad's devices in its extracted netlist, and no make target runs the filter with --schematic. The README says that --schematic serves the block benches alone.
+     - ``make sensitivity`` on the extracted core; tests/test_sensitivity.tcl
+   * - R29
+     - The gain left its window at an operating point (11.51 dB at ff, -40 C) and sat near 11 dB.
+     - medium
+     - The preamp has nine input units, which centres the gain at about 10.1 dB (9.6 to 10.7 dB over the nine tuning points). The project row gain_temps holds the gain to 8.5 to 11.5 dB at -40, 27 and 85 C at every corner.
+     - gain_temps row
+   * - R30
+     - Noise missed at 85 C and 3.135 V on every process (94.1 uVrms at ss).
+     - high
+     - The bound at 7.5 mW (58.6 uVrms with only the crossing units and the preamp noisy) is below the row, so three more attempts were made. Damping both biquads at their second nodes gave the noise, and a preamp of nine input units and a unit 2 % wider gave IM3 and power back: 79.8 uVrms at ss 85 C, IM3 -35.6 dBc at slow_cold, 7.41 mW at tt. Every margin is small.
+     - noise_hot row; doc/attempts/noise_hot_4.md to noise_hot_6.md
+   * - R31
+     - The image-blocker record's agreement held by construction, because the input imbalance was solved from the transistor sample's own leak.
+     - high
+     - The leak-matched run is labelled a calibrated impairment and left out of the table against the specification. A model Monte Carlo draws each array's gm, residual conductance and capacitance with sigma / sqrt(n) from 100-sample block runs, and doc/records.md compares its rejection with the transistor samples, to which it was never fitted.
+     - ``make monte-carlo`` and the model Monte Carlo table of doc/records.md
+   * - R32
+     - The model's step check was blind to IM3, its common mode was first order, the half unit was never simulated, capacitor loss was left out and the unit counts were copied by hand.
+     - medium
+     - The common mode is solved at each Heun stage; the model bench halves the step on the 2.5 MHz gain, the 7.5 MHz gain and IM3 at 15 mV and prints the largest change; cap_half is a block of its own; the loss comes from the real part of the unit's admittance; the counts are read from the netlists.
+     - step_change_db of the model bench at every corner
