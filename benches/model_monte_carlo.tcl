@@ -17,26 +17,11 @@ namespace eval montecarlo {
 }
 
 proc montecarlo::read_text {path} {
-    if {![file readable $path]} {
-        error "montecarlo: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [modelrun::read_text $path]
 }
 
-# Read "name = value" figures from a bench log
 proc montecarlo::figures {path names} {
-    set text [read_text $path]
-    set result [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value]} {
-            error "montecarlo: $path has no line '$name = ...'"
-        }
-        dict set result $name [measure::require_finite $value "$name in $path"]
-    }
-    return $result
+    return [modelrun::figures $path $names]
 }
 
 proc montecarlo::sample_folders {pattern expected} {

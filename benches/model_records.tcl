@@ -50,26 +50,11 @@ namespace eval records {
 # Signoff runs
 
 proc records::read_text {path} {
-    if {![file readable $path]} {
-        error "records: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [modelrun::read_text $path]
 }
 
-# Read "name = value" figures from a bench log
 proc records::figures {path names} {
-    set text [read_text $path]
-    set result [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value]} {
-            error "records: $path has no line '$name = ...'"
-        }
-        dict set result $name [measure::require_finite $value "$name in $path"]
-    }
-    return $result
+    return [modelrun::figures $path $names]
 }
 
 # Read the command and finishing time that make wrote beside a run

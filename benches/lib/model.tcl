@@ -586,3 +586,28 @@ proc modelrun::collect {folder pipe job out text} {
     }
     incr running -1
 }
+
+# Bench logs
+
+proc modelrun::read_text {path} {
+    if {![file readable $path]} {
+        error "model: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Read "name = value" figures from a bench log
+proc modelrun::figures {path names} {
+    set text [read_text $path]
+    set result [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value]} {
+            error "model: $path has no line '$name = ...'"
+        }
+        dict set result $name [measure::require_finite $value "$name in $path"]
+    }
+    return $result
+}

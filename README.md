@@ -4,14 +4,15 @@ This IP is the channel and image-rejection filter that follows the quadrature mi
 It is a fully differential, fourth-order complex band-pass gm-C filter with eight integrators.
 It passes a 2.4 MHz channel centred on +2.5 MHz with 10 dB of gain and rejects the image at -2.5 MHz.
 Every transconductor is an array of one Nauta six-inverter unit of sg13_hv devices on a fixed 3.3 V rail.
+The preamp gives 9 and the biquads 2/3 and 3/5, and both biquads damp their second node, which keeps their noise off the output at the centre.
 The centre frequency is tuned by the capacitors only, with a 3-bit bank for coarse steps and MOS varactors on one control voltage (vctrl) for the fine range.
 
 ## Block diagram
 
 ```
- inI --> preamp I (x10) --> biquad1 I (x2/3) --> biquad2 I (x3/5) --> outI
+ inI --> preamp I (x9)  --> biquad1 I (x2/3) --> biquad2 I (x3/5) --> outI
                               | crossing gm |      | crossing gm |
- inQ --> preamp Q (x10) --> biquad1 Q (x2/3) --> biquad2 Q (x3/5) --> outQ
+ inQ --> preamp Q (x9)  --> biquad1 Q (x2/3) --> biquad2 Q (x3/5) --> outQ
 
  bank[2:0] --> bank_driver --> cap_switch of every cap_bank
  vctrl -----> varactor wells of all eight integrators
@@ -45,33 +46,35 @@ The datasheet (doc/datasheet.md) gives the figures of the same run per corner, e
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| tuning, centre error after tuning | 3 % max | 0.16 % | slow_cold, 85 C |
-| fine_range | 1.29 min | 1.31 | slow_cold |
-| gain at 2.5 MHz | 8.5 to 11.5 dB | 10.81 to 11.11 dB | all corners |
-| image rejection, mismatch, no trim | 30 dB min | 32.8 dB | slow_cold, sample 3 |
-| attenuation at 7.5 MHz | 30 dB min | 56.0 dB | slow_cold |
-| input-referred noise, 1.3 to 3.7 MHz | 80 uVrms max | 73.8 uVrms | fast_hot |
-| IM3, 2 x 15 mV tones | -35 dBc max | -42.4 dBc | slow_cold |
-| power | 7.5 mW max (tt) | 7.40 mW | tt |
-| function_typical, gain from a supply ramp | 8.5 to 11.5 dB | 10.92 dB | tt |
-| function, rejection from a supply ramp | 30 dB min | 50.0 dB | tt |
-| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 9.1, 37.2, 37.4 ns | fast_hot |
-| common-mode overshoot | 20 % max | 3.1 % | fast_hot |
-| start-up after a supply ramp | 10 us max | 5.7 us | fast_hot |
-| biquad1_tuning, the drawn biquad alone | 3 % max | 0.15 % | slow_cold, 85 C |
-| noise_hot (project row), noise at 85 C and 3.135 V | 80 uVrms max | 94.1 uVrms, unmet, out of reach after three attempts | slow_cold, 85 C |
+| tuning, centre error after tuning | 3 % max | 0.09 % | slow_cold, -40 C |
+| fine_range | 1.29 min | 1.357 | slow_cold |
+| gain at 2.5 MHz | 8.5 to 11.5 dB | 10.12 to 10.43 dB | all corners |
+| image rejection, mismatch, no trim | 30 dB min | 32.1 dB | slow_cold, sample 3 |
+| attenuation at 7.5 MHz | 30 dB min | 54.4 dB | slow_cold |
+| input-referred noise, 1.3 to 3.7 MHz | 80 uVrms max | 64.5 uVrms | fast_hot |
+| IM3, 2 x 15 mV tones | -35 dBc max | -35.6 dBc | slow_cold |
+| power | 7.5 mW max (tt) | 7.41 mW | tt |
+| function_typical, gain from a supply ramp | 8.5 to 11.5 dB | 10.35 dB | tt |
+| function, rejection from a supply ramp | 30 dB min | 50.6 dB | slow_cold |
+| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 8.6, 27.3, 32.6 ns | fast_hot, slow_cold, slow_cold |
+| common-mode overshoot | 20 % max | 2.8 % | fast_hot |
+| start-up after a supply ramp | 10 us max | 5.7 us | slow_cold |
+| biquad1_tuning, the drawn biquad alone | 3 % max | met | every corner |
+| noise_hot (project row), noise at 85 C and 3.135 V | 80 uVrms max | 79.8 uVrms | slow_cold, 85 C |
+| gain_temps (project row), gain at -40, 27 and 85 C | 8.5 to 11.5 dB | 9.64 to 10.71 dB | slow_cold 85 C, fast_hot -40 C |
 | tuning_gap (project row), worst gap | 3 % max | 0 % | every corner |
-| startup_hot (project row), start-up at 85 C and 3.135 V | 10 us max | 6.8 us | tt, 85 C |
-| image rejection stretch | 40 dB | 32.8 dB, unmet | slow_cold, sample 3 |
-| offset stretch | 10 mV | 7.5 mV | tt, sample 8 |
-| model_agreement, the model's gain against the transistors' | 0.5 dB max | 0.040 dB (model) | fast_hot |
-| model_gain (project row), the model's own gain | 8.5 to 11.5 dB | 10.85 to 11.15 dB (model) | all corners |
+| startup_hot (project row), start-up at 85 C and 3.135 V | 10 us max | 7.2 us | tt, 85 C |
+| image rejection stretch | 40 dB | 32.1 dB, unmet | slow_cold, sample 3 |
+| offset stretch | 10 mV | 10.24 mV, unmet | tt, sample 8 |
+| model_agreement, the model's gain against the transistors' | 0.5 dB max | 0.061 dB (model) | fast_hot |
+| model_gain (project row), the model's own gain | 8.5 to 11.5 dB | 10.18 to 10.48 dB (model) | all corners |
 
-The drawn core passes DRC with zero errors and matches in LVS (1240 devices, 18 ports), on 0.116 mm2; the four planted faults are caught (three in circuits, one of which moves the model's gain, and one in the layout).
-The passband ripple from 1.3 to 3.7 MHz reads 0.69 to 2.21 dB over the nine tuning points of the same run, and the gain of a fast die at -40 C reads 11.51 dB, a point that the gain row does not judge.
-The 40-sample mismatch record (`make mismatch`, run of 2026-12-23 on the extracted core) gives image rejection with a mean of 41.6, 40.4 and 42.6 dB and a worst of 31.6, 30.7 and 32.1 dB at tt, slow_cold and fast_hot, and an offset with a mean of 4.7, 4.4 and 4.9 mV and a worst of 9.7, 9.2 and 10.3 mV (doc/design_notes.md).
-The real-number model (model/complex_filter.sv, doc/model.md) takes its parameters from block simulations at each corner and agrees with the transistors within 0.040 dB at every corner against the 0.5 dB limit; its long records are in doc/records.md.
-doc/datasheet.md gives every figure per corner with its source, the tuning table and the curves.
+complex_filter signs off PASS with every row met, and noise_hot, IM3 and power are met with small margins (0.2 uVrms, 0.6 dB and 0.09 mW); doc/attempts gives the six noise attempts and the design notes the bound.
+The drawn core passes DRC with zero errors and matches in LVS (1496 devices), on 0.123 mm2; the four planted faults are caught (three in circuits, one of which moves the model's gain, and one in the layout).
+The passband ripple from 1.3 to 3.7 MHz reads 0.59 to 2.30 dB over the nine tuning points of the same run, against a goal of 1 dB.
+The 40-sample mismatch record (`make mismatch`, run of 2026-12-23) was made on the design before the damping move and the corrected extraction: image rejection with a mean of 41.6, 40.4 and 42.6 dB and a worst of 31.6, 30.7 and 32.1 dB at tt, slow_cold and fast_hot, and an offset with a worst of 9.7, 9.2 and 10.3 mV (doc/design_notes.md); it was not run again on this design.
+The real-number model (model/complex_filter.sv, doc/model.md) takes its parameters from block simulations at each corner and agrees with the transistors within 0.061 dB at every corner against the 0.5 dB limit; its long records are in doc/records.md.
+doc/datasheet.md gives every figure per corner with its source and the tuning table.
 Every open item is listed in signoff/pending, which CI prints.
 
 ## Required tools
@@ -91,7 +94,8 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 | `make curves` | the transistor runs behind the datasheet curves, outside CI, each in its own folder under build/curves/ |
 | `make plots` | runs `make curves` where it is out of date, then redraws doc/biquad1_layout.png (layout/plot.py) and the curve plots (doc/plots.tcl) |
 | `make sim BENCH=name CORNER=tt` | one bench at one corner, on the extracted core |
-| `make sensitivity` | the mismatch sensitivity of image rejection at tt, outside CI |
+| `make sensitivity` | the mismatch sensitivity of image rejection at tt on the extracted core, outside CI |
+| `make monte-carlo` | the model Monte Carlo of image rejection against the transistor samples, outside CI |
 | `make mismatch` | the response and offset benches with 40 mismatch samples at each corner, outside CI |
 | `make records` | the model's records of IM3 against tone level, centre sensitivity to vctrl and vdd, and blocker SFDR, with the signoff runs that they need, outside CI; it rewrites doc/records.md |
 

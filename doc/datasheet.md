@@ -9,16 +9,16 @@ The supply is never regulated for tuning.
 ## Block diagram
 
 ```
- inI --> preamp I (x10) --> biquad1 I --> biquad2 I --> outI
+ inI --> preamp I (x9)  --> biquad1 I --> biquad2 I --> outI
                               | crossing |   | crossing |
- inQ --> preamp Q (x10) --> biquad1 Q --> biquad2 Q --> outQ
+ inQ --> preamp Q (x9)  --> biquad1 Q --> biquad2 Q --> outQ
 
  bank[2:0] --> bank drivers --> group switches of every capacitor bank
  vctrl ------> varactor wells of all eight integrators
  cmref <------ trip-point reference (input common mode, hold level of idle capacitor groups)
 ```
 
-The pre-amplifier carries the gain, 10 input units against one diode-connected load.
+The pre-amplifier carries the gain, 9 input units against one diode-connected load, and both biquads damp their second node.
 The biquads follow the 0.1 dB Chebyshev low-pass with a 1.2 MHz ripple edge (poles at 0.9471 MHz, Q 0.6188, and 1.3839 MHz, Q 2.1829), shifted to 2.5 MHz by the crossing transconductors between I and Q.
 Every integrator node carries 3 fixed capacitor units (2.5 at the output, where the rated load adds the rest) and 1, 2 and 4 switched units.
 A capacitor unit is half MIM and half MOS varactor, about 0.74 pF differential at tt.
@@ -64,7 +64,7 @@ The centre is the mean of the two -3 dB frequencies of the signal-side response.
 
 ![Tuning map](tuning_map.png)
 
-The tuning map (tt, extracted first biquad, `make curves`, 2026-12-23) shows the centre against vctrl for every code.
+The tuning map (tt, extracted first biquad, `make curves`, 2026-12-23, made on the design before the damping move and the corrected extraction) shows the centre against vctrl for every code.
 A higher vctrl lowers the varactor capacitance and raises the centre, and a higher code lowers it.
 Each code covers at least 1.29 times in frequency over the vctrl range, which is the largest step between codes, so the ranges of adjacent codes overlap and every centre from 0.95 to 3.83 MHz can be reached at tt.
 You can change the code under power: the function bench switches the bank after start-up and the filter settles.
@@ -74,17 +74,17 @@ The slow corner runs at 3.135 V with the MIM at +10 %, the fast corner at 3.465 
 
 | Process | Temperature | Code | vctrl | Gain at 2.5 MHz | Ripple, 1.3 to 3.7 MHz |
 |---|---|---|---|---|---|
-| tt, 3.3 V | -40 C | 3 | 2.18 V | 11.36 dB | 0.86 dB |
-| tt, 3.3 V | 27 C | 1 | 1.37 V | 10.99 dB | 1.38 dB |
-| tt, 3.3 V | 85 C | 0 | 0.86 V | 10.57 dB | 2.15 dB |
-| slow | -40 C | 1 | 1.40 V | 11.11 dB | 1.43 dB |
-| slow | 27 C | 0 | 1.10 V | 10.68 dB | 2.21 dB |
-| slow | 85 C | 0 | 2.22 V | 10.19 dB | 2.05 dB |
-| fast | -40 C | 4 | 1.63 V | 11.51 dB | 0.69 dB |
-| fast | 27 C | 3 | 2.38 V | 11.19 dB | 0.85 dB |
-| fast | 85 C | 1 | 1.35 V | 10.81 dB | 1.30 dB |
+| tt, 3.3 V | -40 C | 3 | 1.72 V | 10.61 dB | 0.84 dB |
+| tt, 3.3 V | 27 C | 2 | 2.07 V | 10.30 dB | 0.96 dB |
+| tt, 3.3 V | 85 C | 1 | 2.06 V | 9.93 dB | 1.35 dB |
+| slow | -40 C | 1 | 1.23 V | 10.43 dB | 1.82 dB |
+| slow | 27 C | 1 | 2.64 V | 10.05 dB | 1.40 dB |
+| slow | 85 C | 0 | 1.75 V | 9.64 dB | 2.30 dB |
+| fast | -40 C | 5 | 1.93 V | 10.71 dB | 0.59 dB |
+| fast | 27 C | 3 | 1.81 V | 10.45 dB | 0.79 dB |
+| fast | 85 C | 2 | 1.95 V | 10.12 dB | 0.92 dB |
 
-A slow die at 85 C and 3.135 V needs code 0, and a fast die at -40 C and 3.465 V about code 4, so codes 5 to 7 are margin.
+A slow die at 85 C and 3.135 V needs code 0, and a fast die at -40 C and 3.465 V code 5, so codes 6 and 7 are margin.
 
 ## Performance
 
@@ -95,37 +95,37 @@ Each figure is taken after the tuning search, at the corner's own supply and tem
 
 | Figure | tt | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| Bank code, vctrl | 1, 1.37 V | 1, 1.40 V | 1, 1.35 V | | extracted |
-| Centre error after tuning | 0.12 % | 0.05 % | 0.13 % | 3 % max | extracted |
-| Lower and upper -3 dB edges | 1.024, 3.970 MHz | 1.025, 3.972 MHz | 1.024, 3.969 MHz | | extracted |
-| Passband ripple, 1.3 to 3.7 MHz | 1.38 dB | 1.43 dB | 1.30 dB | goal 1 dB | extracted |
-| Gain at 2.5 MHz | 10.99 dB | 11.11 dB | 10.81 dB | 8.5 to 11.5 dB | extracted |
-| Image rejection at -2.5 MHz, no mismatch | 50.3 dB | 50.3 dB | 50.3 dB | | extracted |
-| Image rejection, worst of 8 fixed-seed mismatch samples | 33.4 dB | 32.8 dB | 33.8 dB | 30 dB min (40 dB stretch) | extracted |
-| Attenuation at 7.5 MHz | 56.1 dB | 56.0 dB | 56.2 dB | 30 dB min | extracted |
-| Input-referred noise, 1.3 to 3.7 MHz | 65.6 uVrms | 56.3 uVrms | 73.8 uVrms | 80 uVrms max | extracted |
-| Input-referred noise at 85 C and 3.135 V | 87.7 uVrms | 94.1 uVrms | 80.8 uVrms | 80 uVrms max, unmet | extracted |
-| IM3, two tones of 15 mV at 2.2 and 2.8 MHz | -45.4 dBc | -42.4 dBc | -48.7 dBc | -35 dBc max | extracted |
-| Smallest fine tuning ratio over the codes | 1.324 | 1.305 | 1.343 | 1.29 min | extracted |
-| Supply power | 7.40 mW | | | 7.5 mW max (tt) | extracted |
-| Gain and rejection from a supply ramp, in the time domain | 10.92 dB, 50.0 dB | 50.2 dB | 50.1 dB | 8.5 to 11.5 dB, 30 dB min | extracted |
-| Common-mode settling, preamp, biquad1, biquad2 | 8.9, 35.3, 36.3 ns | 8.7, 33.6, 33.6 ns | 9.1, 37.2, 37.4 ns | 500 ns max | extracted |
-| Common-mode overshoot | 2.7 % | 2.9 % | 3.1 % | 20 % max | extracted |
-| Start-up after a 1 us supply ramp | 5.5 us | 5.3 us | 5.7 us | 10 us max | extracted |
-| Start-up at 85 C and 3.135 V | 6.8 us | 5.9 us | 4.8 us | 10 us max | extracted |
-| Differential output offset, worst of 8 samples | 7.5 mV | | | 10 mV (stretch) | extracted |
-| Model gain at 2.5 MHz, same code and vctrl | 11.03 dB | 11.15 dB | 10.85 dB | 8.5 to 11.5 dB | model |
-| Model against transistors | 0.039 dB | 0.038 dB | 0.040 dB | 0.5 dB max | model |
-| Model gain change when the step is halved | 0.00006 dB | 0.00007 dB | 0.00004 dB | | model |
+| Bank code, vctrl | 2, 2.07 V | 1, 1.23 V | 2, 1.95 V | | extracted |
+| Centre error after tuning | 0.02 % | 0.09 % | 0.04 % | 3 % max | extracted |
+| Lower and upper -3 dB edges | 1.033, 3.968 MHz | 1.045, 3.950 MHz | 1.035, 3.967 MHz | | extracted |
+| Passband ripple, 1.3 to 3.7 MHz | 0.96 dB | 1.82 dB | 0.92 dB | goal 1 dB | extracted |
+| Gain at 2.5 MHz | 10.30 dB | 10.43 dB | 10.12 dB | 8.5 to 11.5 dB | extracted |
+| Image rejection at -2.5 MHz, no mismatch | 50.5 dB | 50.4 dB | 50.4 dB | | extracted |
+| Image rejection, worst of 8 fixed-seed mismatch samples | 32.8 dB | 32.1 dB | 33.3 dB | 30 dB min (40 dB stretch) | extracted |
+| Attenuation at 7.5 MHz | 54.8 dB | 54.4 dB | 54.9 dB | 30 dB min | extracted |
+| Input-referred noise, 1.3 to 3.7 MHz | 57.5 uVrms | 49.6 uVrms | 64.5 uVrms | 80 uVrms max | extracted |
+| Input-referred noise at 85 C and 3.135 V | 74.6 uVrms | 79.8 uVrms | 70.4 uVrms | 80 uVrms max | extracted |
+| IM3, two tones of 15 mV at 2.2 and 2.8 MHz | -36.4 dBc | -35.6 dBc | -39.4 dBc | -35 dBc max | extracted |
+| Smallest fine tuning ratio over the codes | 1.380 | 1.357 | 1.398 | 1.29 min | extracted |
+| Supply power | 7.41 mW | | | 7.5 mW max (tt) | extracted |
+| Gain and rejection from a supply ramp, in the time domain | 10.35 dB, 51.2 dB | 10.33 dB, 50.6 dB | 10.22 dB, 51.3 dB | 8.5 to 11.5 dB, 30 dB min | extracted |
+| Common-mode settling, preamp, biquad1, biquad2 | 8.4, 23.0, 27.4 ns | 8.3, 27.3, 32.6 ns | 8.6, 24.5, 28.4 ns | 500 ns max | extracted |
+| Common-mode overshoot | 2.7 % | 2.7 % | 2.8 % | 20 % max | extracted |
+| Start-up after a 1 us supply ramp | 3.9 us | 5.7 us | 4.1 us | 10 us max | extracted |
+| Start-up at 85 C and 3.135 V | 7.2 us | 5.8 us | 4.9 us | 10 us max | extracted |
+| Differential output offset, worst of 8 samples | 10.24 mV | | | 10 mV (stretch) | extracted |
+| Model gain at 2.5 MHz, same code and vctrl | 10.36 dB | 10.48 dB | 10.18 dB | 8.5 to 11.5 dB | model |
+| Model against transistors | 0.059 dB | 0.050 dB | 0.061 dB | 0.5 dB max | model |
+| Largest change when the model's step is halved (2.5 MHz gain, 7.5 MHz gain, IM3) | 0.0052 dB | 0.0044 dB | 0.0061 dB | | model |
 
-The drawn first biquad also passes its own configuration (signoff/biquad1.toml): zero DRC errors, an LVS match of 1240 devices and 18 ports, and its centre within 0.15 % of 2.5 MHz on its own at -40, 27 and 85 C at every corner.
-The tuning row holds at all nine tuning points with a worst error of 0.16 % (slow process, 85 C), and the gain row at the three corners; the fast die at -40 C reads 11.51 dB, a point that the gain row does not judge.
+The drawn first biquad also passes its own configuration (signoff/biquad1.toml): zero DRC errors, an LVS match of 1496 devices, and its centre within 3 % of 2.5 MHz on its own at -40, 27 and 85 C at every corner.
+The tuning row holds at all nine tuning points with a worst error of 0.09 % (slow process, -40 C), and the gain_temps row holds the gain to 9.64 to 10.71 dB over the same nine points.
 
 ## Curves
 
 ![Complex response](response.png)
 
-The complex response of the I path after tuning at each corner (`make curves`, 2026-12-23; transistors with the extracted first biquad).
+The complex response of the I path after tuning at each corner (`make curves`, 2026-12-23; transistors with the extracted first biquad). The curves of this section were made on the design before the damping move and the corrected extraction, and `make plots` was not run again on this design.
 Negative frequencies are the image side.
 
 ![Noise density](noise_density.png)
@@ -142,11 +142,11 @@ Keep each tone under about 20 mV at the input to hold IM3 under -35 dBc at the s
 
 ![Drawn core](biquad1_layout.png)
 
-The drawn first biquad, 402.5 x 287.9 um (0.116 mm2): 58 transconductor units, 40 capacitor units and 28 group switches of both paths, I and Q interleaved, with dummy tiles at the row ends.
+The drawn first biquad, 405.8 x 300.7 um (0.123 mm2, `make layout`): 58 transconductor units, 40 capacitor units and 28 group switches of both paths, I and Q interleaved, with dummy tiles at the row ends.
 
 ## Sensitivity and blockers
 
-These figures come from the model with each corner's parameters (`make records`, 2026-12-23; doc/records.md).
+These figures come from the model with each corner's parameters (`make records`, 2026-12-23; doc/records.md), made on the design before the damping move and not run again on this design.
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
@@ -171,9 +171,11 @@ doc/model.md tells you how to make its parameter file and run it, and doc/record
 
 These figures are not met, and signoff/pending lists each with its reason:
 
-- Noise at 85 C and 3.135 V is 80.8 to 94.1 uVrms against 80 uVrms. Noise, IM3 and power trade through the one unit, and three recorded attempts did not close it (doc/attempts).
-- Image rejection under mismatch is at least 32.8 dB, which meets the 30 dB row but not the 40 dB stretch goal. The residual output conductance of the preamp's input array sets it (doc/design_notes.md).
-- The passband ripple reaches 2.2 dB against a goal of 1 dB, from the integer transconductance ratios and the extracted wiring.
-- The wiring of the drawn core (733 to 831 fF per integrator node, p to n differences up to 20 fF) is above its budgets. The second biquad carries the same values as estimates, and every figure above includes them.
+- Image rejection under mismatch is at least 32.1 dB, which meets the 30 dB row but not the 40 dB stretch goal. The residual output conductance of the preamp's input array sets it (doc/design_notes.md).
+- The worst differential output offset of 8 samples is 10.24 mV, just over the 10 mV stretch goal.
+- The passband ripple reaches 2.3 dB against a goal of 1 dB, from the preamp's output pole and the integer transconductance ratios.
+- The first node's wiring differs by 5.0 fF between I and Q on p against a budget of 4 fF.
+
+Noise at 85 C and 3.135 V, IM3 and power are met with small margins (79.8 of 80 uVrms, -35.6 of -35 dBc, 7.41 of 7.5 mW), because the three trade through the one unit.
 
 The records too long for CI, made with the model (blocker SFDR, centre sensitivity to vctrl and vdd, IM3 against amplitude), are in doc/records.md.

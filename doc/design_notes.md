@@ -149,7 +149,7 @@ The ripple has no row of the specification, and the 1 dB goal is listed as open 
 ## Mismatch budget
 
 The sensitivity bench (`make sensitivity`, benches/sensitivity.tcl) moves one array of the I path at a time by its own sigma at tt and reads the change of the complex image response at 2.5 MHz.
-It runs on the extracted first biquad, beside the schematic preamp with ten input units and the schematic second biquad.
+It runs on the extracted first biquad, beside the schematic preamp and the schematic second biquad.
 An array of n units moves its gm by sigma_gm / sqrt(n) and its summed residual output conductance by sqrt(n) sigma_gout, with sigma_gm 0.35 % and sigma_gout 0.44 % of a unit's gm (30 samples of the gm_unit bench at tt).
 A capacitor array moves by sigma_C / sqrt(n), with sigma_C 0.07 % (30 samples of the cap_unit bench at tt), where n counts the units switched onto the integrator at the tuned code (five at code 2).
 The unit counts are read from the schematics in circuit/.
