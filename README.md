@@ -40,7 +40,7 @@ The centre is set by a tuning search that picks the bank code and vctrl, as a ma
 ## Results
 
 Every figure below but those of the two model rows comes from the extracted first biquad (the kit's KLayout deck for the devices, Magic for the wiring capacitance) with the rest of the filter as schematic (transistors with junction areas and estimated wire loads).
-They are from one CI run, `.ci/run` in a fresh clone with an empty HOME on 2026-12-23, which ran `signoff run signoff/complex_filter.toml` and `signoff run signoff/biquad1.toml` on this design.
+They are from one CI run, `.ci/run` in a fresh clone with an empty HOME on 2026-12-23 (CI=true), which ran `signoff run signoff/complex_filter.toml` and `signoff run signoff/biquad1.toml` on this design.
 Each is the worst case over the corners tt, slow_cold and fast_hot, their temperatures where the row asks for them, and 8 mismatch samples for image rejection and offset.
 The datasheet (doc/datasheet.md) gives the figures of the same run per corner, each with its source.
 
@@ -56,10 +56,10 @@ The datasheet (doc/datasheet.md) gives the figures of the same run per corner, e
 | power | 7.5 mW max (tt) | 7.41 mW | tt |
 | function_typical, gain from a supply ramp | 8.5 to 11.5 dB | 10.35 dB | tt |
 | function, rejection from a supply ramp | 30 dB min | 50.6 dB | slow_cold |
-| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 8.6, 27.3, 32.6 ns | fast_hot, slow_cold, slow_cold |
-| common-mode overshoot | 20 % max | 2.8 % | fast_hot |
+| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 8.6, 27.3, 32.7 ns | fast_hot, slow_cold, slow_cold |
+| common-mode overshoot | 20 % max | 2.8 % | tt |
 | start-up after a supply ramp | 10 us max | 5.7 us | slow_cold |
-| biquad1_tuning, the drawn biquad alone | 3 % max | met | every corner |
+| biquad1_tuning, the drawn biquad alone | 3 % max | 0.16 % | fast_hot, 27 C |
 | noise_hot (project row), noise at 85 C and 3.135 V | 80 uVrms max | 79.8 uVrms | slow_cold, 85 C |
 | gain_temps (project row), gain at -40, 27 and 85 C | 8.5 to 11.5 dB | 9.64 to 10.71 dB | slow_cold 85 C, fast_hot -40 C |
 | tuning_gap (project row), worst gap | 3 % max | 0 % | every corner |
@@ -69,7 +69,7 @@ The datasheet (doc/datasheet.md) gives the figures of the same run per corner, e
 | model_agreement, the model's gain against the transistors' | 0.5 dB max | 0.061 dB (model) | fast_hot |
 | model_gain (project row), the model's own gain | 8.5 to 11.5 dB | 10.18 to 10.48 dB (model) | all corners |
 
-complex_filter signs off PASS with every row met, and noise_hot, IM3 and power are met with small margins (0.2 uVrms, 0.6 dB and 0.09 mW); doc/attempts gives the six noise attempts and the design notes the bound.
+complex_filter and biquad1 both sign off PASS with every row met, and noise_hot, IM3 and power are met with small margins (0.2 uVrms, 0.6 dB and 0.09 mW); doc/attempts gives the six noise attempts and the design notes the bound.
 The drawn core passes DRC with zero errors and matches in LVS (1496 devices), on 0.123 mm2; the four planted faults are caught (three in circuits, one of which moves the model's gain, and one in the layout).
 The passband ripple from 1.3 to 3.7 MHz reads 0.59 to 2.30 dB over the nine tuning points of the same run, against a goal of 1 dB.
 The 40-sample mismatch record (`make mismatch`, run of 2026-12-23) was made on the design before the damping move and the corrected extraction: image rejection with a mean of 41.6, 40.4 and 42.6 dB and a worst of 31.6, 30.7 and 32.1 dB at tt, slow_cold and fast_hot, and an offset with a worst of 9.7, 9.2 and 10.3 mV (doc/design_notes.md); it was not run again on this design.
@@ -101,7 +101,7 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 
 The test command of this project is `make test`, and .ci/run calls it.
 Every filter bench runs on the extracted core. The `--schematic` option of `signoff sim` serves the block benches alone (gm_unit, cap_unit, cap_switch): the neighbours of the first biquad carry wiring estimates taken from its extraction, so a whole filter with a schematic first biquad does not meet at its section boundaries.
-A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the results) took 21.7 minutes (1299 s) of wall time on 8 cores of an otherwise idle machine, and 130 minutes of CPU time, so expect about 65 minutes on 2 cores.
+A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the results, on 2026-12-23) took 26.8 minutes (1607 s) of wall time on 8 cores, while one single-thread sensitivity run shared the machine for its first 12 minutes; its CPU time was not measured. An earlier measured run of 1299 s used 130 CPU minutes (about 65 minutes on 2 cores), and this one is about a fifth longer, so expect near 80 minutes on 2 cores.
 
 ## Layout of the repository
 

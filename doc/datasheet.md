@@ -109,8 +109,8 @@ Each figure is taken after the tuning search, at the corner's own supply and tem
 | Smallest fine tuning ratio over the codes | 1.380 | 1.357 | 1.398 | 1.29 min | extracted |
 | Supply power | 7.41 mW | | | 7.5 mW max (tt) | extracted |
 | Gain and rejection from a supply ramp, in the time domain | 10.35 dB, 51.2 dB | 10.33 dB, 50.6 dB | 10.22 dB, 51.3 dB | 8.5 to 11.5 dB, 30 dB min | extracted |
-| Common-mode settling, preamp, biquad1, biquad2 | 8.4, 23.0, 27.4 ns | 8.3, 27.3, 32.6 ns | 8.6, 24.5, 28.4 ns | 500 ns max | extracted |
-| Common-mode overshoot | 2.7 % | 2.7 % | 2.8 % | 20 % max | extracted |
+| Common-mode settling, preamp, biquad1, biquad2 | 8.3, 21.9, 28.4 ns | 8.3, 27.3, 32.7 ns | 8.6, 24.3, 28.4 ns | 500 ns max | extracted |
+| Common-mode overshoot | 2.8 % | 2.7 % | 1.9 % | 20 % max | extracted |
 | Start-up after a 1 us supply ramp | 3.9 us | 5.7 us | 4.1 us | 10 us max | extracted |
 | Start-up at 85 C and 3.135 V | 7.2 us | 5.8 us | 4.9 us | 10 us max | extracted |
 | Differential output offset, worst of 8 samples | 10.24 mV | | | 10 mV (stretch) | extracted |
@@ -118,7 +118,7 @@ Each figure is taken after the tuning search, at the corner's own supply and tem
 | Model against transistors | 0.059 dB | 0.050 dB | 0.061 dB | 0.5 dB max | model |
 | Largest change when the model's step is halved (2.5 MHz gain, 7.5 MHz gain, IM3) | 0.0052 dB | 0.0044 dB | 0.0061 dB | | model |
 
-The drawn first biquad also passes its own configuration (signoff/biquad1.toml): zero DRC errors, an LVS match of 1496 devices, and its centre within 3 % of 2.5 MHz on its own at -40, 27 and 85 C at every corner.
+The drawn first biquad also passes its own configuration (signoff/biquad1.toml): zero DRC errors, an LVS match of 1496 devices, and its centre within 0.16 % of 2.5 MHz on its own at -40, 27 and 85 C at every corner.
 The tuning row holds at all nine tuning points with a worst error of 0.09 % (slow process, -40 C), and the gain_temps row holds the gain to 9.64 to 10.71 dB over the same nine points.
 
 ## Curves

@@ -44,6 +44,13 @@ With ten input units, before the damping move (`signoff sim` of the preamp bench
 | ss, 85 C, 3.135 V | 19.88 dB | 19.28 dB | 17.98 dB | 16.47 dB | 3.39 MHz |
 | ff, -40 C, 3.465 V | 19.90 dB | 19.75 dB | 19.36 dB | 18.81 dB | 6.90 MHz |
 
+With nine input units, on the damped design and the symmetric core (`signoff sim` of the preamp bench, 2026-12-23; slow_cold and fast_hot not run):
+
+| Point | Gain at 10 kHz | 1.3 MHz | 2.5 MHz | 3.7 MHz | -3 dB corner |
+|---|---|---|---|---|---|
+| tt | 18.98 dB | 18.71 dB | 18.03 dB | 17.13 dB | 5.09 MHz |
+| ss, 85 C, 3.135 V | 18.97 dB | 18.45 dB | 17.29 dB | 15.90 dB | 3.64 MHz |
+
 The pole lies inside or near the channel at every point, so the preamp tilts the passband by 1 to 3 dB and refers the biquads' noise through less than its low-frequency gain at the upper band edge.
 More input and load units at the same gain do not move it, a lower gain raises the biquads' noise, and crossing units at the preamp output would centre the pole at n_x f_p, which the bank and vctrl do not track.
 The pole is therefore kept, and the gain spread that it causes over the corners (1.1 dB) is what the gain window is centred on.
@@ -162,20 +169,21 @@ A residual conductance case widens the cross pairs of n units at the array's out
 A capacitor case scales every MIM and varactor device on the integrator's plates and on its bank's group plates.
 The bench stops with an error when a selection finds another device count than the schematic gives: 4 n for a gm case, four per unit at the node for a residual conductance case, and five per capacitor unit.
 
-The figures below are from `make sensitivity` on the extracted core, run of 2026-12-23, which tuned the filter to code 2 and vctrl 2.112 V.
+The figures below are from `make sensitivity` on the extracted core of the damped design (nine preamp input units), run of 2026-12-23, which tuned the filter to code 2 and vctrl 2.072 V.
 
 | Array (I path) | Units | Quantity | Image at one sigma, dB below the signal | Share of the image power |
 |---|---|---|---|---|
-| preamp input | 10 | residual conductance | 44.8 | 80.6 % |
-| preamp load | 1 | residual conductance | 54.9 | 8.0 % |
-| preamp load | 1 | gm | 56.3 | 5.8 % |
-| biquad1 input | 2 | gm | 58.3 | 3.6 % |
-| preamp input | 10 | gm | 65.4 | 0.7 % |
-| biquad1 crossing x1 | 8 | residual conductance | 69.0 | 0.3 % |
-| every other array of biquad1, its capacitors, biquad2's input | | | 70.4 to 101.0 | 1.0 % in all |
+| preamp input | 9 | residual conductance | 45.1 | 79.3 % |
+| preamp load | 1 | residual conductance | 54.7 | 8.8 % |
+| preamp load | 1 | gm | 56.1 | 6.3 % |
+| biquad1 input | 2 | gm | 58.3 | 3.8 % |
+| preamp input | 9 | gm | 64.9 | 0.8 % |
+| biquad1 crossing x1 | 8 | residual conductance, gm | 68.2, 69.4 | 0.7 % |
+| every other array of biquad1, its capacitors, biquad2's input | | | 72.5 to 119.0 | 0.1 % in all |
 
-Both paths together give 40.9 dB at one sigma, with the Q path taken to add as much as the I path, so the worst of 24 samples lands near 32 dB, as the first sign-off run found.
-Without mismatch, the same run places the image 51.8 dB below the signal on the I output.
+Both paths together give 41.1 dB at one sigma, with the Q path taken to add as much as the I path, so the worst of 24 samples lands near 32 dB, as the sign-off run finds (32.1 dB).
+With the damping on the second node, the damping, forward and x2 arrays of biquad1 no longer move the image at the centre (98 to 112 dB).
+Without mismatch, the same run places the image 50.5 dB below the signal on the I output.
 The preamp output node holds the residual conductance of every preamp unit against the gm of its one load unit, and nothing averages it.
 The arrays of the extracted first biquad move the image about as their schematic did, and biquad2 and the capacitors do not matter.
 Only tt was run, and the Q path's arrays were not moved.
