@@ -40,8 +40,7 @@ proc ext_devices::copies {use} {
 }
 
 # Count devices by kind under a cell: one a kit varactor cell, and Magic's own devices elsewhere
-proc ext_devices::count {dir cell {memo {}}} {
-    if {$memo eq ""} { set memo [dict create] }
+proc ext_devices::count {dir cell} {
     set kind [kind $cell]
     set counts [dict create]
     if {$kind eq "sg13_hv_svaricap"} {
@@ -91,8 +90,9 @@ proc ext_devices::strip {dir} {
     set stripped {}
     foreach path [lsort [glob -nocomplain -directory $dir *.ext]] {
         set cell [file rootname [file tail $path]]
-        if {[kind $cell] eq ""} { continue }
-        set plates [expr {[kind $cell] eq "cap_cmim"}]
+        set kind [kind $cell]
+        if {$kind eq ""} { continue }
+        set plates [expr {$kind eq "cap_cmim"}]
         set kept {}
         set removed 0.0
         set scale 1

@@ -208,10 +208,6 @@ quit -noprompt"
 close $script
 run "writing the wiring capacitance of $top with Magic" $rundir/magic/spice.log magic -dnull -noconsole -rcfile $tech/magic/ihp-sg13g2.magicrc spice.tcl
 
-# Count the coupling that ext2spice cannot place, onto the varactors' well diffusion
-set log [open $rundir/magic/spice.log]
-set unplaced [regexp -all {no such node} [read $log]]
-close $log
 set substrate ""
 foreach card [cards $top.ext] {
     regexp {^substrate "([^"]+)"} $card -> substrate
@@ -288,7 +284,8 @@ close $file
 set between {}
 foreach capacitor $capacitors {
     lassign $capacitor first second femto
-    dict set between [lsort [list $first $second]] [expr {([dict exists $between [lsort [list $first $second]]] ? [dict get $between [lsort [list $first $second]]] : 0) + $femto}]
+    set pair [lsort [list $first $second]]
+    dict set between $pair [expr {([dict exists $between $pair] ? [dict get $between $pair] : 0) + $femto}]
 }
 proc wiring {net} {
     global perNet
