@@ -136,8 +136,8 @@ Moving the damping gave the noise, and the preamp's ninth unit and the wider uni
 
 The capacitor unit is 0.74 pF at tt, half MIM and half varactor at vctrl = 1.65 V with the plates at the trip point (cap_unit bench).
 It was sized so that the typical corner tunes at code 2 with vctrl near mid range, which it did on the schematic.
-With the drawn core's wiring the typical corner tunes at code 1, and over the nine points of the tuning row the tuned codes run from 0 (slow_cold at 27 and 85 C, tt at 85 C) to 4 (fast, -40 C) (CI run of 2026-12-23).
-The slow die at 85 C reaches 2.5 MHz at code 0 with vctrl at 2.22 V, so about 0.8 V of the fine range is left at that end.
+On the damped design with the symmetric core the typical corner tunes at code 2, and over the nine points of the tuning row the tuned codes run from 0 (slow at 85 C) to 5 (fast, -40 C) (final CI run of 2026-12-23).
+The slow die at 85 C reaches 2.5 MHz at code 0 with vctrl at 1.75 V, so about 1.45 V of the fine range is left at that end.
 The fixed part of each integrator is three units, two inside cap_bank and one beside it in the biquad.
 The output integrator of the second biquad, which carries the rated load of 0.5 pF per pin, takes a half unit (cap_half) in place of its third unit.
 The load alone is a third of a unit, and the half unit gave the flatter passband on the schematic (0.65 against 1.06 dB of ripple at tt, response bench).
@@ -148,9 +148,9 @@ The node's own gate, switch and wire capacitance come on top, and the drawn core
 The passband ripple is the largest minus the smallest gain of the +f response from 1.3 to 3.7 MHz, and the response bench prints it at every corner.
 On the schematic, with the rated load counted in the output integrator by a half unit, it read 0.65 dB at tt, 0.73 dB at -40 C and 0.78 dB at 85 C (`signoff sim signoff/complex_filter.toml response --corner tt --samples 0`, before the drawing).
 The same bench read 1.94 dB with a full third unit there and 1.06 dB with two thirds of one.
-On the extracted first biquad it reads 0.69 to 2.21 dB over the nine tuning points (CI run of 2026-12-23): 0.69 to 0.86 dB at -40 C, 0.85 to 2.21 dB at 27 C and 1.30 to 2.15 dB at 85 C.
+On the damped design with the symmetric extracted core it reads 0.59 to 2.30 dB over the nine tuning points (final CI run of 2026-12-23): 0.59 to 1.82 dB at -40 C, 0.79 to 1.40 dB at 27 C and 0.92 to 2.30 dB at 85 C.
 What remains is a tilt that rises towards the upper band edge, and it grows towards the slow and hot end, where the filter tunes at the lowest codes and the wiring is the largest share of each node.
-The integer ratios of the synthesis sets put biquad2's Q 2.4 % high, the preamp's output pole near 4 MHz takes more at the upper edge than at the lower one, and the drawn core's wiring is not spread over its nodes as the units are, so the two sections no longer meet exactly at one centre.
+The integer ratios of the synthesis sets put biquad2's Q 2.4 % high, the preamp's output pole (3.6 to 5.1 MHz, preamp section) takes more at the upper edge than at the lower one, and the drawn core's wiring is not spread over its nodes as the units are, so the two sections no longer meet exactly at one centre.
 The ripple has no row of the specification, and the 1 dB goal is listed as open in signoff/pending.
 
 ## Mismatch budget
