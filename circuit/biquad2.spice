@@ -42,8 +42,8 @@ xx2i_7 outqp outqn outin outip vdd vss gm_unit
 xx2i_8 outqp outqn outin outip vdd vss gm_unit
 
 * I integrating capacitors
-* The output's third fixed unit is a half unit, because the rated 0.5 pF per pin adds a third of a unit
-* and the half gave the flatter passband (0.65 dB of ripple at tt against 1.06 dB with two thirds).
+* The output's third fixed unit is a half unit, because the rated 0.5 pF per pin adds a third of a unit.
+* Its larger MIM leaves the output integrator a little slow, which tilts the passband against the preamp's pole.
 xc1i v1ip v1in c1i_g0p c1i_g0n c1i_g1p c1i_g1n c1i_g2p c1i_g2n vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
 xc2i outip outin c2i_g0p c2i_g0n c2i_g1p c2i_g1n c2i_g2p c2i_g2n vctrl sel0 sel1 sel2 selb0 selb1 selb2 ref vdd vss cap_bank
 xf1i v1ip v1in vctrl vss cap_unit
@@ -97,17 +97,17 @@ xf2q outqp outqn vctrl vss cap_half
 
 * wire load as the drawn first biquad extracts it, device cells left out: nodes with their fixed tiles, then the bank groups
 * The output node carries half a capacitor tile less (18 fF to ground, 17 fF between p and n), for its half unit.
-cw_v1ip v1ip vss 285f
-cw_v1in v1in vss 285f
+cw_v1ip v1ip vss 293f
+cw_v1in v1in vss 293f
 cw_v1i v1ip v1in 224f
-cw_v1qp v1qp vss 285f
-cw_v1qn v1qn vss 285f
+cw_v1qp v1qp vss 293f
+cw_v1qn v1qn vss 293f
 cw_v1q v1qp v1qn 224f
-cw_outip outip vss 271f
-cw_outin outin vss 271f
+cw_outip outip vss 277f
+cw_outin outin vss 277f
 cw_outi outip outin 229f
-cw_outqp outqp vss 271f
-cw_outqn outqn vss 271f
+cw_outqp outqp vss 277f
+cw_outqn outqn vss 277f
 cw_outq outqp outqn 229f
 xw1i c1i_g0p c1i_g0n c1i_g1p c1i_g1n c1i_g2p c1i_g2n vss bank_wiring
 xw2i c2i_g0p c2i_g0n c2i_g1p c2i_g1n c2i_g2p c2i_g2n vss bank_wiring

@@ -171,11 +171,14 @@ if {[llength $grounds] == 1} { set ground [lindex $grounds 0] }
 say "[llength $kept] devices, [llength [lsort -unique [dict values $names]]] nets, [llength $ties] substrate ties to [join $grounds {, }]"
 
 # Extract the core with Magic, each cell on its own
+# One step of 1000 um covers the whole core. The kit's 7 um steps approximate the coupling across
+# each step edge, which gave the I and Q tracks a few fF of difference that a flat extraction does not show.
 set script [open $rundir/magic/extract.tcl w]
 puts $script "drc off
 gds readonly true
 gds read $gds
 load $top
+extract stepsize 1000
 extract no resistance
 extract all
 quit -noprompt"

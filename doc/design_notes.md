@@ -53,8 +53,8 @@ With nine input units, on the damped design and the symmetric core (`signoff sim
 
 The pole lies inside or near the channel at every point, so the preamp tilts the passband by 1 to 3 dB and refers the biquads' noise through less than its low-frequency gain at the upper band edge.
 More input and load units at the same gain do not move it, a lower gain raises the biquads' noise, and crossing units at the preamp output would centre the pole at n_x f_p, which the bank and vctrl do not track.
-The pole is therefore kept, and the gain spread that it causes over the corners (1.1 dB) is what the gain window is centred on.
-The flatness goal stays open in signoff/pending with the figures of the sign-off run.
+The pole is therefore kept and counted in the synthesis, which tilts the biquads' passband up by about what the pole takes off (see Passband shape).
+The gain spread that the pole causes over the corners (1.1 dB) is what the gain window is centred on.
 
 ## Transconductor unit
 
@@ -140,18 +140,42 @@ On the damped design with the symmetric core the typical corner tunes at code 2,
 The slow die at 85 C reaches 2.5 MHz at code 0 with vctrl at 1.75 V, so about 1.45 V of the fine range is left at that end.
 The fixed part of each integrator is three units, two inside cap_bank and one beside it in the biquad.
 The output integrator of the second biquad, which carries the rated load of 0.5 pF per pin, takes a half unit (cap_half) in place of its third unit.
-The load alone is a third of a unit, and the half unit gave the flatter passband on the schematic (0.65 against 1.06 dB of ripple at tt, response bench).
+The half unit holds 15 of the unit's 29 varactor fingers and two MIM halves of 10.58 um (170 fF each), which is half the unit's MIM and 152 fF more across the output.
+The extra MIM sets the passband's tilt (see Passband shape).
 The node's own gate, switch and wire capacitance come on top, and the drawn core shows that they are larger than first estimated (see Drawn core).
 
 ## Passband shape
 
 The passband ripple is the largest minus the smallest gain of the +f response from 1.3 to 3.7 MHz, and the response bench prints it at every corner.
-On the schematic, with the rated load counted in the output integrator by a half unit, it read 0.65 dB at tt, 0.73 dB at -40 C and 0.78 dB at 85 C (`signoff sim signoff/complex_filter.toml response --corner tt --samples 0`, before the drawing).
-The same bench read 1.94 dB with a full third unit there and 1.06 dB with two thirds of one.
-On the damped design with the symmetric extracted core it reads 0.59 to 2.30 dB over the nine tuning points (final CI run of 2026-12-23): 0.59 to 1.82 dB at -40 C, 0.79 to 1.40 dB at 27 C and 0.92 to 2.30 dB at 85 C.
-What remains is a tilt that rises towards the upper band edge, and it grows towards the slow and hot end, where the filter tunes at the lowest codes and the wiring is the largest share of each node.
-The integer ratios of the synthesis sets put biquad2's Q 2.4 % high, the preamp's output pole (3.6 to 5.1 MHz, preamp section) takes more at the upper edge than at the lower one, and the drawn core's wiring is not spread over its nodes as the units are, so the two sections no longer meet exactly at one centre.
-The ripple has no row of the specification, and the 1 dB goal is listed as open in signoff/pending.
+The preamp's output pole (see Preamp section) takes 0.9 to 2.6 dB more at 3.7 MHz than at 1.3 MHz, most at the slow and hot end.
+The synthesis counts it: the biquads are given an upward tilt of about the same size, so the whole response is flat and the preamp is not.
+
+The tilt comes from the second biquad's output integrator.
+Its half unit carries 152 fF more MIM than half the unit's, so that integrator runs about 3 % slower than the first one.
+The second biquad's peak at the upper band edge then rises and the one at the lower edge falls, which gives the biquads a rising tilt that does not depend on the code.
+The preamp's tilt and the biquads' tilt both grow towards the slow and hot end, where the wiring is the largest share of each node, so the two follow each other over the tuning points.
+
+The figures below come from `signoff sim signoff/complex_filter.toml response --corner CORNER --samples 0` at tt, slow_cold and fast_hot (runs of 2026-12-23), before and after the extra MIM.
+The preamp's fall and the biquads' own ripple before the change come from AC runs of the same tuned decks with the preamp and first-biquad outputs saved, outside the project's benches.
+
+| Process | Temperature | Preamp fall, 1.3 to 3.7 MHz | Biquads' own ripple, before | Ripple, before | Ripple, with the extra MIM |
+|---|---|---|---|---|---|
+| tt | -40 C | 1.12 dB | 0.95 dB | 0.84 dB | 0.75 dB |
+| tt | 27 C | 1.60 dB | 1.19 dB | 0.96 dB | 0.83 dB |
+| tt | 85 C | 2.07 dB | 1.36 dB | 1.35 dB | 0.85 dB |
+| ss, 3.135 V | -40 C | 1.52 dB | 0.93 dB | 1.82 dB | 0.69 dB |
+| ss, 3.135 V | 27 C | 2.06 dB | 1.33 dB | 1.40 dB | 0.92 dB |
+| ss, 3.135 V | 85 C | 2.59 dB | 1.36 dB | 2.30 dB | 0.80 dB |
+| ff | -40 C | 0.85 dB | 0.97 dB | 0.59 dB | 0.81 dB |
+| ff | 27 C | 1.25 dB | 1.09 dB | 0.79 dB | 0.80 dB |
+| ff | 85 C | 1.67 dB | 1.29 dB | 0.92 dB | 0.84 dB |
+
+Before the change, the first biquad peaked near 2.7 MHz and the biquads together showed a dip near 1.9 MHz and a peak near 3 MHz, while the preamp's fall pulled the upper edge down.
+The same AC runs with capacitance added at single nodes, before retuning, showed that only the second biquad's output node moves the tilt without moving the centre. Across it, 100 fF left 1.13 dB at ss and 85 C, 150 fF gave 0.75 to 0.89 dB at every point, and 180 fF gave 1.05 dB at ff and 85 C.
+The first biquad's nodes move its centre and the second biquad's first node moves both, so neither was used.
+With the extra MIM the nine points read 0.69 to 0.92 dB, the gain 9.61 to 10.70 dB, and the image rejection without mismatch 49.7 to 50.5 dB.
+The flat band costs IM3 a little, because the upper product at 3.4 MHz no longer falls on the preamp's slope: the im3 bench at slow_cold read -35.09 dBc against -35.58 dBc before, inside the -35 dBc row.
+Noise at ss, 85 C and 3.135 V read 79.65 uVrms against 79.78, and the fine range at slow_cold 1.333 against 1.357 (`signoff sim` of the noise, im3 and tuning_range benches, 2026-12-23).
 
 ## Mismatch budget
 
@@ -218,11 +242,11 @@ The worst of 120 samples is 0.7 dB above the row's 30 dB, and 9.3 dB below the 4
 
 The first biquad is drawn by layout/biquad1.py and extracted by layout/extract.tcl (`make layout`).
 KLayout has no Tcl binding, so the drawing script is KLayout Python with the kit's PCells.
-It draws three tiles once and places them on a fixed grid, 405.7 by 300.7 um (0.122 mm2):
+It draws three tiles once and places them on a fixed grid, 409.4 by 300.7 um (0.123 mm2):
 
 | Tile | Size | Contents |
 |---|---|---|
-| gm unit | 11.35 x 16.1 um | the twelve devices of gm_unit, the outp half the mirror image of the outn half |
+| gm unit | 11.46 x 16.1 um | the twelve devices of gm_unit, the outp half the mirror image of the outn half |
 | capacitor unit | 26.0 x 38.59 um | the three varactors, a vss bar outside each of the p and n bars, and the two MIM halves stacked, the upper the mirror image of the lower about the tile's horizontal centre line |
 | switch | 17.72 x 13.9 um, on a 19.5 um slot | the two transmission gates, the p side the mirror image of the n side, the four hold devices, and the bars in the order selb, up, p, ref, n, un, selb |
 
@@ -280,12 +304,13 @@ A gm tile extracted alone gives 4.7 fF on each output bar (8.1 fF before the dev
 
 | Budget | Value | Extracted | Met |
 |---|---|---|---|
-| Wiring per integrator node | 550 fF | 500 to 546 fF in all, 220 to 249 fF of it between p and n | yes |
-| p and n difference of a node pair | 4 fF | 1.2 fF (v1), 3.0 fF (out), 0.2 fF (in), 1.1 fF (bank groups) | yes |
-| I and Q difference of a node pair | 4 fF | 3.9 fF (v1), 3.1 fF (out), 0.4 fF (in), 2.2 fF (bank groups) | yes |
-| Area | 0.15 mm2 | 0.122 mm2 | yes |
+| Wiring per integrator node | 550 fF | 516 to 542 fF in all, 224 to 247 fF of it between p and n | yes |
+| p and n difference of a node pair | 4 fF | 1.4 fF (v1), 0.9 fF (out), 0.4 fF (in), 0.6 fF (bank groups) | yes |
+| I and Q difference of a node pair | 4 fF | 0.8 fF (v1), 2.2 fF (out), 0.4 fF (in), 1.8 fF (bank groups) | yes |
+| Area | 0.15 mm2 | 0.123 mm2 | yes |
 | Layout, DRC, LVS and extraction | 6 minutes on 8 cores | about 1.5 minutes | yes |
 
 The report of `make layout` ends with an I - Q line for every node pair.
-Magic's fringe model makes a net's coupling to vss depend on the nets beyond its shields, so a change that moves no metal of a net can still shift its total by 2 to 5 fF, and the differences above have little margin.
-With this extraction the response bench at tt tunes at code 2 (vctrl 2.12 V) to 2.501 MHz, with 11.1 dB of gain, 50.5 dB of image rejection without mismatch and 0.96 dB of ripple.
+Magic extracts the whole core in one step (extract stepsize 1000 in layout/extract.tcl).
+With the kit's 7 um steps, which Magic counts from the core's corner, the coupling across each step edge is approximated, and the I and Q tracks, which lie at different places against that grid, read up to 5 fF apart (5.0 fF on v1) where a flat extraction gives 0.8 fF (doc/failure_extraction_steps.md).
+With this extraction and the extra MIM of the passband tilt, the response bench at tt tunes at code 2 (vctrl 2.12 V) to 2.501 MHz, with 10.28 dB of gain, 50.2 dB of image rejection without mismatch and 0.83 dB of ripple (`signoff sim` of the response bench, 2026-12-23).

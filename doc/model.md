@@ -50,7 +50,7 @@ A gm_unit instance belongs to an array by its name prefix, and its input and out
 
 The last six arrays exist in each biquad.
 The capacitor counts come the same way: the fixed units and the units of each bank group in cap_bank, and every cap_bank, cap_unit and cap_half across an integrator's net pair in the biquads.
-At present the units are 10 and 1 in the preamp, 2, 5, 3, 3, 8 and 8 in the first biquad and 3, 2, 4, 5, 8 and 8 in the second, and every integrator node has 3 fixed units, except the second biquad's output, which has 2 and a half unit.
+At present the units are 9 and 1 in the preamp, 2, 5, 3, 3, 8 and 8 in the first biquad and 3, 2, 4, 5, 8 and 8 in the second, and every integrator node has 3 fixed units, except the second biquad's output, which has 2 and a half unit.
 
 ## Parameters
 
