@@ -46,34 +46,35 @@ The datasheet (doc/datasheet.md) gives the figures of the same run per corner, e
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| tuning, centre error after tuning | 3 % max | 0.09 % | slow_cold, -40 C |
-| fine_range | 1.29 min | 1.357 | slow_cold |
-| gain at 2.5 MHz | 8.5 to 11.5 dB | 10.12 to 10.43 dB | all corners |
+| tuning, centre error after tuning | 3 % max | 0.19 % | fast_hot, 27 C |
+| fine_range | 1.29 min | 1.333 | slow_cold |
+| gain at 2.5 MHz | 8.5 to 11.5 dB | 10.11 to 10.42 dB | all corners |
 | image rejection, mismatch, no trim | 30 dB min | 32.1 dB | slow_cold, sample 3 |
-| attenuation at 7.5 MHz | 30 dB min | 54.4 dB | slow_cold |
-| input-referred noise, 1.3 to 3.7 MHz | 80 uVrms max | 64.5 uVrms | fast_hot |
-| IM3, 2 x 15 mV tones | -35 dBc max | -35.6 dBc | slow_cold |
+| attenuation at 7.5 MHz | 30 dB min | 54.8 dB | slow_cold |
+| input-referred noise, 1.3 to 3.7 MHz | 80 uVrms max | 64.3 uVrms | fast_hot |
+| IM3, 2 x 15 mV tones | -35 dBc max | -35.1 dBc | slow_cold |
 | power | 7.5 mW max (tt) | 7.41 mW | tt |
-| function_typical, gain from a supply ramp | 8.5 to 11.5 dB | 10.35 dB | tt |
-| function, rejection from a supply ramp | 30 dB min | 50.6 dB | slow_cold |
-| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 8.6, 27.3, 32.7 ns | fast_hot, slow_cold, slow_cold |
-| common-mode overshoot | 20 % max | 2.8 % | tt |
-| start-up after a supply ramp | 10 us max | 5.7 us | slow_cold |
-| biquad1_tuning, the drawn biquad alone | 3 % max | 0.16 % | fast_hot, 27 C |
-| noise_hot (project row), noise at 85 C and 3.135 V | 80 uVrms max | 79.8 uVrms | slow_cold, 85 C |
-| gain_temps (project row), gain at -40, 27 and 85 C | 8.5 to 11.5 dB | 9.64 to 10.71 dB | slow_cold 85 C, fast_hot -40 C |
+| function_typical, gain from a supply ramp | 8.5 to 11.5 dB | 10.38 dB | tt |
+| function, rejection from a supply ramp | 30 dB min | 50.4 dB | slow_cold |
+| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 8.6, 27.3, 32.3 ns | fast_hot, slow_cold, slow_cold |
+| common-mode overshoot | 20 % max | 2.7 % | slow_cold |
+| start-up after a supply ramp | 10 us max | 5.6 us | slow_cold |
+| biquad1_tuning, the drawn biquad alone | 3 % max | 0.12 % | slow_cold, -40 C |
+| noise_hot (project row), noise at 85 C and 3.135 V | 80 uVrms max | 79.6 uVrms | slow_cold, 85 C |
+| gain_temps (project row), gain at -40, 27 and 85 C | 8.5 to 11.5 dB | 9.61 to 10.70 dB | slow_cold 85 C, fast_hot -40 C |
 | tuning_gap (project row), worst gap | 3 % max | 0 % | every corner |
 | startup_hot (project row), start-up at 85 C and 3.135 V | 10 us max | 7.2 us | tt, 85 C |
 | image rejection stretch | 40 dB | 32.1 dB, unmet | slow_cold, sample 3 |
 | offset stretch | 10 mV | 10.24 mV, unmet | tt, sample 8 |
-| model_agreement, the model's gain against the transistors' | 0.5 dB max | 0.061 dB (model) | fast_hot |
-| model_gain (project row), the model's own gain | 8.5 to 11.5 dB | 10.18 to 10.48 dB (model) | all corners |
+| model_agreement, the model's gain against the transistors' | 0.5 dB max | 0.059 dB (model) | fast_hot |
+| model_gain (project row), the model's own gain | 8.5 to 11.5 dB | 10.16 to 10.47 dB (model) | all corners |
 
-complex_filter and biquad1 both sign off PASS with every row met, and noise_hot, IM3 and power are met with small margins (0.2 uVrms, 0.6 dB and 0.09 mW); doc/attempts gives the six noise attempts and the design notes the bound.
+complex_filter and biquad1 both sign off PASS with every row met, and noise_hot, IM3 and power are met with small margins (0.35 uVrms, 0.1 dB and 0.09 mW); doc/attempts gives the six noise attempts and the design notes the bound.
 The drawn core passes DRC with zero errors and matches in LVS (1496 devices), on 0.123 mm2; the four planted faults are caught (three in circuits, one of which moves the model's gain, and one in the layout).
-The passband ripple from 1.3 to 3.7 MHz reads 0.59 to 2.30 dB over the nine tuning points of the same run, against a goal of 1 dB.
-The 40-sample mismatch record (`make mismatch`, run of 2026-12-23) was made on the design before the damping move and the corrected extraction: image rejection with a mean of 41.6, 40.4 and 42.6 dB and a worst of 31.6, 30.7 and 32.1 dB at tt, slow_cold and fast_hot, and an offset with a worst of 9.7, 9.2 and 10.3 mV (doc/design_notes.md); it was not run again on this design.
-The real-number model (model/complex_filter.sv, doc/model.md) takes its parameters from block simulations at each corner and agrees with the transistors within 0.061 dB at every corner against the 0.5 dB limit; its long records are in doc/records.md.
+`make layout` extracts every integrator node at 516 to 542 fF of wiring, with p and n within 1.4 fF and I and Q within 2.2 fF on every pair (design notes, Extracted wiring).
+The passband ripple from 1.3 to 3.7 MHz reads 0.69 to 0.92 dB over the nine tuning points of the same run, against a goal of 1 dB, because the second biquad's output integrator tilts the band against the preamp's output pole.
+The 40-sample mismatch record (`make mismatch`, runs of 2026-12-23 on this design) gives image rejection with a mean of 40.5, 39.3 and 41.4 dB and a worst of 32.1, 30.3 and 32.8 dB at tt, slow_cold and fast_hot, and an offset with a worst of 10.7, 9.9 and 11.4 mV (doc/design_notes.md).
+The real-number model (model/complex_filter.sv, doc/model.md) takes its parameters from block simulations at each corner and agrees with the transistors within 0.059 dB at every corner against the 0.5 dB limit; its long records are in doc/records.md.
 doc/datasheet.md gives every figure per corner with its source and the tuning table.
 Every open item is listed in signoff/pending, which CI prints.
 
@@ -101,7 +102,7 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 
 The test command of this project is `make test`, and .ci/run calls it.
 Every filter bench runs on the extracted core. The `--schematic` option of `signoff sim` serves the block benches alone (gm_unit, cap_unit, cap_switch): the neighbours of the first biquad carry wiring estimates taken from its extraction, so a whole filter with a schematic first biquad does not meet at its section boundaries.
-A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the results, on 2026-12-23) took 26.8 minutes (1607 s) of wall time on 8 cores, while one single-thread sensitivity run shared the machine for its first 12 minutes; its CPU time was not measured. An earlier measured run of 1299 s used 130 CPU minutes (about 65 minutes on 2 cores), and this one is about a fifth longer, so expect near 80 minutes on 2 cores.
+A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the results, on 2026-12-23) took 24.1 minutes (1446 s) of wall time on 8 cores, while `make records` ran beside it at nice 10; its CPU time was not measured. An earlier measured run of 1299 s used 130 CPU minutes (about 65 minutes on 2 cores), so expect 70 to 80 minutes on 2 cores.
 
 ## Layout of the repository
 

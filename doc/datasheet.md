@@ -21,6 +21,7 @@ The supply is never regulated for tuning.
 The pre-amplifier carries the gain, 9 input units against one diode-connected load, and both biquads damp their second node.
 The biquads follow the 0.1 dB Chebyshev low-pass with a 1.2 MHz ripple edge (poles at 0.9471 MHz, Q 0.6188, and 1.3839 MHz, Q 2.1829), shifted to 2.5 MHz by the crossing transconductors between I and Q.
 Every integrator node carries 3 fixed capacitor units (2.5 at the output, where the rated load adds the rest) and 1, 2 and 4 switched units.
+The output's half unit carries 152 fF more MIM, which tilts the biquads' passband up by about what the preamp's output pole takes off, so the whole passband is flat within 1 dB.
 A capacitor unit is half MIM and half MOS varactor, about 0.74 pF differential at tt.
 
 ## Pins
@@ -74,15 +75,15 @@ The slow corner runs at 3.135 V with the MIM at +10 %, the fast corner at 3.465 
 
 | Process | Temperature | Code | vctrl | Gain at 2.5 MHz | Ripple, 1.3 to 3.7 MHz |
 |---|---|---|---|---|---|
-| tt, 3.3 V | -40 C | 3 | 1.72 V | 10.61 dB | 0.84 dB |
-| tt, 3.3 V | 27 C | 2 | 2.07 V | 10.30 dB | 0.96 dB |
-| tt, 3.3 V | 85 C | 1 | 2.06 V | 9.93 dB | 1.35 dB |
-| slow | -40 C | 1 | 1.23 V | 10.43 dB | 1.82 dB |
-| slow | 27 C | 1 | 2.64 V | 10.05 dB | 1.40 dB |
-| slow | 85 C | 0 | 1.75 V | 9.64 dB | 2.30 dB |
-| fast | -40 C | 5 | 1.93 V | 10.71 dB | 0.59 dB |
-| fast | 27 C | 3 | 1.81 V | 10.45 dB | 0.79 dB |
-| fast | 85 C | 2 | 1.95 V | 10.12 dB | 0.92 dB |
+| tt, 3.3 V | -40 C | 3 | 1.74 V | 10.59 dB | 0.75 dB |
+| tt, 3.3 V | 27 C | 2 | 2.12 V | 10.28 dB | 0.83 dB |
+| tt, 3.3 V | 85 C | 1 | 2.12 V | 9.91 dB | 0.85 dB |
+| slow | -40 C | 1 | 1.24 V | 10.42 dB | 0.69 dB |
+| slow | 27 C | 1 | 2.78 V | 10.02 dB | 0.92 dB |
+| slow | 85 C | 0 | 1.77 V | 9.61 dB | 0.80 dB |
+| fast | -40 C | 5 | 1.95 V | 10.70 dB | 0.81 dB |
+| fast | 27 C | 3 | 1.84 V | 10.43 dB | 0.80 dB |
+| fast | 85 C | 2 | 1.99 V | 10.11 dB | 0.84 dB |
 
 A slow die at 85 C and 3.135 V needs code 0, and a fast die at -40 C and 3.465 V code 5, so codes 6 and 7 are margin.
 
@@ -95,31 +96,31 @@ Each figure is taken after the tuning search, at the corner's own supply and tem
 
 | Figure | tt | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| Bank code, vctrl | 2, 2.07 V | 1, 1.23 V | 2, 1.95 V | | extracted |
-| Centre error after tuning | 0.02 % | 0.09 % | 0.04 % | 3 % max | extracted |
-| Lower and upper -3 dB edges | 1.033, 3.968 MHz | 1.045, 3.950 MHz | 1.035, 3.967 MHz | | extracted |
-| Passband ripple, 1.3 to 3.7 MHz | 0.96 dB | 1.82 dB | 0.92 dB | goal 1 dB | extracted |
-| Gain at 2.5 MHz | 10.30 dB | 10.43 dB | 10.12 dB | 8.5 to 11.5 dB | extracted |
-| Image rejection at -2.5 MHz, no mismatch | 50.5 dB | 50.4 dB | 50.4 dB | | extracted |
-| Image rejection, worst of 8 fixed-seed mismatch samples | 32.8 dB | 32.1 dB | 33.3 dB | 30 dB min (40 dB stretch) | extracted |
-| Attenuation at 7.5 MHz | 54.8 dB | 54.4 dB | 54.9 dB | 30 dB min | extracted |
-| Input-referred noise, 1.3 to 3.7 MHz | 57.5 uVrms | 49.6 uVrms | 64.5 uVrms | 80 uVrms max | extracted |
-| Input-referred noise at 85 C and 3.135 V | 74.6 uVrms | 79.8 uVrms | 70.4 uVrms | 80 uVrms max | extracted |
-| IM3, two tones of 15 mV at 2.2 and 2.8 MHz | -36.4 dBc | -35.6 dBc | -39.4 dBc | -35 dBc max | extracted |
-| Smallest fine tuning ratio over the codes | 1.380 | 1.357 | 1.398 | 1.29 min | extracted |
+| Bank code, vctrl | 2, 2.12 V | 1, 1.24 V | 2, 1.99 V | | extracted |
+| Centre error after tuning | 0.03 % | 0.01 % | 0.05 % | 3 % max | extracted |
+| Lower and upper -3 dB edges | 1.041, 3.961 MHz | 1.034, 3.966 MHz | 1.043, 3.959 MHz | | extracted |
+| Passband ripple, 1.3 to 3.7 MHz | 0.83 dB | 0.69 dB | 0.84 dB | goal 1 dB | extracted |
+| Gain at 2.5 MHz | 10.28 dB | 10.42 dB | 10.11 dB | 8.5 to 11.5 dB | extracted |
+| Image rejection at -2.5 MHz, no mismatch | 50.2 dB | 50.2 dB | 50.1 dB | | extracted |
+| Image rejection, worst of 8 fixed-seed mismatch samples | 32.8 dB | 32.1 dB | 33.4 dB | 30 dB min (40 dB stretch) | extracted |
+| Attenuation at 7.5 MHz | 55.0 dB | 54.8 dB | 55.1 dB | 30 dB min | extracted |
+| Input-referred noise, 1.3 to 3.7 MHz | 57.4 uVrms | 49.5 uVrms | 64.3 uVrms | 80 uVrms max | extracted |
+| Input-referred noise at 85 C and 3.135 V | 74.8 uVrms | 79.6 uVrms | 70.1 uVrms | 80 uVrms max | extracted |
+| IM3, two tones of 15 mV at 2.2 and 2.8 MHz | -35.9 dBc | -35.1 dBc | -39.0 dBc | -35 dBc max | extracted |
+| Smallest fine tuning ratio over the codes | 1.355 | 1.333 | 1.376 | 1.29 min | extracted |
 | Supply power | 7.41 mW | | | 7.5 mW max (tt) | extracted |
-| Gain and rejection from a supply ramp, in the time domain | 10.35 dB, 51.2 dB | 10.33 dB, 50.6 dB | 10.22 dB, 51.3 dB | 8.5 to 11.5 dB, 30 dB min | extracted |
-| Common-mode settling, preamp, biquad1, biquad2 | 8.3, 21.9, 28.4 ns | 8.3, 27.3, 32.7 ns | 8.6, 24.3, 28.4 ns | 500 ns max | extracted |
-| Common-mode overshoot | 2.8 % | 2.7 % | 1.9 % | 20 % max | extracted |
-| Start-up after a 1 us supply ramp | 3.9 us | 5.7 us | 4.1 us | 10 us max | extracted |
-| Start-up at 85 C and 3.135 V | 7.2 us | 5.8 us | 4.9 us | 10 us max | extracted |
+| Gain and rejection from a supply ramp, in the time domain | 10.38 dB, 50.9 dB | 10.33 dB, 50.4 dB | 10.24 dB, 50.9 dB | 8.5 to 11.5 dB, 30 dB min | extracted |
+| Common-mode settling, preamp, biquad1, biquad2 | 8.4, 22.7, 28.4 ns | 8.3, 27.3, 32.3 ns | 8.6, 23.5, 28.3 ns | 500 ns max | extracted |
+| Common-mode overshoot | 2.7 % | 2.7 % | 1.9 % | 20 % max | extracted |
+| Start-up after a 1 us supply ramp | 3.9 us | 5.6 us | 4.1 us | 10 us max | extracted |
+| Start-up at 85 C and 3.135 V | 7.2 us | 5.8 us | 4.8 us | 10 us max | extracted |
 | Differential output offset, worst of 8 samples | 10.24 mV | | | 10 mV (stretch) | extracted |
-| Model gain at 2.5 MHz, same code and vctrl | 10.36 dB | 10.48 dB | 10.18 dB | 8.5 to 11.5 dB | model |
-| Model against transistors | 0.059 dB | 0.050 dB | 0.061 dB | 0.5 dB max | model |
+| Model gain at 2.5 MHz, same code and vctrl | 10.34 dB | 10.47 dB | 10.16 dB | 8.5 to 11.5 dB | model |
+| Model against transistors | 0.057 dB | 0.048 dB | 0.059 dB | 0.5 dB max | model |
 | Largest change when the model's step is halved (2.5 MHz gain, 7.5 MHz gain, IM3) | 0.0052 dB | 0.0044 dB | 0.0061 dB | | model |
 
-The drawn first biquad also passes its own configuration (signoff/biquad1.toml): zero DRC errors, an LVS match of 1496 devices, and its centre within 0.16 % of 2.5 MHz on its own at -40, 27 and 85 C at every corner.
-The tuning row holds at all nine tuning points with a worst error of 0.09 % (slow process, -40 C), and the gain_temps row holds the gain to 9.64 to 10.71 dB over the same nine points.
+The drawn first biquad also passes its own configuration (signoff/biquad1.toml): zero DRC errors, an LVS match of 1496 devices, and its centre within 0.12 % of 2.5 MHz on its own at -40, 27 and 85 C at every corner.
+The tuning row holds at all nine tuning points with a worst error of 0.19 % (fast process, 27 C), and the gain_temps row holds the gain to 9.61 to 10.70 dB over the same nine points.
 
 ## Curves
 
@@ -173,9 +174,8 @@ These figures are not met, and signoff/pending lists each with its reason:
 
 - Image rejection under mismatch is at least 32.1 dB, which meets the 30 dB row but not the 40 dB stretch goal. The residual output conductance of the preamp's input array sets it (doc/design_notes.md).
 - The worst differential output offset of 8 samples is 10.24 mV, just over the 10 mV stretch goal.
-- The passband ripple reaches 2.3 dB against a goal of 1 dB, from the preamp's output pole and the integer transconductance ratios.
-- The first node's wiring differs by 5.0 fF between I and Q on p against a budget of 4 fF.
 
-Noise at 85 C and 3.135 V, IM3 and power are met with small margins (79.8 of 80 uVrms, -35.6 of -35 dBc, 7.41 of 7.5 mW), because the three trade through the one unit.
+Noise at 85 C and 3.135 V, IM3 and power are met with small margins (79.6 of 80 uVrms, -35.1 of -35 dBc, 7.41 of 7.5 mW), because the three trade through the one unit, and IM3 gives 0.5 dB to the flat passband (doc/design_notes.md, Passband shape).
+In the 40-sample mismatch record the worst image rejection is 30.3 dB (slow_cold), and 4 of 120 samples exceed the 10 mV offset stretch goal (doc/design_notes.md, Mismatch record).
 
 The records too long for CI, made with the model (blocker SFDR, centre sensitivity to vctrl and vdd, IM3 against amplitude), are in doc/records.md.

@@ -228,15 +228,20 @@ The image rejection row is met, and the 40 dB stretch row stays open.
 
 ### Mismatch record
 
-`make mismatch` ran the response and offset benches with 40 fixed-seed samples at each corner on the extracted first biquad (run of 2026-12-23, summarised by benches/mismatch_record.tcl).
+`make mismatch` runs the response and offset benches with 40 fixed-seed samples at each corner on the extracted first biquad, and benches/mismatch_record.tcl summarises them.
+The record below is of the damped design with the one-step extraction and the extra MIM of the passband tilt (runs of 2026-12-23).
+The offset runs were made just before the extra MIM and the one-step extraction, which change capacitors only, and the 8 samples of the later CI run on this design read the same offsets within 0.001 mV (10.245 mV at tt sample 8).
 
 | Corner | Image rejection mean | Sigma | Worst | Offset mean | Sigma | Worst |
 |---|---|---|---|---|---|---|
-| tt | 41.6 dB | 4.7 dB | 31.6 dB | 4.7 mV | 2.3 mV | 9.7 mV |
-| slow_cold | 40.4 dB | 4.9 dB | 30.7 dB | 4.4 mV | 2.1 mV | 9.2 mV |
-| fast_hot | 42.6 dB | 4.7 dB | 32.1 dB | 4.9 mV | 2.4 mV | 10.3 mV |
+| tt | 40.5 dB | 4.9 dB | 32.1 dB | 4.6 mV | 2.5 mV | 10.7 mV |
+| slow_cold | 39.3 dB | 5.1 dB | 30.3 dB | 4.3 mV | 2.4 mV | 9.9 mV |
+| fast_hot | 41.4 dB | 4.8 dB | 32.8 dB | 4.9 mV | 2.6 mV | 11.4 mV |
 
-The worst of 120 samples is 0.7 dB above the row's 30 dB, and 9.3 dB below the 40 dB stretch row; the offset stretch of 10 mV is missed by one sample in 120.
+The worst of 120 samples (slow_cold sample 27) is 0.3 dB above the row's 30 dB, and about 10 dB below the 40 dB stretch row.
+The offset stretch of 10 mV is missed by 4 samples in 120.
+The record of the design before the damping move read a mean of 41.6, 40.4 and 42.6 dB and a worst of 31.6, 30.7 and 32.1 dB.
+Between the two records the damping move, the wider unit, the corrected extraction and the passband tilt changed together, so the 1 dB lower mean is not assigned to one of them.
 
 ## Drawn core
 
