@@ -65,9 +65,9 @@ The centre is the mean of the two -3 dB frequencies of the signal-side response.
 
 ![Tuning map](tuning_map.png)
 
-The tuning map (tt, extracted first biquad, `make curves`, 2026-12-23, made on the design before the damping move and the corrected extraction) shows the centre against vctrl for every code.
+The tuning map (tt, extracted first biquad, `make curves`, 2026-12-23) shows the centre against vctrl for every code.
 A higher vctrl lowers the varactor capacitance and raises the centre, and a higher code lowers it.
-Each code covers at least 1.29 times in frequency over the vctrl range, which is the largest step between codes, so the ranges of adjacent codes overlap and every centre from 0.95 to 3.83 MHz can be reached at tt.
+Each code covers at least 1.29 times in frequency over the vctrl range, which is the largest step between codes, so the ranges of adjacent codes overlap and every centre from 1.00 to 4.04 MHz can be reached at tt.
 You can change the code under power: the function bench switches the bank after start-up and the filter settles.
 
 The table gives the code and vctrl that the tuning search chose at each tuning point, with the gain and passband ripple there (CI run of 2026-12-23, extracted first biquad).
@@ -126,13 +126,13 @@ The tuning row holds at all nine tuning points with a worst error of 0.19 % (fas
 
 ![Complex response](response.png)
 
-The complex response of the I path after tuning at each corner (`make curves`, 2026-12-23; transistors with the extracted first biquad). The curves of this section were made on the design before the damping move and the corrected extraction, and `make plots` was not run again on this design.
+The complex response of the I path after tuning at each corner (`make curves`, 2026-12-23; transistors with the extracted first biquad).
 Negative frequencies are the image side.
 
 ![Noise density](noise_density.png)
 
 The input-referred noise density per input pair at tt from the same runs.
-Its square, integrated from 1.3 to 3.7 MHz, gives 65.5 uVrms, with 35.5 nV/rtHz at 2.5 MHz.
+Its square, integrated from 1.3 to 3.7 MHz, gives 57.3 uVrms, with 29.5 nV/rtHz at 2.5 MHz and at most 63.7 nV/rtHz in the band.
 
 ![IM3 against amplitude](im3.png)
 
@@ -143,7 +143,7 @@ Keep each tone under about 20 mV at the input to hold IM3 under -35 dBc at the s
 
 ![Drawn core](biquad1_layout.png)
 
-The drawn first biquad, 405.8 x 300.7 um (0.123 mm2, `make layout`): 58 transconductor units, 40 capacitor units and 28 group switches of both paths, I and Q interleaved, with dummy tiles at the row ends.
+The drawn first biquad, 409.4 x 300.7 um (0.123 mm2, `make layout`): 58 transconductor units, 40 capacitor units and 28 group switches of both paths, I and Q interleaved, with dummy tiles at the row ends.
 
 ## Sensitivity and blockers
 
