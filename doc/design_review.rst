@@ -163,7 +163,7 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
    * - R30
      - Noise missed at 85 C and 3.135 V on every process (94.1 uVrms at ss).
      - high
-     - The bound at 7.5 mW (58.6 uVrms with only the crossing units and the preamp noisy) is below the row, so three more attempts were made. Damping both biquads at their second nodes gave the noise, and a preamp of nine input units and a unit 2 % wider gave IM3 and power back: 79.8 uVrms at ss 85 C, IM3 -35.6 dBc at slow_cold, 7.41 mW at tt. Every margin is small.
+     - The bound at 7.5 mW (58.6 uVrms with only the crossing units and the preamp noisy) is below the row, so three more attempts were made. Damping both biquads at their second nodes gave the noise, and a preamp of nine input units and a unit 2 % wider gave IM3 and power back: 79.8 uVrms at ss 85 C, IM3 -35.6 dBc at slow_cold, 7.41 mW at tt. With the flat passband of R27 the sign-off run reads 79.6 uVrms, -35.1 dBc and 7.41 mW. Every margin is small.
      - noise_hot row; doc/attempts/noise_hot_4.md to noise_hot_6.md
    * - R31
      - The image-blocker record's agreement held by construction, because the input imbalance was solved from the transistor sample's own leak.
