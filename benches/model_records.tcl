@@ -42,9 +42,10 @@ namespace eval records {
     variable rejection_peak 5e-3
 
     # Model Monte Carlo, with the image response shown on a coarser grid, and the transistor record of 40 samples
+    # Copy the record's tt figures from benches/mismatch_record.tcl whenever make mismatch is run again.
     variable monte_carlo_corner tt
     variable shown_hz {1.3e6 1.6e6 1.9e6 2.2e6 2.5e6 2.8e6 3.1e6 3.4e6 3.7e6}
-    variable mismatch_record {mean 41.6 sigma 4.7 worst 31.6 samples 40}
+    variable mismatch_record {mean 40.5 sigma 4.9 worst 32.1 samples 40}
 }
 
 # Signoff runs

@@ -168,7 +168,7 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
    * - R31
      - The image-blocker record's agreement held by construction, because the input imbalance was solved from the transistor sample's own leak.
      - high
-     - The leak-matched run is labelled a calibrated impairment and left out of the table against the specification. A model Monte Carlo draws each array's gm, residual conductance and capacitance with sigma / sqrt(n) from 100-sample block runs, and doc/records.md compares its rejection with the transistor samples, to which it was never fitted.
+     - The leak-matched run is labelled a calibrated impairment and left out of the table against the specification. A model Monte Carlo draws each array's gm, residual conductance and capacitance with sigma / sqrt(n) from 100-sample block runs, and doc/records.md compares its rejection with the transistor samples, to which it was never fitted. On this design its mean rejection at tt reads 2.0 dB above the 40-sample record, outside the record's 1 dB check, and the item stays open in signoff/pending.
      - ``make monte-carlo`` and the model Monte Carlo table of doc/records.md
    * - R32
      - The model's step check was blind to IM3, its common mode was first order, the half unit was never simulated, capacitor loss was left out and the unit counts were copied by hand.

@@ -137,9 +137,9 @@ Its square, integrated from 1.3 to 3.7 MHz, gives 57.3 uVrms, with 29.5 nV/rtHz 
 ![IM3 against amplitude](im3.png)
 
 IM3 of two signal-side tones at 2.2 and 2.8 MHz against the amplitude of each tone, from the model with each corner's parameters (`make records`, 2026-12-23; doc/records.md).
-IM3 rises by 2 dB per dB of tone level, and the extrapolated input IIP3 is 234 mV (tt), 178 mV (slow_cold) and 300 mV (fast_hot) differential peak per tone.
-At 15 mV the model reads -47.6, -42.8 and -51.9 dBc against -45.4, -42.4 and -48.6 dBc on the transistors, so expect the model to read up to 3 dB optimistic.
-Keep each tone under about 20 mV at the input to hold IM3 under -35 dBc at the slow corner.
+IM3 rises by 2 dB per dB of tone level, and the model's extrapolated input IIP3 is 298 mV (tt), 222 mV (slow_cold) and 362 mV (fast_hot) differential peak per tone.
+At 15 mV the model reads -51.7, -46.6 and -55.1 dBc against -35.9, -35.1 and -39.0 dBc on the transistors, so the model reads IM3 11.5 to 16 dB optimistic on this design and the curve shows its slope, not its level.
+The transistors reach the -35 dBc row at 15 mV per tone at the slow corner, so keep each tone at or under 15 mV at the input.
 
 ![Drawn core](biquad1_layout.png)
 
@@ -147,20 +147,20 @@ The drawn first biquad, 409.4 x 300.7 um (0.123 mm2, `make layout`): 58 transcon
 
 ## Sensitivity and blockers
 
-These figures come from the model with each corner's parameters (`make records`, 2026-12-23; doc/records.md), made on the design before the damping move and not run again on this design.
+These figures come from the model with each corner's parameters (`make records`, 2026-12-23; doc/records.md).
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| Centre shift per mV of vctrl | +627 Hz | +648 Hz | +632 Hz | model |
-| Centre shift per mV of vdd | +1063 Hz | +1395 Hz | +846 Hz | model |
-| Sidebands of a 10 mV, 100 kHz ripple on vctrl | -43.1 dBc | -42.8 dBc | -43.0 dBc | model |
-| Sidebands of a 10 mV, 100 kHz ripple on vdd | -38.3 dBc | -36.0 dBc | -40.3 dBc | model |
-| SFDR, wanted tone of 5 mV at +2.0 MHz, 15 mV blocker at -7.5 MHz | 80.3 dB | 74.8 dB | 85.2 dB | model |
-| SFDR, same, 15 mV blocker at -2.5 MHz with the worst sample's imbalance | 24.0 dB | 24.0 dB | 23.9 dB | model |
+| Centre shift per mV of vctrl | +246 Hz | +558 Hz | +347 Hz | model |
+| Centre shift per mV of vdd | +1169 Hz | +1430 Hz | +925 Hz | model |
+| Sidebands of a 10 mV, 100 kHz ripple on vctrl | -51.6 dBc | -44.5 dBc | -48.5 dBc | model |
+| Sidebands of a 10 mV, 100 kHz ripple on vdd | -37.7 dBc | -36.0 dBc | -39.8 dBc | model |
+| SFDR, wanted tone of 5 mV at +2.0 MHz, 15 mV blocker at -7.5 MHz | 61.6 dB | 58.5 dB | 65.1 dB | model |
+| SFDR, same, 15 mV blocker at -2.5 MHz with the worst sample's leak-matched imbalance | 23.0 dB | 23.1 dB | 23.0 dB | model, calibrated |
 
 The centre moves with vdd because gm does, and the filter has no supply rejection of its own, so filter the supply and vctrl of a die that the tuning loop does not follow continuously.
 The sidebands are the larger of the two at 2.4 and 2.6 MHz.
-The image blocker leaks onto +2.5 MHz by the image rejection of the die, so its SFDR is set by mismatch: the model carries the input imbalance (3.9 % and 0.97 degrees) that reproduces the 32.8 dB of the worst of the 8 transistor samples at slow_cold.
+The image blocker leaks onto +2.5 MHz by the image rejection of the die, so its SFDR is set by mismatch: the model carries the input imbalance (4.4 % and 0.83 degrees) that reproduces the 32.1 dB of the worst of the 8 transistor samples at slow_cold. That imbalance is calibrated to the sample, so the row is a calibrated impairment, not a check of the model.
 A blocker at +7.5 MHz leaves no line above the floor of the measurement (SFDR above 110 dB at 50 mV).
 
 ## Model
