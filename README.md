@@ -74,7 +74,7 @@ The drawn core passes DRC with zero errors and matches in LVS (1496 devices), on
 `make layout` extracts every integrator node at 516 to 542 fF of wiring, with p and n within 1.4 fF and I and Q within 2.2 fF on every pair (design notes, Extracted wiring).
 The passband ripple from 1.3 to 3.7 MHz reads 0.69 to 0.92 dB over the nine tuning points of the same run, against a goal of 1 dB, because the second biquad's output integrator tilts the band against the preamp's output pole.
 The 40-sample mismatch record (`make mismatch`, runs of 2026-12-23 on this design) gives image rejection with a mean of 40.5, 39.3 and 41.4 dB and a worst of 32.1, 30.3 and 32.8 dB at tt, slow_cold and fast_hot, and an offset with a worst of 10.7, 9.9 and 11.4 mV (doc/design_notes.md).
-The real-number model (model/complex_filter.sv, doc/model.md) takes its parameters from block simulations at each corner and agrees with the transistors within 0.059 dB at every corner against the 0.5 dB limit; its long records are in doc/records.md.
+The real-number model (model/complex_filter.sv, doc/model.md) takes its parameters from block simulations at each corner and agrees with the transistors' gain within 0.059 dB at every corner against the 0.5 dB limit; its long records are in doc/records.md. Its IM3 reads 11.5 to 16 dB lower than the transistors', and its Monte Carlo's mean rejection 2 dB above the 40-sample record, both listed in signoff/pending.
 doc/datasheet.md gives every figure per corner with its source and the tuning table.
 Every open item is listed in signoff/pending, which CI prints.
 

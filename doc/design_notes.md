@@ -223,6 +223,7 @@ Only tt was run, and the Q path's arrays were not moved.
 Mend 1 lowered sigma_gout to 0.31 % (gm_unit bench, 30 samples) and raised the worst image rejection of 8 samples at tt from 32.6 to 35.8 dB.
 It also doubled the gate capacitance on every output, which put the preamp's output pole into the band: the gain at tt fell from 10.59 to 9.65 dB (9.03 dB at 85 C) and the fine range at slow_cold from 1.40 to 1.34 (response and tuning_range benches on the schematic, in a scratch copy).
 Later the drawn core's wiring took the rest of that margin, so mend 1 was not kept.
+The retry on the corrected extraction and the damped design (doc/attempts/mismatch_mend_1.md) raised the worst of 8 samples at tt by 2.8 dB and was rejected again, on noise at ss, 85 C and 3.135 V (90.7 uVrms) and the gain at tt and 85 C (8.22 dB).
 The tenth preamp input unit, added for noise, raises the residual sum by about 5 %.
 The image rejection row is met, and the 40 dB stretch row stays open.
 
