@@ -151,9 +151,9 @@ The preamp's output pole (see Preamp section) takes 0.9 to 2.6 dB more at 3.7 MH
 The synthesis counts it: the biquads are given an upward tilt of about the same size, so the whole response is flat and the preamp is not.
 
 The tilt comes from the second biquad's output integrator.
-Its half unit carries 152 fF more MIM than half the unit's, so that integrator runs about 3 % slower than the first one.
-The second biquad's peak at the upper band edge then rises and the one at the lower edge falls, which gives the biquads a rising tilt that does not depend on the code.
-The preamp's tilt and the biquads' tilt both grow towards the slow and hot end, where the wiring is the largest share of each node, so the two follow each other over the tuning points.
+Its half unit carries 152 fF more MIM than half the unit's, so that integrator runs 3 to 5 % slower than the first one, the more at the lower codes.
+The second biquad's peak at the upper band edge then rises and the one at the lower edge falls, which gives the biquads a rising tilt.
+Before the change the biquads' own ripple already grew with temperature (0.93 to 1.36 dB), as the preamp's fall does (0.85 to 2.59 dB), and the runs with the extra MIM read under 1 dB at all nine points, so the one fixed trim serves every tuning point that was run.
 
 The figures below come from `signoff sim signoff/complex_filter.toml response --corner CORNER --samples 0` at tt, slow_cold and fast_hot (runs of 2026-12-23), before and after the extra MIM.
 The preamp's fall and the biquads' own ripple before the change come from AC runs of the same tuned decks with the preamp and first-biquad outputs saved, outside the project's benches.
