@@ -785,11 +785,11 @@ proc measure::tune {centre_cmd target args} {
     }
 
     set state [dict create command $centre_cmd target $target tolerance ${-tolerance} \
-                   max_runs ${-max_runs} runs 0 evaluations {} best {}]
+                   max_runs ${-max_runs} runs 0 evaluations {} points {} best {} code {}]
 
     # Evaluate the start point
     set centre [tune_evaluate state ${-start_code} $start_v]
-    if {$centre eq "" || [tune_done $state]} {
+    if {$centre eq ""} {
         return [tune_result $state]
     }
 
@@ -803,11 +803,11 @@ proc measure::tune {centre_cmd target args} {
         set code [lindex $codes $position]
         lappend visited $code
         set low [tune_evaluate state $code $vmin]
-        if {$low eq "" || [tune_done $state]} {
+        if {$low eq ""} {
             break
         }
         set high [tune_evaluate state $code $vmax]
-        if {$high eq "" || [tune_done $state]} {
+        if {$high eq ""} {
             break
         }
         if {$target > $high} {
@@ -815,6 +815,24 @@ proc measure::tune {centre_cmd target args} {
         } elseif {$target < $low} {
             incr position 1
         } else {
+            # Step down while the next lower code still reaches the target at vmin.
+            # Where two codes reach it, the lower one holds vctrl lower, where the varactors are most linear.
+            while {$position > 0} {
+                set lower [lindex $codes $position-1]
+                set lower_low [tune_evaluate state $lower $vmin]
+                if {$lower_low eq "" || $lower_low > $target} {
+                    break
+                }
+                set lower_high [tune_evaluate state $lower $vmax]
+                if {$lower_high eq ""} {
+                    break
+                }
+                incr position -1
+                set code $lower
+                set low $lower_low
+                set high $lower_high
+            }
+            tune_settle_code state $code
             tune_refine state $code $vmin $low $vmax $high
             break
         }
@@ -854,15 +872,38 @@ proc measure::tune_evaluate {stateName code vctrl} {
     require_finite $centre "centre from '[dict get $state command]'"
     dict incr state runs
     dict set state evaluations $key $centre
+    dict lappend state points [list $code $vctrl $centre]
     puts [format "tune: code %d vctrl %.3f centre %.3f MHz" $code $vctrl [expr {$centre / 1e6}]]
 
-    # Keep the closest point
+    # Keep the closest point, at the chosen code once there is one
     set error_pct [centre_error_pct $centre [dict get $state target]]
     set best [dict get $state best]
+    if {[dict get $state code] ne "" && $code != [dict get $state code]} {
+        return $centre
+    }
     if {$best eq "" || $error_pct < [dict get $best error_pct]} {
         dict set state best [dict create code $code vctrl $vctrl centre $centre error_pct $error_pct]
     }
     return $centre
+}
+
+# Keep only the chosen code's evaluations as the result, so that a close point at another code cannot win.
+proc measure::tune_settle_code {stateName code} {
+    upvar 1 $stateName state
+    set target [dict get $state target]
+    dict set state code $code
+    dict set state best {}
+    foreach point [dict get $state points] {
+        lassign $point evaluated vctrl centre
+        if {$evaluated != $code} {
+            continue
+        }
+        set error_pct [centre_error_pct $centre $target]
+        set best [dict get $state best]
+        if {$best eq "" || $error_pct < [dict get $best error_pct]} {
+            dict set state best [dict create code $code vctrl $vctrl centre $centre error_pct $error_pct]
+        }
+    }
 }
 
 proc measure::tune_done {state} {

@@ -67,6 +67,21 @@ namespace eval test_tune {
     set result [run ideal 3.3e6]
     check tune_code_for_3.3 {dict get $result code} 1
 
+    puts "tune: targets that two codes reach"
+    set result [run ideal 1.5e6]
+    check tune_lower_code {dict get $result code} 5
+    check tune_lower_reached {dict get $result reached} 1
+    check tune_lower_error {expr {[dict get $result error_pct] <= 0.2}} 1
+    check tune_lower_one_probe {llength [lsearch -all -index 0 $calls 4]} 1
+    check tune_lower_probe_at_vmin {lindex [lsearch -inline -index 0 $calls 4] 1} 0.3 1e-12
+    set result [run ideal 1.55e6]
+    check tune_lower_estimated_code {dict get $result code} 5
+    set result [run ideal [ideal 7 1.65] -start_code 7]
+    check tune_lower_than_exact_start {dict get $result code} 6
+    check tune_lower_than_exact_start_error {expr {[dict get $result error_pct] <= 0.2}} 1
+    set result [run ideal [ideal 6 3.0]]
+    check tune_lower_at_top_code {dict get $result code} 5
+
     set result [run parasitic 2.0e6]
     check tune_parasitic_reached {dict get $result reached} 1
     check tune_parasitic_no_revisit {codes_revisited} 0

@@ -425,7 +425,7 @@ proc filter::tune {name args} {
 }
 
 proc filter::tune_options {} {
-    return {-max_runs 12}
+    return {-max_runs 14}
 }
 
 proc filter::tune_point {name fixture_args code vctrl} {
