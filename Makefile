@@ -138,3 +138,38 @@ curves: $(foreach run,$(CURVE_RUNS),build/curves/$(run)/finished)
 build/curves/%/finished: $(CURVES) benches/curves_$$(basename $$*).tcl $(CURVE_SOURCES) build/layout/biquad1.spice
 	signoff sim $(CURVES) curves_$(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --samples 0 --out $(@D)
 	touch $@
+
+# Whole operating range, outside CI
+# Each run keeps its own folder and stamp, and takes one core, so run it as make -j3 range.
+# The tuned benches run at every process, cm_step and startup at the slow and fast ones,
+# each at both ends of temperature and supply, and the tt corner's own point is run beside them.
+RANGE_POINTS := --at temp=-40,85 --at vdd=3.135,3.465
+RANGE_RUNS := $(foreach bench,im3 noise response,$(foreach corner,tt slow_cold fast_hot,$(bench).$(corner))) \
+	$(foreach bench,cm_step startup,$(foreach corner,slow_cold fast_hot,$(bench).$(corner))) \
+	$(foreach bench,im3 noise response cm_step startup,$(bench).nominal)
+RANGE_SOURCES := benches/lib/filter.tcl measure/measure.tcl $(wildcard circuit/*.spice) \
+	$(CONFIG) signoff/complex_filter.limits.toml build/layout/biquad1.spice
+
+.PHONY: range
+
+# Run one signoff command into the folder beside the stamp, and keep its status in the stamp.
+# signoff sim exits 1 when a row misses, and the record keeps misses, so only a higher status
+# or a run with no values.csv stops here. A run that broke leaves its figures out of values.csv,
+# and the record stops at the first of them. Remove that run's stamp to run it again.
+define range_run
+rm -f $@
+nice -n 10 $(1); status=$$?; \
+	if [ $$status -gt 1 ] || [ ! -f $(@:.done=)/spec/values.csv ]; then exit 1; fi; \
+	printf 'command = %s\nstatus = %s\nfinished = %s\n' '$(1)' $$status "$$(date -u '+%Y-%m-%d %H:%M UTC')" > $@
+endef
+
+build/range/%.nominal.done: benches/$$*.tcl $(RANGE_SOURCES)
+	mkdir -p build/range
+	$(call range_run,signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/range/$*.nominal -j 1)
+
+build/range/%.done: benches/$$(basename $$*).tcl $(RANGE_SOURCES)
+	mkdir -p build/range
+	$(call range_run,signoff sim $(CONFIG) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) $(RANGE_POINTS) --samples 0 --out build/range/$* -j 1)
+
+range: layout $(foreach run,$(RANGE_RUNS),build/range/$(run).done) benches/range_record.tcl
+	tclsh benches/range_record.tcl build/range

@@ -320,3 +320,62 @@ The report of `make layout` ends with an I - Q line for every node pair.
 Magic extracts the whole core in one step (extract stepsize 1000 in layout/extract.tcl).
 With the kit's 7 um steps, which Magic counts from the core's corner, the coupling across each step edge is approximated, and the I and Q tracks, which lie at different places against that grid, read up to 5 fF apart (5.0 fF on v1) where a flat extraction gives 0.8 fF (doc/failure_extraction_steps.md).
 With this extraction and the extra MIM of the passband tilt, the response bench at tt tunes at code 2 (vctrl 2.12 V) to 2.501 MHz, with 10.28 dB of gain, 50.2 dB of image rejection without mismatch and 0.83 dB of ripple (`signoff sim` of the response bench, 2026-12-23).
+
+## Whole operating range
+
+The locked corners pair ss with -40 C and 3.135 V and ff with 85 C and 3.465 V, so none of them combines cold with a high supply or hot with a low one.
+`make -j3 range` runs the response, noise and im3 benches at tt, ss and ff (through the corners tt, slow_cold and fast_hot) at -40 and 85 C with 3.135 and 3.465 V, and cm_step and startup at ss and ff at the same four points, all on the extracted first biquad without mismatch samples.
+The tt corner's own point is run beside them.
+Each bench and corner has its own folder and stamp under build/range/, and each run takes one core.
+benches/range_record.tcl prints the table below from each run's spec/values.csv, and takes the tuned code, the image rejection without mismatch and the ripple from the response bench's log, because a run without samples has no row for them.
+The margin is in dB for dB figures and in percent of the limit for the others, and a margin under 1 dB or 5 % is marked near.
+The code column gives one code where the response, noise and im3 benches tuned alike, which they did at every point.
+The ripple limit is the 1 dB passband goal, not a binding row.
+The table below comes from `make -j3 range` of 2026-12-24 (00:07 to 00:58 UTC) on the design before the tuning rule of IM3 attempt 2, so it is the record that the attempts started from.
+
+| Point | Code | Centre error (%) | Gain (dB) | Image rejection (dB) | Attenuation (dB) | Ripple (dB) | Noise (uVrms) | IM3 (dBc) | CM settling, preamp (ns) | CM settling, biquad1 (ns) | CM settling, biquad2 (ns) | CM overshoot (%) | Start-up (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 3.3 V (tt) | 2 | 0.03036 | 10.28 | 50.19 | 55.01 | 0.8263 | 57.37 | -35.9 | 8.363 | 22.82 | 28.05 | 2.736 | 3.92 |
+| tt, -40 C, 3.135 V | 2 | 0.01588 | 10.5 | 50.28 | 54.48 | 0.6411 | 46.18 | -34.42 | not run | not run | not run | not run | not run |
+| tt, -40 C, 3.465 V | 4 | 0.03101 | 10.67 | 50.33 | 53.86 | 0.806 | 41.92 | -34.41 | not run | not run | not run | not run | not run |
+| tt, 85 C, 3.135 V | 0 | 0.1538 | 9.791 | 49.81 | 56 | 0.9117 | 74.83 | -39.7 | not run | not run | not run | not run | not run |
+| tt, 85 C, 3.465 V | 1 | 0.01374 | 10.05 | 50.06 | 55.37 | 0.7166 | 68.07 | -38.89 | not run | not run | not run | not run | not run |
+| ss, -40 C, 3.135 V (slow_cold) | 1 | 0.01367 | 10.42 | 50.18 | 54.82 | 0.6857 | 49.48 | -35.1 | 8.309 | 27.32 | 32.38 | 2.687 | 5.614 |
+| ss, -40 C, 3.465 V | 3 | 0.02425 | 10.63 | 50.41 | 54.19 | 0.792 | 44.51 | -34.55 | 7.537 | 21.86 | 26.68 | 2.728 | 3.234 |
+| ss, 85 C, 3.135 V | 0 | 0.002335 | 9.612 | 49.68 | 56.34 | 0.8038 | 79.65 | -37.42 | 9.95 | 22.61 | 28.2 | 2.953 | 5.8 |
+| ss, 85 C, 3.465 V | 0 | 0.06129 | 9.993 | 49.86 | 55.62 | 1.038 | 72.3 | -40.43 | 9.236 | 26.72 | 30.9 | 2.454 | 7.888 |
+| ff, -40 C, 3.135 V | 3 | 0.01879 | 10.56 | 50.41 | 54.13 | 0.7069 | 43.27 | -33.51 | 7.552 | 25.37 | 29.88 | 2.6 | 3.552 |
+| ff, -40 C, 3.465 V | 5 | 0.03026 | 10.7 | 50.46 | 53.58 | 0.8083 | 39.59 | -34.64 | 6.948 | 24.08 | 27.99 | 2.29 | 2.175 |
+| ff, 85 C, 3.135 V | 1 | 0.0002485 | 9.863 | 50.02 | 55.66 | 0.7859 | 70.11 | -37.56 | 9.46 | 24.85 | 30.18 | 3.025 | 4.822 |
+| ff, 85 C, 3.465 V (fast_hot) | 2 | 0.04547 | 10.11 | 50.14 | 55.08 | 0.8367 | 64.35 | -39 | 8.615 | 23.54 | 28.2 | 2.958 | 4.121 |
+
+| Figure | Rows | Worst | Point | Limit | Margin | Status |
+|---|---|---|---|---|---|---|
+| Centre error | tuning | 0.1538 % | tt, 85 C, 3.135 V | max 3 % | +94.87 % | met |
+| Gain | gain, gain_temps | 10.7 dB | ff, -40 C, 3.465 V | 8.5 to 11.5 dB | +0.80 dB | near |
+| Image rejection | image_rejection, no mismatch | 49.68 dB | ss, 85 C, 3.135 V | min 30 dB | +19.68 dB | met |
+| Attenuation | attenuation | 53.58 dB | ff, -40 C, 3.465 V | min 30 dB | +23.58 dB | met |
+| Ripple | passband goal | 1.038 dB | ss, 85 C, 3.465 V | max 1 dB | -0.04 dB | missed |
+| Noise | noise, noise_hot | 79.65 uVrms | ss, 85 C, 3.135 V | max 80 uVrms | +0.44 % | near |
+| IM3 | im3 | -33.51 dBc | ff, -40 C, 3.135 V | max -35 dBc | -1.49 dB | missed |
+| CM settling, preamp | cm_settle_preamp | 9.95 ns | ss, 85 C, 3.135 V | max 500 ns | +98.01 % | met |
+| CM settling, biquad1 | cm_settle_biquad1 | 27.32 ns | ss, -40 C, 3.135 V (slow_cold) | max 500 ns | +94.54 % | met |
+| CM settling, biquad2 | cm_settle_biquad2 | 32.38 ns | ss, -40 C, 3.135 V (slow_cold) | max 500 ns | +93.52 % | met |
+| CM overshoot | cm_overshoot | 3.025 % | ff, 85 C, 3.135 V | max 20 % | +84.87 % | met |
+| Start-up | startup, startup_hot | 7.888 us | ss, 85 C, 3.465 V | max 10 us | +21.12 % | met |
+
+IM3 misses its -35 dBc row at -40 C at every process and both supplies, except at the slow_cold corner itself (-35.10 dBc).
+The worst point is ff at -40 C and 3.135 V (-33.51 dBc), which neither the corners nor a row at -40 C and 3.465 V reach.
+At 3.465 V and -40 C it reads -34.41, -34.55 and -34.64 dBc at tt, ss and ff.
+Noise at ss, 85 C and 3.135 V (79.65 uVrms) and gain at ff, -40 C and 3.465 V (10.70 dB) are within the near band, and both points are already judged by the project rows noise_hot and gain_temps.
+The ripple exceeds its goal by 0.04 dB at ss, 85 C and 3.465 V, where the tuning search picks code 0 at 0.95 V.
+Every other figure keeps at least 19.6 dB or 21 % of margin over the range.
+
+cm_step and startup were not run at the four extremes of tt.
+The startup_hot row of the tt run reads 7.21 us at tt, 85 C and 3.135 V, below the 7.89 us of ss at 85 C and 3.465 V.
+The tt run also gives the points of the project rows at 3.3 V, where the centre error reads 0.17 % and the gain 10.59 dB at -40 C.
+Image rejection under mismatch is in the mismatch record, not here.
+
+The table comes from `make -j3 range` on this design, finished on 2026-12-24 at 00:58 UTC.
+Its three im3 runs (`signoff sim signoff/complex_filter.toml im3 --corner CORNER --at temp=-40,85 --at vdd=3.135,3.465 --samples 0 --out build/range/im3.CORNER -j 1`) finished at 00:20 and 00:21 UTC in a first pass of the same commands, which stopped there because `signoff sim` exits 1 when a row misses. Their stamps were written by hand from those runs' values.csv, and `make -j3 range` ran the other fifteen runs and the summary.
+The im3 runs took 13.8 minutes of wall time and 38 CPU minutes, and the rest 34.2 minutes and 92 CPU minutes, at nice 10 on a machine shared with other jobs, so expect about 45 minutes on 3 free cores.

@@ -1,7 +1,7 @@
 
 ## Runs
 
-`signoff sim` in a copy of the project (commit with the limits copy of 2026-12-24 and the change above), 2026-12-24, one run a point.
+`signoff sim` in a copy of the project (the design of record with the change above), 2026-12-24, one run a point.
 The runs were stopped after the IM3, noise and first transient runs, for the reasons under Result; power, gain_temps and image rejection were not run.
 
 | Figure | Before | Attempt 1 |
