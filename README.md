@@ -6,6 +6,7 @@ It passes a 2.4 MHz channel centred on +2.5 MHz with 10 dB of gain and rejects t
 Every transconductor is an array of one Nauta six-inverter unit of sg13_hv devices on a fixed 3.3 V rail.
 The preamp gives 9 and the biquads 2/3 and 3/5, and both biquads damp their second node, which keeps their noise off the output at the centre.
 The centre frequency is tuned by the capacitors only, with a 3-bit bank for coarse steps and MOS varactors on one control voltage (vctrl) for the fine range.
+Bank bits 1 and 2 also switch small MIM capacitors onto the preamp's outputs, which lowers the preamp's gain at the codes where fast and cold dice tune.
 
 ## Block diagram
 
@@ -14,7 +15,7 @@ The centre frequency is tuned by the capacitors only, with a 3-bit bank for coar
                               | crossing gm |      | crossing gm |
  inQ --> preamp Q (x9)  --> biquad1 Q (x2/3) --> biquad2 Q (x3/5) --> outQ
 
- bank[2:0] --> bank_driver --> cap_switch of every cap_bank
+ bank[2:0] --> bank_driver --> cap_switch of every cap_bank, pole_cap of both preamps (bits 1 and 2)
  vctrl -----> varactor wells of all eight integrators
  cmref <----- trip-point reference (hold level of idle capacitor groups)
 ```
@@ -36,6 +37,7 @@ The design reasons are in doc/design_notes.md.
 
 The signal side is the input where Q lags I by 90 degrees.
 The centre is set by a tuning search that picks the bank code and vctrl, as a master tuning loop would.
+Tune at the lowest code that reaches 2.5 MHz: where two codes reach it, the lower one holds vctrl lower, where the varactors are more linear, and IM3 at -40 C is about 2 dB better there (doc/design_notes.md, IM3 at cold).
 
 ## Results
 
@@ -97,6 +99,7 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 | `make sim BENCH=name CORNER=tt` | one bench at one corner, on the extracted core |
 | `make sensitivity` | the mismatch sensitivity of image rejection at tt on the extracted core, outside CI |
 | `make monte-carlo` | the model Monte Carlo of image rejection against the transistor samples, outside CI |
+| `make range` | the response, noise and im3 benches at every process with -40 and 85 C and 3.135 and 3.465 V, and cm_step and startup at ss and ff at the same points, outside CI; run it as `make -j6 range`, and benches/range_record.tcl prints the table with each figure's worst point |
 | `make mismatch` | the response and offset benches with 40 mismatch samples at each corner, outside CI |
 | `make records` | the model's records of IM3 against tone level, centre sensitivity to vctrl and vdd, and blocker SFDR, with the signoff runs that they need, outside CI; it rewrites doc/records.md |
 

@@ -24,7 +24,7 @@ The complex response at tt gives 50.9 dB of image rejection without mismatch (re
 
 Noise asks for the gain as early as possible, and IM3 asks for small swings inside the biquads.
 The preamp carries a gain of 9 (nine input units over one diode-connected unit), biquad1 2/3 and biquad2 3/5, so the gain at low frequency is 3.6 (11.1 dB) and the preamp's output pole takes 0.5 to 1.8 dB of it at 2.5 MHz.
-The filter's gain over the nine tuning points is 9.6 to 10.7 dB, centred on the specification's 10 dB (noise_hot attempt 6).
+The filter's gain over the nine tuning points is 9.6 to 10.7 dB, centred on the specification's 10 dB (noise_hot attempt 6), and 9.61 to 10.42 dB once the preamp's pole capacitors lower the gain at cold (IM3 attempt 3).
 The first cut had biquad1 at 0 dB and biquad2 at 2/5. Its biquad1 output and biquad2 input then carried about 120 mV per tone, and IM3 was -34.7 dBc at slow_cold (im3 bench).
 Moving gain from biquad1 (2/3) to biquad2 (3/5) lowers the swing at the biquad1 output and the biquad2 input by a third at the same total gain.
 
@@ -55,6 +55,13 @@ The pole lies inside or near the channel at every point, so the preamp tilts the
 More input and load units at the same gain do not move it, a lower gain raises the biquads' noise, and crossing units at the preamp output would centre the pole at n_x f_p, which the bank and vctrl do not track.
 The pole is therefore kept and counted in the synthesis, which tilts the biquads' passband up by about what the pole takes off (see Passband shape).
 The gain spread that the pole causes over the corners (1.1 dB) is what the gain window is centred on.
+
+At cold the pole's rise also raises the swing in the biquads, where IM3 is made (see IM3 at cold).
+The preamp therefore carries pole_cap cells on bank bits 1 and 2: a MIM of 120 fF per step behind a minimum hv switch, with its plate held at cmref while off.
+Bit 1 adds 240 fF and bit 2 480 fF to each output.
+Under the tuning rule the fast and cold dice tune at code 2 or 3 and the typical and hot ones at code 0 or 1, so the pole falls where the preamp's gain was highest and stays where noise binds.
+At tt, -40 C and 3.135 V the preamp's corner falls from about 6 MHz to 4.0 MHz and its gain at 2.5 MHz to 17.57 dB (preamp bench, 2026-12-24).
+The preamp bench tunes first, because the pole now follows the code.
 
 ## Transconductor unit
 
@@ -132,12 +139,49 @@ Attempts 1 to 3 were made on the schematic before the core was drawn, and attemp
 The figures come from `signoff sim` runs of the noise, im3, power, cm_step and response benches at the corners named there.
 Moving the damping gave the noise, and the preamp's ninth unit and the wider unit bought IM3 and the power back, so every row is met with small margins.
 
+## IM3 at cold
+
+The locked corners never pair -40 C with a high supply, and there IM3 missed its -35 dBc row at every process: -34.41, -34.55 and -34.64 dBc at tt, ss and ff at 3.465 V, and -34.42 and -33.51 dBc at tt and ff at 3.135 V (range record before the attempts, see Whole operating range).
+Three attempts followed, each written down before its runs (doc/attempts/im3_cold_1.md to im3_cold_3.md).
+Noise at 85 C and power had no margin to trade, so each attempt acts at cold alone.
+
+A run of the im3 bench with inner nodes saved (tt, -40 C, 3.135 V, 2026-12-24) shows where the products come from:
+
+| Node | Tones at 2.2 and 2.8 MHz | Products at 1.6 and 3.4 MHz | IM3 |
+|---|---|---|---|
+| preamp output | 125.6, 120.5 mV | 0.25, 0.21 mV | -53.9 dBc |
+| first biquad, first node | 133.0, 138.9 mV | 0.96, 1.46 mV | -39.6 dBc |
+| first biquad, output | 79.0, 81.2 mV | 0.48, 0.99 mV | -38.3 dBc |
+| filter output | 49.4, 51.1 mV | 0.40, 0.97 mV | -34.4 dBc |
+
+The first biquad makes the products, where its first node swings most and carries about 3.4 mV of common mode at the 0.6 MHz difference frequency.
+The second biquad then lifts the 3.4 MHz product by about 4 dB against the 2.8 MHz tone, because its higher Q peaks toward the band edges.
+The same run at 3.465 V read 1.75 dB less IM3 at the first biquad's output and at the filter output, so the low supply's smaller overdrive in the units accounts for the difference between the two supplies.
+
+| Attempt | Change | IM3 at -40 C, 3.465 V (tt, ss, ff) | IM3 at -40 C, 3.135 V (tt, ff) | Noise at ss, 85 C, 3.135 V | Result |
+|---|---|---|---|---|---|
+| before | | -34.40, -34.56, -34.64 dBc | -34.42, -33.51 dBc | 79.65 uVrms | |
+| 1 | bank-switched MIM at the preamp output, 42 fF steps, on every bit | -, -, -36.60 dBc | not run | 79.69 uVrms | rejected: floating plates, and the code choice found to matter more |
+| 2 | tuning at the lowest code that reaches the centre | -36.17, -36.91, -36.20 dBc | -34.42, -34.52 dBc | 79.65 uVrms | kept |
+| 3 | attempt 2 with 120 fF steps at the preamp output on bits 1 and 2 | -36.80, -38.23, -37.05 dBc | -35.36, -35.60 dBc | 79.71 uVrms | kept |
+
+Attempt 2 works through the varactors.
+Above code 0 each code's fine range is wider than the step to the next code, so two codes often reach 2.5 MHz, and the lower one holds vctrl lower, with the wells nearer the gates' level, where C(V) is flatter.
+Held at code 4, the tt die at -40 C and 3.465 V tunes at 2.05 V and reads -34.40 dBc, and at code 3 it tunes at 1.48 V and reads -36.17 dBc.
+Attempt 3 works through the swing.
+Under the rule of attempt 2 the typical and hot dice tune at code 0 or 1 and the fast or cold ones at code 2 or 3, so capacitance switched in by bits 1 and 2 lowers the preamp's pole and gain at cold alone.
+At tt, -40 C and 3.135 V the preamp's corner falls from about 6 MHz to 4.0 MHz and its gain at 2.5 MHz to 17.6 dB (preamp bench), and IM3 improves by 0.9 dB.
+The slow die at -40 C and 3.135 V (the slow_cold corner) tunes at code 1, which neither attempt moves, and stays at -35.10 dBc, the worst point of the range (see Whole operating range).
+Lowering the swing there as well would lower it at the typical die, which tunes at the same code, and cost noise.
+
 ## Capacitor unit and tuning
 
 The capacitor unit is 0.74 pF at tt, half MIM and half varactor at vctrl = 1.65 V with the plates at the trip point (cap_unit bench).
 It was sized so that the typical corner tunes at code 2 with vctrl near mid range, which it did on the schematic.
 On the damped design with the symmetric core the typical corner tunes at code 2, and over the nine points of the tuning row the tuned codes run from 0 (slow at 85 C) to 5 (fast, -40 C) (final CI run of 2026-12-23).
 The slow die at 85 C reaches 2.5 MHz at code 0 with vctrl at 1.75 V, so about 1.45 V of the fine range is left at that end.
+The tuning search takes the lowest code that reaches 2.5 MHz, because that code holds vctrl lowest, where the varactors are most linear (see IM3 at cold).
+With it the typical corner tunes at code 1 and 1.20 V, and the nine points use codes 0 to 3 (IM3 attempt 3 runs, 2026-12-24).
 The fixed part of each integrator is three units, two inside cap_bank and one beside it in the biquad.
 The output integrator of the second biquad, which carries the rated load of 0.5 pF per pin, takes a half unit (cap_half) in place of its third unit.
 The half unit holds 15 of the unit's 29 varactor fingers and two MIM halves of 10.58 um (170 fF each), which is half the unit's MIM and 152 fF more across the output.

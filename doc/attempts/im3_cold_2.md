@@ -40,7 +40,7 @@ Points that already tune at code 0 (ss and tt at 85 C and 3.135 V) cannot move, 
 | gain at -40, 27 and 85 C, every corner | 9.61 to 10.70 dB | 9.61 to 10.71 dB |
 | passband ripple at the same nine points | up to 0.92 dB | up to 1.21 dB (tt, 85 C, code 0 at 0.32 V) |
 | common-mode settling, overshoot | 32.3 ns, 2.7 % | 34.1 ns, 2.9 % |
-| image rejection, worst of 8 samples at tt and slow_cold | 32.1 dB at slow_cold | 32.82 and 32.10 dB |
+| image rejection, worst of 8 samples at tt, slow_cold and fast_hot | 32.1 dB at slow_cold | 32.82, 32.10 and 33.39 dB |
 
 The "before" figures at -40 C come from the range record's runs on the design of record (`make range`, 2026-12-24) and the reviewer's runs of 2026-12-23.
 
