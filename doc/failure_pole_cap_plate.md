@@ -11,7 +11,8 @@ At -40 C the junction leakage is smallest, so the first Newton step, with every 
 
 ## Fix
 
-The cell carries the kit's junction diode (dantenna) from the substrate to its plate, which is the n+ junction that a drawn plate switch has anyway.
-It reverse-biases at the trip point and adds a few fF to the switched step.
-The first diode, 0.78 x 0.78 um, stalled the startup bench's transient at ss, 85 C and 3.135 V: its time step collapsed at 325 ns of the supply ramp, and the run reached signoff's 30-minute limit (IM3 attempt 3, 2026-12-24).
-The same deck ran in about 2 minutes with the diode 2 x 2 um, with no diode, or with the plate held at vss instead of cmref, so the cell takes the 2 x 2 um diode and keeps the hold at the trip point.
+A first fix gave the plate the kit's junction diode (dantenna) to the substrate.
+Its models carry a 700 ns transit time and up to 1.7 MOhm of series resistance, and whenever a switch edge pulled the plate below ground the transient's time step collapsed: the startup bench at ss, 85 C and 3.135 V stopped at 325 ns of the supply ramp, and in the first CI run of the change the function bench at tt and fast_hot and the offset bench in five of eight samples at tt stopped the same way ("Timestep too small" at 261 ns), while the same decks without the diode ran in two to four minutes (2026-12-24).
+The cell now carries the smallest kit varactor (sg13_hv_svaricap, 3.74 x 0.3 um, one finger) with both gates on the plate and its well on cmref, the same device that keeps the bank's idle plates defined in cap_switch.
+Its model gives the plate a DC path: the cold operating point that failed with no extra device ran without the warning, and the function deck that stalled with the diode ran through.
+It adds about 3 fF to the switched step and nothing to the output while the switch is off.

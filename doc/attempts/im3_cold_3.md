@@ -3,7 +3,7 @@
 ## Change
 
 On the design of attempt 2, each preamp output gets switched MIM capacitors to ground on bank bits 1 and 2: two pole_cap cells of 120 fF per side on bit 1 and four on bit 2.
-The cell is the one of attempt 1 with a larger MIM and the kit's junction diode on its plate, which gives the plate a DC path in the operating point.
+The cell is the one of attempt 1 with a larger MIM and the kit's junction diode on its plate, which gives the plate a DC path in the operating point (replaced later by a small varactor, see Runs).
 Under the tuning rule of attempt 2 the fast and cold dice tune at code 2 and above, and the typical and hot dice at code 0 and 1, so the preamp's gain falls at cold alone.
 A run of the im3 bench with inner nodes saved (tt, -40 C, 3.135 V, design of attempt 2, 2026-12-24) read -54 dBc at the preamp output, -39.6 dBc at the first biquad's first node and -38.3 dBc at its output, against -34.4 dBc at the filter output: the first biquad makes the products, and the second biquad's band-edge gain lifts the 3.4 MHz product by about 4 dB.
 The swing in the first biquad is therefore the lever, and at cold the noise row has more than 30 uVrms of room.
@@ -43,7 +43,7 @@ Steps of 240 fF per side at code 2 should lower the preamp's gain at 2.5 MHz by 
 | start-up at tt and ff, 85 C, 3.135 V | | 7.29, 4.88 us |
 
 The mismatch samples draw the new devices too, so the samples are not the same dice as in attempt 2, and the rejection figures differ by the draw as well as by the change.
-At ss, 85 C and 3.135 V the startup bench's transient stalled at 325 ns and reached the 30-minute limit; the cell's plate diode was enlarged from 0.78 to 2 um square, after which the same deck ran in about 2 minutes (doc/failure_pole_cap_plate.md). The startup figures of the design with that diode are in the sign-off run.
+At ss, 85 C and 3.135 V the startup bench's transient stalled at 325 ns and reached the 30-minute limit; the first sign-off run then stopped the same way in the function and offset benches, so the cell's plate diode was replaced by the smallest kit varactor (doc/failure_pole_cap_plate.md). The IM3, noise and gain figures above were run with the diode, which adds a few fF to a 240 fF step; the figures of the cell as it stands are those of the sign-off run.
 
 ## Result
 
