@@ -1,13 +1,8 @@
 # Pre-amplifier section bench
 source [file join [file dirname [file normalize [info script]]] lib filter.tcl]
 
-# Tune the centre, because the preamp's output pole follows the bank code
-set tuned [filter::tune preamp]
-set code [dict get $tuned code]
-set vctrl [dict get $tuned vctrl]
-
 # Drive each path alone and read both preamp outputs in place, loaded by the first biquad
-set body [filter::fixture -code $code -vctrl $vctrl -inputs [filter::ac_inputs i]]
+set body [filter::fixture -code 2 -vctrl 1.65 -inputs [filter::ac_inputs i]]
 append body "\n" {
 .options klu
 .control
@@ -41,8 +36,6 @@ foreach path {i q} {
 }
 
 # Report
-filter::figure code $code
-filter::figure vctrl_v $vctrl
 foreach name {gain_low_db gain_1m3_db gain_2m5_db gain_3m7_db corner_mhz} {
     filter::figure $name [measure::worse_of [dict get $figures $name]]
 }

@@ -2,8 +2,8 @@
 .subckt complex_filter inip inin inqp inqn outip outin outqp outqn vctrl bank0 bank1 bank2 cmref vdd vss
 
 * pre-amplifiers
-xpi inip inin pip pin sel1 sel2 selb1 selb2 cmref vdd vss preamp
-xpq inqp inqn pqp pqn sel1 sel2 selb1 selb2 cmref vdd vss preamp
+xpi inip inin pip pin vdd vss preamp
+xpq inqp inqn pqp pqn vdd vss preamp
 
 * biquads
 xb1 pip pin pqp pqn b1ip b1in b1qp b1qn vctrl sel0 sel1 sel2 selb0 selb1 selb2 cmref vdd vss biquad1
