@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed (R1 to R11), a second reading of the plan added two cases (R12 and R13), and R14 was found in simulation.
-Later reviews of the whole filter (R15 to R23) and of the drawn core, the model and the datasheet (R24 to R32) follow the same form.
+Later reviews of the whole filter (R15 to R23), of the drawn core, the model and the datasheet (R24 to R32), and of the filter over its whole operating range and the plan of the on-chip tuning loop (R33 to R41) follow the same form.
 Each finding below is listed with the fix that was made and the test or run that covers it.
 The runs named here are the benches of signoff/complex_filter.toml under ``signoff run`` or ``signoff sim``.
 
@@ -175,3 +175,48 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
      - medium
      - The common mode is solved at each Heun stage; the model bench halves the step on the 2.5 MHz gain, the 7.5 MHz gain and IM3 at 15 mV and prints the largest change; cap_half is a block of its own; the loss comes from the real part of the unit's admittance; the counts are read from the netlists.
      - step_change_db of the model bench at every corner
+   * - R33
+     - IM3 missed at -40 C and 3.465 V on every process (-34.40, -34.56 and -34.64 dBc at tt, ss and ff), a combination that no locked corner reaches. The range record then found -34.42 and -33.51 dBc at tt and ff at -40 C and 3.135 V.
+     - high
+     - The tuning search takes the lowest code that reaches the centre, which holds vctrl where the varactors are flatter: IM3 at -40 C and 3.465 V then reads -36.17 dBc at worst. At -40 C and 3.135 V the tt and ff dice still read -34.42 and -34.52 dBc; a third attempt (MIM switched onto the preamp's outputs by the upper bank bits) met the row but stalled transients and was withdrawn, so that point stays unmet and listed. See the design notes, IM3 at cold.
+     - project rows im3_cold (-40 C, 3.465 V) and im3_cold_low (-40 C, 3.135 V); ``make range``; doc/attempts/im3_cold_1.md to im3_cold_3.md
+   * - R34
+     - Every binding margin was near zero (IM3, noise at 85 C and 3.135 V, power, image rejection of the worst of 120 samples).
+     - high
+     - The README and the datasheet carry a margin table over the whole range, each worst point with its run. The margin goals (IM3 1 dB, noise 3 %, power 2 %, worst of 120 samples 2 dB, 40-sample mean 40 dB) are listed in signoff/pending while unmet and gate nothing.
+     - margin tables; ``make range``; goals in signoff/pending
+   * - R35
+     - The model's IM3 read 11.5 to 16 dB below the transistors' after the damping move, so its IM3 sweeps did not describe the design.
+     - medium
+     - Block runs found the term that the model left out (the common-mode current that the unit sources from its output swing), but the model change that adds it was not landed with this design; the item stays open as model_im3 in signoff/pending.
+     - IM3 record of doc/records.md against the im3 bench
+   * - R36
+     - The IP cannot tune itself; only a bench's search sets the bank and vctrl.
+     - medium
+     - Left to the on-chip master tuning loop, which is not built yet. Its six locked rows are listed in signoff/pending as not built.
+     - rows loop_tuning, logic_bench, logic_reset, flow_violations, flow_slack_slow and flow_slack_fast (pending)
+   * - R37
+     - Nothing sets the master oscillator's amplitude, and at full swing it does not run at gx / C.
+     - high
+     - Concerns the tuning loop, not built yet.
+     - the loop's tracking row, when built
+   * - R38
+     - A bank search at a mid-scale DAC leaves a hole at code 0.
+     - high
+     - Concerns the tuning loop, not built yet. Note that the filter now tunes at the lowest code that reaches the centre (R33), which a bank search with the DAC at its bottom code finds, the mirror of the search with the DAC at its top code that this finding proposes.
+     - logic_bench, when built
+   * - R39
+     - The held code follows neither temperature nor supply.
+     - high
+     - Concerns the tuning loop's tracking in hold, not built yet.
+     - logic_bench with a drift in hold, when built
+   * - R40
+     - vctrl's time constant breaks the time to done, the hold power and the CPU budget.
+     - high
+     - Concerns the tuning loop's DAC, not built yet.
+     - loop_tuning and the CI CPU time, when built
+   * - R41
+     - No noise or power was left to trade for IM3, and a tuning run would exceed the power row.
+     - medium
+     - The IM3 attempts act at cold alone and none changes the units, so noise at ss, 85 C and 3.135 V and power stay within 0.1 uVrms and 0.01 mW of the earlier design. The tuning run's power concerns the loop, not built yet.
+     - noise_hot and power rows; doc/attempts/im3_cold_1.md to im3_cold_3.md

@@ -6,7 +6,6 @@ It passes a 2.4 MHz channel centred on +2.5 MHz with 10 dB of gain and rejects t
 Every transconductor is an array of one Nauta six-inverter unit of sg13_hv devices on a fixed 3.3 V rail.
 The preamp gives 9 and the biquads 2/3 and 3/5, and both biquads damp their second node, which keeps their noise off the output at the centre.
 The centre frequency is tuned by the capacitors only, with a 3-bit bank for coarse steps and MOS varactors on one control voltage (vctrl) for the fine range.
-Bank bits 1 and 2 also switch small MIM capacitors onto the preamp's outputs, which lowers the preamp's gain at the codes where fast and cold dice tune.
 
 ## Block diagram
 
@@ -15,7 +14,7 @@ Bank bits 1 and 2 also switch small MIM capacitors onto the preamp's outputs, wh
                               | crossing gm |      | crossing gm |
  inQ --> preamp Q (x9)  --> biquad1 Q (x2/3) --> biquad2 Q (x3/5) --> outQ
 
- bank[2:0] --> bank_driver --> cap_switch of every cap_bank, pole_cap of both preamps (bits 1 and 2)
+ bank[2:0] --> bank_driver --> cap_switch of every cap_bank
  vctrl -----> varactor wells of all eight integrators
  cmref <----- trip-point reference (hold level of idle capacitor groups)
 ```
@@ -76,6 +75,28 @@ The drawn core passes DRC with zero errors and matches in LVS (1496 devices), on
 `make layout` extracts every integrator node at 516 to 542 fF of wiring, with p and n within 1.4 fF and I and Q within 2.2 fF on every pair (design notes, Extracted wiring).
 The passband ripple from 1.3 to 3.7 MHz reads 0.69 to 0.92 dB over the nine tuning points of the same run, against a goal of 1 dB, because the second biquad's output integrator tilts the band against the preamp's output pole.
 The 40-sample mismatch record (`make mismatch`, runs of 2026-12-23 on this design) gives image rejection with a mean of 40.5, 39.3 and 41.4 dB and a worst of 32.1, 30.3 and 32.8 dB at tt, slow_cold and fast_hot, and an offset with a worst of 10.7, 9.9 and 11.4 mV (doc/design_notes.md).
+### Margins over the whole operating range
+
+The specification's range is every process with 3.135 to 3.465 V and -40 to 85 C.
+The table gives each binding row's worst figure found over that range on the design as it stands, with its point and the run that made it.
+The range record of the design notes (`make range`, 2026-12-24) was made before the tuning rule; the tuning rule's own runs (IM3 attempt 2, `signoff sim` of 2026-12-24, doc/attempts/im3_cold_2.md) cover the cold points, 85 C at 3.135 V and the nine tuning points, and a whole range record of the design as it stands was not completed.
+
+| Row | Limit | Worst figure | Margin | Point | Run |
+|---|---|---|---|---|---|
+| IM3 | -35 dBc max | -34.42 dBc, unmet | -0.58 dB | tt, -40 C, 3.135 V | IM3 attempt 2 |
+| IM3 at -40 C and 3.465 V (im3_cold) | -35 dBc max | -36.17 dBc | 1.17 dB | tt | IM3 attempt 2 |
+| noise | 80 uVrms max | 79.65 uVrms | 0.44 % | ss, 85 C, 3.135 V | IM3 attempt 2 |
+| power | 7.5 mW max | 7.41 mW | 1.2 % | tt | IM3 attempt 2 |
+| gain | 8.5 to 11.5 dB | 9.61 to 10.71 dB | 0.79 dB | ff, -40 C, 3.465 V | IM3 attempt 2 |
+| image rejection, 8 samples | 30 dB min | 32.10 dB | 2.1 dB | slow_cold, sample 3 | IM3 attempt 2 |
+| image rejection, 120 samples | 30 dB min | 30.3 dB | 0.3 dB | slow_cold | `make mismatch`, 2026-12-23, design before the tuning rule |
+| centre error | 3 % max | 0.16 % | 2.84 % | tt, 85 C | IM3 attempt 2 |
+| attenuation at 7.5 MHz | 30 dB min | 53.6 dB | 23.6 dB | ff, -40 C, 3.465 V | `make range`, design before the tuning rule |
+| common-mode settling | 500 ns max | 34.1 ns | 93 % | tt, biquad2 | IM3 attempt 2 |
+| start-up | 10 us max | 7.89 us | 21 % | ss, 85 C, 3.465 V | `make range`, design before the tuning rule |
+
+The margin goals (IM3 1 dB, noise 3 %, power 2 %, worst of 120 samples 2 dB, 40-sample mean 40 dB, ripple 1 dB) are listed in signoff/pending while unmet and gate nothing.
+
 The real-number model (model/complex_filter.sv, doc/model.md) takes its parameters from block simulations at each corner and agrees with the transistors' gain within 0.059 dB at every corner against the 0.5 dB limit; its long records are in doc/records.md. Its IM3 reads 11.5 to 16 dB lower than the transistors', and its Monte Carlo's mean rejection 2 dB above the 40-sample record, both listed in signoff/pending.
 doc/datasheet.md gives every figure per corner with its source and the tuning table.
 Every open item is listed in signoff/pending, which CI prints.

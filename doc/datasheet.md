@@ -60,7 +60,8 @@ Keep vctrl at or above 0.3 V, because the varactor wells forward-bias below it.
 
 The centre frequency follows gm / C, and gm moves with process, supply and temperature, so every die needs its own code and vctrl.
 The filter has no tuning loop of its own: an on-chip master loop, or a calibration at start-up, sets the bank pins and vctrl.
-The benches tune as such a loop would: one response at code 2 and vctrl = vdd / 2, then the code that brackets 2.5 MHz, then a bisection of vctrl within 0.3 to 3.0 V.
+The benches tune as such a loop would: one response at code 2 and vctrl = vdd / 2, then the code that brackets 2.5 MHz, then the lowest code that still reaches it, then a bisection of vctrl within 0.3 to 3.0 V.
+Use the lowest code that reaches the centre. It holds vctrl lowest, where the varactors are most linear, and IM3 at -40 C is about 2 dB worse with the code above it.
 The centre is the mean of the two -3 dB frequencies of the signal-side response.
 
 ![Tuning map](tuning_map.png)
@@ -121,6 +122,28 @@ Each figure is taken after the tuning search, at the corner's own supply and tem
 
 The drawn first biquad also passes its own configuration (signoff/biquad1.toml): zero DRC errors, an LVS match of 1496 devices, and its centre within 0.12 % of 2.5 MHz on its own at -40, 27 and 85 C at every corner.
 The tuning row holds at all nine tuning points with a worst error of 0.19 % (fast process, 27 C), and the gain_temps row holds the gain to 9.61 to 10.70 dB over the same nine points.
+
+## Margins over the operating range
+
+The specification's range is every process with 3.135 to 3.465 V and -40 to 85 C.
+The table gives each binding row's worst figure found over that range on the design as it stands, with its point and the run that made it.
+The range record of the design notes (`make range`, 2026-12-24) was made before the tuning rule; the tuning rule's own runs (IM3 attempt 2, `signoff sim` of 2026-12-24, doc/attempts/im3_cold_2.md) cover the cold points, 85 C at 3.135 V and the nine tuning points, and a whole range record of the design as it stands was not completed.
+
+| Row | Limit | Worst figure | Margin | Point | Run |
+|---|---|---|---|---|---|
+| IM3 | -35 dBc max | -34.42 dBc, unmet | -0.58 dB | tt, -40 C, 3.135 V | IM3 attempt 2 |
+| IM3 at -40 C and 3.465 V (im3_cold) | -35 dBc max | -36.17 dBc | 1.17 dB | tt | IM3 attempt 2 |
+| noise | 80 uVrms max | 79.65 uVrms | 0.44 % | ss, 85 C, 3.135 V | IM3 attempt 2 |
+| power | 7.5 mW max | 7.41 mW | 1.2 % | tt | IM3 attempt 2 |
+| gain | 8.5 to 11.5 dB | 9.61 to 10.71 dB | 0.79 dB | ff, -40 C, 3.465 V | IM3 attempt 2 |
+| image rejection, 8 samples | 30 dB min | 32.10 dB | 2.1 dB | slow_cold, sample 3 | IM3 attempt 2 |
+| image rejection, 120 samples | 30 dB min | 30.3 dB | 0.3 dB | slow_cold | `make mismatch`, 2026-12-23, design before the tuning rule |
+| centre error | 3 % max | 0.16 % | 2.84 % | tt, 85 C | IM3 attempt 2 |
+| attenuation at 7.5 MHz | 30 dB min | 53.6 dB | 23.6 dB | ff, -40 C, 3.465 V | `make range`, design before the tuning rule |
+| common-mode settling | 500 ns max | 34.1 ns | 93 % | tt, biquad2 | IM3 attempt 2 |
+| start-up | 10 us max | 7.89 us | 21 % | ss, 85 C, 3.465 V | `make range`, design before the tuning rule |
+
+The margin goals (IM3 1 dB, noise 3 %, power 2 %, worst of 120 samples 2 dB, 40-sample mean 40 dB, ripple 1 dB) are listed in signoff/pending while unmet and gate nothing.
 
 ## Curves
 

@@ -24,7 +24,7 @@ The complex response at tt gives 50.9 dB of image rejection without mismatch (re
 
 Noise asks for the gain as early as possible, and IM3 asks for small swings inside the biquads.
 The preamp carries a gain of 9 (nine input units over one diode-connected unit), biquad1 2/3 and biquad2 3/5, so the gain at low frequency is 3.6 (11.1 dB) and the preamp's output pole takes 0.5 to 1.8 dB of it at 2.5 MHz.
-The filter's gain over the nine tuning points is 9.6 to 10.7 dB, centred on the specification's 10 dB (noise_hot attempt 6), and 9.61 to 10.42 dB once the preamp's pole capacitors lower the gain at cold (IM3 attempt 3).
+The filter's gain over the nine tuning points is 9.6 to 10.7 dB, centred on the specification's 10 dB (noise_hot attempt 6).
 The first cut had biquad1 at 0 dB and biquad2 at 2/5. Its biquad1 output and biquad2 input then carried about 120 mV per tone, and IM3 was -34.7 dBc at slow_cold (im3 bench).
 Moving gain from biquad1 (2/3) to biquad2 (3/5) lowers the swing at the biquad1 output and the biquad2 input by a third at the same total gain.
 
@@ -56,12 +56,8 @@ More input and load units at the same gain do not move it, a lower gain raises t
 The pole is therefore kept and counted in the synthesis, which tilts the biquads' passband up by about what the pole takes off (see Passband shape).
 The gain spread that the pole causes over the corners (1.1 dB) is what the gain window is centred on.
 
-At cold the pole's rise also raises the swing in the biquads, where IM3 is made (see IM3 at cold).
-The preamp therefore carries pole_cap cells on bank bits 1 and 2: a MIM of 120 fF per step behind a minimum hv switch, with its plate held at cmref while off.
-Bit 1 adds 240 fF and bit 2 480 fF to each output.
-Under the tuning rule the fast and cold dice tune at code 2 or 3 and the typical and hot ones at code 0 or 1, so the pole falls where the preamp's gain was highest and stays where noise binds.
-At tt, -40 C and 3.135 V the preamp's corner falls from about 6 MHz to 4.0 MHz and its gain at 2.5 MHz to 17.57 dB (preamp bench, 2026-12-24).
-The preamp bench tunes first, because the pole now follows the code.
+At cold the pole's rise also raises the swing in the biquads, where IM3 is made.
+Capacitance switched onto the preamp's outputs by the upper bank bits lowered it there and was tried as IM3 attempt 3, then withdrawn (see IM3 at cold).
 
 ## Transconductor unit
 
@@ -163,7 +159,7 @@ The same run at 3.465 V read 1.75 dB less IM3 at the first biquad's output and a
 | before | | -34.40, -34.56, -34.64 dBc | -34.42, -33.51 dBc | 79.65 uVrms | |
 | 1 | bank-switched MIM at the preamp output, 42 fF steps, on every bit | -, -, -36.60 dBc | not run | 79.69 uVrms | rejected: floating plates, and the code choice found to matter more |
 | 2 | tuning at the lowest code that reaches the centre | -36.17, -36.91, -36.20 dBc | -34.42, -34.52 dBc | 79.65 uVrms | kept |
-| 3 | attempt 2 with 120 fF steps at the preamp output on bits 1 and 2 | -36.80, -38.23, -37.05 dBc | -35.36, -35.60 dBc | 79.71 uVrms | kept |
+| 3 | attempt 2 with 120 fF steps at the preamp output on bits 1 and 2 | -36.80, -38.23, -37.05 dBc | -35.36, -35.60 dBc | 79.71 uVrms | withdrawn: the switched plates stalled transients |
 
 Attempt 2 works through the varactors.
 Above code 0 each code's fine range is wider than the step to the next code, so two codes often reach 2.5 MHz, and the lower one holds vctrl lower, with the wells nearer the gates' level, where C(V) is flatter.
@@ -171,8 +167,11 @@ Held at code 4, the tt die at -40 C and 3.465 V tunes at 2.05 V and reads -34.40
 Attempt 3 works through the swing.
 Under the rule of attempt 2 the typical and hot dice tune at code 0 or 1 and the fast or cold ones at code 2 or 3, so capacitance switched in by bits 1 and 2 lowers the preamp's pole and gain at cold alone.
 At tt, -40 C and 3.135 V the preamp's corner falls from about 6 MHz to 4.0 MHz and its gain at 2.5 MHz to 17.6 dB (preamp bench), and IM3 improves by 0.9 dB.
-The slow die at -40 C and 3.135 V (the slow_cold corner) tunes at code 1, which neither attempt moves, and stays at -35.10 dBc, the worst point of the range (see Whole operating range).
-Lowering the swing there as well would lower it at the typical die, which tunes at the same code, and cost noise.
+The slow die at -40 C and 3.135 V (the slow_cold corner) tunes at code 1, which neither attempt moves, and stays at -35.10 dBc.
+Attempt 3 met the row at every cold point in its own runs, but the switched plates of its capacitors made the simulator's time step collapse in the start-up, function, offset and common-mode transients at some corners, with a junction diode and with a small varactor as the plate's DC path alike (doc/failure_pole_cap_plate.md).
+It was withdrawn, so the design as it stands is that of attempt 2.
+IM3 at -40 C and 3.135 V stays unmet at -34.42 dBc (tt) and -34.52 dBc (ff) and is listed in signoff/pending.
+Every lever left there acts at the typical die too, because it tunes at the same code, or costs noise at 85 C, which has no margin: a lower common-mode ratio, less preamp gain, or a less skewed unit.
 
 ## Capacitor unit and tuning
 
@@ -416,6 +415,9 @@ The ripple exceeds its goal by 0.04 dB at ss, 85 C and 3.465 V, where the tuning
 Every other figure keeps at least 19.6 dB or 21 % of margin over the range.
 
 cm_step and startup were not run at the four extremes of tt.
+
+With the tuning rule of IM3 attempt 2 (the design as it stands) the cold points read -36.17, -36.91 and -36.20 dBc at tt, ss and ff at 3.465 V and -34.42 and -34.52 dBc at tt and ff at 3.135 V, noise at ss, 85 C and 3.135 V 79.65 uVrms, and the gain 9.61 to 10.71 dB over the nine tuning points (doc/attempts/im3_cold_2.md).
+A range record with a third change (IM3 attempt 3) was run and then set aside with that change, and a whole range record of the design as it stands was not completed; signoff/pending lists it.
 The startup_hot row of the tt run reads 7.21 us at tt, 85 C and 3.135 V, below the 7.89 us of ss at 85 C and 3.465 V.
 The tt run also gives the points of the project rows at 3.3 V, where the centre error reads 0.17 % and the gain 10.59 dB at -40 C.
 Image rejection under mismatch is in the mismatch record, not here.

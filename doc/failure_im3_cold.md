@@ -13,5 +13,6 @@ At 3.135 V the units' smaller overdrive adds about 1.7 dB in the first biquad, w
 
 ## Fix
 
-The tuning search now takes the lowest code that reaches 2.5 MHz, which holds vctrl lower, and bank bits 1 and 2 switch 120 fF steps of MIM onto the preamp's outputs, which lowers the preamp's gain at the codes where fast and cold dice tune (doc/attempts/im3_cold_2.md and im3_cold_3.md).
-The project rows im3_cold and im3_cold_low hold the two cold points in CI.
+The tuning search now takes the lowest code that reaches 2.5 MHz, which holds vctrl lower (doc/attempts/im3_cold_2.md).
+The project row im3_cold holds -40 C and 3.465 V in CI and is met.
+At -40 C and 3.135 V the tt and ff dice still read -34.42 and -34.52 dBc; the row im3_cold_low runs there and stays listed in signoff/pending, after a third attempt that met it was withdrawn for stalling transients (doc/attempts/im3_cold_3.md).

@@ -16,3 +16,7 @@ Its models carry a 700 ns transit time and up to 1.7 MOhm of series resistance, 
 The cell now carries the smallest kit varactor (sg13_hv_svaricap, 3.74 x 0.3 um, one finger) with both gates on the plate and its well on cmref, the same device that keeps the bank's idle plates defined in cap_switch.
 Its model gives the plate a DC path: the cold operating point that failed with no extra device ran without the warning, and the function deck that stalled with the diode ran through.
 It adds about 3 fF to the switched step and nothing to the output while the switch is off.
+
+That fix held in single runs (function at three corners, offset in eight samples, startup at ss, 85 C, 3.135 V), but the next sign-off run stalled the same way in cm_step at tt and fast_hot and in startup at fast_hot (2026-12-24).
+The switched plate, a node that only switches and a MIM reach, makes the transients fragile whatever device gives it a DC path, so the pole capacitors were withdrawn from the design (IM3 attempt 3).
+A later design that switches capacitance onto a signal node should switch a whole differential capacitor between two held plates, as cap_switch does, and be run through every transient bench at every corner before it is kept.

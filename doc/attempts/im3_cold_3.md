@@ -47,7 +47,7 @@ At ss, 85 C and 3.135 V the startup bench's transient stalled at 325 ns and reac
 
 ## Result
 
-Kept.
-IM3 is met at every point of the range run so far, with the worst at the slow_cold corner itself (-35.10 dBc, code 1), which the change does not reach.
-Noise at 85 C and 3.135 V moved by 0.06 uVrms and power not at all.
-The gain over the nine tuning points now spans 9.61 to 10.42 dB, closer to the specification's 10 dB.
+Withdrawn.
+In these runs IM3 was met at every cold point, noise at 85 C and 3.135 V moved by 0.06 uVrms and power not at all, and the gain over the nine tuning points spanned 9.61 to 10.42 dB.
+With a small varactor in place of the plate diode, the next sign-off run stalled in the cm_step bench at tt and fast_hot and in the startup bench at fast_hot (more than 12 minutes of CPU on a transient that takes about 2), so the cell is not robust in simulation and was taken out (doc/failure_pole_cap_plate.md).
+The design of record is that of attempt 2, and IM3 at -40 C and 3.135 V stays unmet at -34.42 dBc.
