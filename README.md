@@ -41,36 +41,38 @@ Tune at the lowest code that reaches 2.5 MHz: where two codes reach it, the lowe
 ## Results
 
 Every figure below but those of the two model rows comes from the extracted first biquad (the kit's KLayout deck for the devices, Magic for the wiring capacitance) with the rest of the filter as schematic (transistors with junction areas and estimated wire loads).
-They are from one CI run, `.ci/run` in a fresh clone with an empty HOME on 2026-12-23 (CI=true), which ran `signoff run signoff/complex_filter.toml` and `signoff run signoff/biquad1.toml` on this design.
+They are from one CI run, `.ci/run` in a fresh clone with an empty HOME on 2026-12-24 (CI=true, commit aa9ba9b), which ran `signoff run signoff/complex_filter.toml` and `signoff run signoff/biquad1.toml` on this design.
 Each is the worst case over the corners tt, slow_cold and fast_hot, their temperatures where the row asks for them, and 8 mismatch samples for image rejection and offset.
 The datasheet (doc/datasheet.md) gives the figures of the same run per corner, each with its source.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| tuning, centre error after tuning | 3 % max | 0.19 % | fast_hot, 27 C |
+| tuning, centre error after tuning | 3 % max | 0.16 % | tt, 85 C |
 | fine_range | 1.29 min | 1.333 | slow_cold |
-| gain at 2.5 MHz | 8.5 to 11.5 dB | 10.11 to 10.42 dB | all corners |
+| gain at 2.5 MHz | 8.5 to 11.5 dB | 10.13 to 10.42 dB | all corners |
 | image rejection, mismatch, no trim | 30 dB min | 32.1 dB | slow_cold, sample 3 |
 | attenuation at 7.5 MHz | 30 dB min | 54.8 dB | slow_cold |
-| input-referred noise, 1.3 to 3.7 MHz | 80 uVrms max | 64.3 uVrms | fast_hot |
+| input-referred noise, 1.3 to 3.7 MHz | 80 uVrms max | 64.5 uVrms | fast_hot |
 | IM3, 2 x 15 mV tones | -35 dBc max | -35.1 dBc | slow_cold |
 | power | 7.5 mW max (tt) | 7.41 mW | tt |
-| function_typical, gain from a supply ramp | 8.5 to 11.5 dB | 10.38 dB | tt |
-| function, rejection from a supply ramp | 30 dB min | 50.4 dB | slow_cold |
-| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 8.6, 27.3, 32.3 ns | fast_hot, slow_cold, slow_cold |
-| common-mode overshoot | 20 % max | 2.7 % | slow_cold |
-| start-up after a supply ramp | 10 us max | 5.6 us | slow_cold |
+| function_typical, gain from a supply ramp | 8.5 to 11.5 dB | 10.22 dB | tt |
+| function, rejection from a supply ramp | 30 dB min | 50.3 dB | fast_hot |
+| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 8.7, 28.6, 34.4 ns | fast_hot |
+| common-mode overshoot | 20 % max | 2.8 % | fast_hot |
+| start-up after a supply ramp | 10 us max | 6.1 us | fast_hot |
 | biquad1_tuning, the drawn biquad alone | 3 % max | 0.12 % | slow_cold, -40 C |
-| noise_hot (project row), noise at 85 C and 3.135 V | 80 uVrms max | 79.6 uVrms | slow_cold, 85 C |
-| gain_temps (project row), gain at -40, 27 and 85 C | 8.5 to 11.5 dB | 9.61 to 10.70 dB | slow_cold 85 C, fast_hot -40 C |
+| noise_hot (project row), noise at 85 C and 3.135 V | 80 uVrms max | 79.65 uVrms | slow_cold, 85 C |
+| gain_temps (project row), gain at -40, 27 and 85 C | 8.5 to 11.5 dB | 9.61 to 10.71 dB | slow_cold 85 C, fast_hot -40 C |
+| im3_cold (project row), IM3 at -40 C and 3.465 V | -35 dBc max | -36.17 dBc | tt |
+| im3_cold_low (project row), IM3 at -40 C and 3.135 V | -35 dBc max | -34.41 dBc, unmet, pending | tt |
 | tuning_gap (project row), worst gap | 3 % max | 0 % | every corner |
 | startup_hot (project row), start-up at 85 C and 3.135 V | 10 us max | 7.2 us | tt, 85 C |
 | image rejection stretch | 40 dB | 32.1 dB, unmet | slow_cold, sample 3 |
-| offset stretch | 10 mV | 10.24 mV, unmet | tt, sample 8 |
-| model_agreement, the model's gain against the transistors' | 0.5 dB max | 0.059 dB (model) | fast_hot |
-| model_gain (project row), the model's own gain | 8.5 to 11.5 dB | 10.16 to 10.47 dB (model) | all corners |
+| offset stretch | 10 mV | 10.25 mV, unmet | tt, sample 8 |
+| model_agreement, the model's gain against the transistors' | 0.5 dB max | 0.053 dB (model) | fast_hot |
+| model_gain (project row), the model's own gain | 8.5 to 11.5 dB | 10.18 to 10.47 dB (model) | all corners |
 
-complex_filter and biquad1 both sign off PASS with every row met, and noise_hot, IM3 and power are met with small margins (0.35 uVrms, 0.1 dB and 0.09 mW); doc/attempts gives the six noise attempts and the design notes the bound.
+complex_filter signs off OPEN: every row of the specification is met at its corners, and what fails is listed in signoff/pending, namely im3_cold_low (IM3 at -40 C and 3.135 V, unmet after three recorded attempts) and the six rows of the on-chip tuning loop, which is not built yet. noise_hot, IM3 at slow_cold and power are met with small margins (0.35 uVrms, 0.09 dB and 0.09 mW); doc/attempts gives the noise and IM3 attempts.
 The drawn core passes DRC with zero errors and matches in LVS (1496 devices), on 0.123 mm2; the four planted faults are caught (three in circuits, one of which moves the model's gain, and one in the layout).
 `make layout` extracts every integrator node at 516 to 542 fF of wiring, with p and n within 1.4 fF and I and Q within 2.2 fF on every pair (design notes, Extracted wiring).
 The passband ripple from 1.3 to 3.7 MHz reads 0.69 to 0.92 dB over the nine tuning points of the same run, against a goal of 1 dB, because the second biquad's output integrator tilts the band against the preamp's output pole.
