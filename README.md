@@ -73,7 +73,7 @@ The datasheet (doc/datasheet.md) gives the figures of the same run per corner, e
 | model_gain (project row), the model's own gain | 8.5 to 11.5 dB | 10.18 to 10.47 dB (model) | all corners |
 
 complex_filter signs off OPEN: every row of the specification is met at its corners, and what fails is listed in signoff/pending, namely im3_cold_low (IM3 at -40 C and 3.135 V, unmet after three recorded attempts) and the six rows of the on-chip tuning loop, which is not built yet. noise_hot, IM3 at slow_cold and power are met with small margins (0.35 uVrms, 0.09 dB and 0.09 mW); doc/attempts gives the noise and IM3 attempts.
-The drawn core passes DRC with zero errors and matches in LVS (1496 devices), on 0.123 mm2; the four planted faults are caught (three in circuits, one of which moves the model's gain, and one in the layout).
+biquad1 signs off PASS. The drawn core passes DRC with zero errors and matches in LVS (1496 devices), on 0.123 mm2; the four planted faults are caught (three in circuits, one of which moves the model's gain, and one in the layout).
 `make layout` extracts every integrator node at 516 to 542 fF of wiring, with p and n within 1.4 fF and I and Q within 2.2 fF on every pair (design notes, Extracted wiring).
 The passband ripple from 1.3 to 3.7 MHz reads 0.69 to 0.92 dB over the nine tuning points of the same run, against a goal of 1 dB, because the second biquad's output integrator tilts the band against the preamp's output pole.
 The 40-sample mismatch record (`make mismatch`, runs of 2026-12-23 on this design) gives image rejection with a mean of 40.5, 39.3 and 41.4 dB and a worst of 32.1, 30.3 and 32.8 dB at tt, slow_cold and fast_hot, and an offset with a worst of 10.7, 9.9 and 11.4 mV (doc/design_notes.md).
@@ -128,7 +128,7 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 
 The test command of this project is `make test`, and .ci/run calls it.
 Every filter bench runs on the extracted core. The `--schematic` option of `signoff sim` serves the block benches alone (gm_unit, cap_unit, cap_switch): the neighbours of the first biquad carry wiring estimates taken from its extraction, so a whole filter with a schematic first biquad does not meet at its section boundaries.
-A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the results, on 2026-12-23) took 24.1 minutes (1446 s) of wall time on 8 cores, while `make records` ran beside it at nice 10; its CPU time was not measured. An earlier measured run of 1299 s used 130 CPU minutes (about 65 minutes on 2 cores), so expect 70 to 80 minutes on 2 cores.
+A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the results, on 2026-12-24) took 2617 s of wall time and 217 CPU minutes (user 212.6, system 4.9) on 8 cores, while `make records` ran beside it; that is over the 30-minute and 200 CPU-minute budget, which the tuning rule's extra AC runs and the two IM3 rows at -40 C push up, and signoff/pending lists it. Expect about 110 minutes on 2 cores.
 
 ## Layout of the repository
 
