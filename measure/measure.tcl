@@ -876,32 +876,30 @@ proc measure::tune_evaluate {stateName code vctrl} {
     puts [format "tune: code %d vctrl %.3f centre %.3f MHz" $code $vctrl [expr {$centre / 1e6}]]
 
     # Keep the closest point, at the chosen code once there is one
+    if {[dict get $state code] eq "" || $code == [dict get $state code]} {
+        tune_keep_best state $code $vctrl $centre
+    }
+    return $centre
+}
+
+proc measure::tune_keep_best {stateName code vctrl centre} {
+    upvar 1 $stateName state
     set error_pct [centre_error_pct $centre [dict get $state target]]
     set best [dict get $state best]
-    if {[dict get $state code] ne "" && $code != [dict get $state code]} {
-        return $centre
-    }
     if {$best eq "" || $error_pct < [dict get $best error_pct]} {
         dict set state best [dict create code $code vctrl $vctrl centre $centre error_pct $error_pct]
     }
-    return $centre
 }
 
 # Keep only the chosen code's evaluations as the result, so that a close point at another code cannot win.
 proc measure::tune_settle_code {stateName code} {
     upvar 1 $stateName state
-    set target [dict get $state target]
     dict set state code $code
     dict set state best {}
     foreach point [dict get $state points] {
         lassign $point evaluated vctrl centre
-        if {$evaluated != $code} {
-            continue
-        }
-        set error_pct [centre_error_pct $centre $target]
-        set best [dict get $state best]
-        if {$best eq "" || $error_pct < [dict get $best error_pct]} {
-            dict set state best [dict create code $code vctrl $vctrl centre $centre error_pct $error_pct]
+        if {$evaluated == $code} {
+            tune_keep_best state $code $vctrl $centre
         }
     }
 }
