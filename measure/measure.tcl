@@ -748,7 +748,7 @@ proc measure::overshoot_pct {times values t0} {
 
 proc measure::tune {centre_cmd target args} {
     set options [dict create -codes {0 1 2 3 4 5 6 7} -vmin 0.3 -vmax 3.0 -start_code 2 \
-                     -start_v {} -tolerance 0.002 -max_runs 14]
+                     -start_v {} -tolerance 0.002 -max_runs 14 -shape {}]
     if {[llength $args] % 2} {
         error "measure: tune option '[lindex $args end]' has no value"
     }
@@ -770,7 +770,7 @@ proc measure::tune {centre_cmd target args} {
     }
     set start_v ${-start_v}
     if {$start_v eq ""} {
-        set start_v [expr {($vmin + $vmax) / 2.0}]
+        set start_v $vmin
     }
     if {${-start_code} ni $codes} {
         error "measure: start code ${-start_code} is not among $codes"
@@ -783,9 +783,10 @@ proc measure::tune {centre_cmd target args} {
     if {$start_v < $vmin || $start_v > $vmax} {
         error "measure: start vctrl $start_v lies outside $vmin to $vmax"
     }
+    set shape [tune_shape ${-shape} $vmin $vmax]
 
     set state [dict create command $centre_cmd target $target tolerance ${-tolerance} \
-                   max_runs ${-max_runs} runs 0 evaluations {} points {} best {} code {}]
+                   max_runs ${-max_runs} runs 0 evaluations {} points {} best {} code {} shape $shape]
 
     # Evaluate the start point
     set centre [tune_evaluate state ${-start_code} $start_v]
@@ -793,55 +794,97 @@ proc measure::tune {centre_cmd target args} {
         return [tune_result $state]
     }
 
-    # Choose a code from the capacitance ratio
-    set estimate [expr {round((3.5 + ${-start_code}) * $centre / $target - 3.5)}]
+    # Estimate the lowest code that reaches the target from the capacitance ratio
+    set estimate [expr {int(ceil((3.5 + ${-start_code}) * $centre / $target - 3.5 - 1e-9))}]
     set position [tune_nearest $codes $estimate]
 
-    # Bracket the target with the varactor range
-    set visited {}
-    while {1} {
-        set code [lindex $codes $position]
-        lappend visited $code
-        set low [tune_evaluate state $code $vmin]
-        if {$low eq ""} {
+    # Take the lowest code whose slowest setting (vmin) is at or below the target. Where two codes
+    # reach it, the lower one holds vctrl lower. The code below is probed first, so that the usual
+    # walk, upward from an estimate that fixed wiring makes low, never returns to a code it left.
+    while {$position > 0} {
+        set below [tune_evaluate state [lindex $codes $position-1] $vmin]
+        if {$below eq ""} {
+            return [tune_result $state]
+        }
+        if {$below > $target} {
             break
         }
-        set high [tune_evaluate state $code $vmax]
-        if {$high eq ""} {
-            break
-        }
-        if {$target > $high} {
-            incr position -1
-        } elseif {$target < $low} {
-            incr position 1
-        } else {
-            # Step down while the next lower code still reaches the target at vmin.
-            # Where two codes reach it, the lower one holds vctrl lower, where the varactors are most linear.
-            while {$position > 0} {
-                set lower [lindex $codes $position-1]
-                set lower_low [tune_evaluate state $lower $vmin]
-                if {$lower_low eq "" || $lower_low > $target} {
-                    break
-                }
-                set lower_high [tune_evaluate state $lower $vmax]
-                if {$lower_high eq ""} {
-                    break
-                }
-                incr position -1
-                set code $lower
-                set low $lower_low
-                set high $lower_high
-            }
-            tune_settle_code state $code
-            tune_refine state $code $vmin $low $vmax $high
-            break
-        }
-        if {$position < 0 || $position >= [llength $codes] || [lindex $codes $position] in $visited} {
-            puts "tune: target [format %.3f [expr {$target / 1e6}]] MHz is outside the tuning range"
-            break
-        }
+        incr position -1
     }
+    while {1} {
+        set low [tune_evaluate state [lindex $codes $position] $vmin]
+        if {$low eq ""} {
+            return [tune_result $state]
+        }
+        if {$low <= $target} {
+            break
+        }
+        if {$position == [llength $codes] - 1} {
+            puts "tune: target [format %.3f [expr {$target / 1e6}]] MHz is below the tuning range"
+            return [tune_result $state]
+        }
+        incr position
+    }
+
+    # Bracket the target with the varactor range, then refine
+    set code [lindex $codes $position]
+    set high [tune_evaluate state $code $vmax]
+    if {$high eq ""} {
+        return [tune_result $state]
+    }
+    if {$high < $target} {
+        set where [expr {$position == 0 ? "above the tuning range" : "in a gap between codes"}]
+        puts "tune: target [format %.3f [expr {$target / 1e6}]] MHz is $where"
+        if {$position == 0} {
+            tune_settle_code state $code
+        }
+        return [tune_result $state]
+    }
+    tune_settle_code state $code
+    tune_refine state $code $vmin $low $vmax $high
     return [tune_result $state]
+}
+
+# The shape is the centre's usual course over vctrl at one code, as pairs of vctrl and a fraction
+# rising from 0 at vmin to 1 at vmax. The refinement interpolates on that fraction, where the centre
+# is nearly linear; with no shape it interpolates on vctrl itself.
+proc measure::tune_shape {shape vmin vmax} {
+    if {$shape eq ""} {
+        return [list $vmin 0.0 $vmax 1.0]
+    }
+    if {[llength $shape] < 4 || [llength $shape] % 2} {
+        error "measure: tune shape needs pairs of vctrl and fraction, not '$shape'"
+    }
+    set previous_v ""
+    set previous_u ""
+    foreach {v u} $shape {
+        require_finite $v "tune shape vctrl"
+        require_finite $u "tune shape fraction"
+        if {$previous_v ne "" && ($v <= $previous_v || $u <= $previous_u)} {
+            error "measure: tune shape must rise in vctrl and fraction, not '$shape'"
+        }
+        set previous_v $v
+        set previous_u $u
+    }
+    if {abs([lindex $shape 0] - $vmin) > 1e-6 || abs([lindex $shape end-1] - $vmax) > 1e-6} {
+        error "measure: tune shape spans [lindex $shape 0] to [lindex $shape end-1] V, not $vmin to $vmax V"
+    }
+    return $shape
+}
+
+# Map between vctrl and the shape's fraction by straight lines between its points
+proc measure::tune_map {shape value from} {
+    set pairs [lmap {v u} $shape {expr {$from eq "v" ? [list $v $u] : [list $u $v]}}]
+    lassign [lindex $pairs 0] x0 y0
+    foreach pair [lrange $pairs 1 end] {
+        lassign $pair x1 y1
+        if {$value <= $x1} {
+            break
+        }
+        set x0 $x1
+        set y0 $y1
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($value - $x0) / ($x1 - $x0)}]
 }
 
 proc measure::tune_nearest {codes code} {
@@ -912,16 +955,20 @@ proc measure::tune_done {state} {
 proc measure::tune_refine {stateName code vlow flow vhigh fhigh} {
     upvar 1 $stateName state
     set target [dict get $state target]
+    set shape [dict get $state shape]
     set side 0
 
-    # Step by Illinois regula falsi inside the bracket
+    # Step by Illinois regula falsi inside the bracket, on the shape's fraction
     set steps 0
     while {![tune_done $state] && [incr steps] <= 4 * [dict get $state max_runs]} {
+        set ulow [tune_map $shape $vlow v]
+        set uhigh [tune_map $shape $vhigh v]
         if {$fhigh == $flow} {
-            set vctrl [expr {($vlow + $vhigh) / 2.0}]
+            set u [expr {($ulow + $uhigh) / 2.0}]
         } else {
-            set vctrl [expr {$vlow + ($vhigh - $vlow) * ($target - $flow) / ($fhigh - $flow)}]
+            set u [expr {$ulow + ($uhigh - $ulow) * ($target - $flow) / ($fhigh - $flow)}]
         }
+        set vctrl [tune_map $shape [expr {min(max($u, $ulow), $uhigh)}] u]
         set vctrl [expr {min(max($vctrl, $vlow), $vhigh)}]
         set centre [tune_evaluate state $code $vctrl]
         if {$centre eq ""} {

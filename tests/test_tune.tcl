@@ -19,6 +19,23 @@ proc test_tune::parasitic {code vctrl} {
     return [expr {2.5e6 * 8.5 / (3.5 + $code + 3.0) / $varactor}]
 }
 
+# A varactor curve that bends like the real one: flat near 0.3 V, steepest near 1.5 V
+proc test_tune::bent {code vctrl} {
+    set rise [expr {1.0 / (1.0 + exp(-($vctrl - 1.5) / 0.35))}]
+    return [expr {2.5e6 * 5.5 / (3.5 + $code) * (0.8 + 0.4 * $rise)}]
+}
+
+proc test_tune::bent_shape {} {
+    set low [bent 0 0.3]
+    set high [bent 0 3.0]
+    set shape {}
+    for {set step 0} {$step <= 18} {incr step} {
+        set vctrl [format %.2f [expr {0.3 + 0.15 * $step}]]
+        lappend shape $vctrl [expr {([bent 0 $vctrl] - $low) / ($high - $low)}]
+    }
+    return $shape
+}
+
 proc test_tune::logged {map code vctrl} {
     variable calls
     variable stray
@@ -90,6 +107,21 @@ namespace eval test_tune {
     check tune_run_limit {dict get $result runs} 5
     check tune_run_limit_not_reached {dict get $result reached} 0
     check tune_run_limit_calls {llength $calls} 5
+
+    puts "tune: refinement on the varactor shape"
+    set plain [run bent 2.5e6 -tolerance 1e-4]
+    set plain_runs [llength $calls]
+    set shaped [run bent 2.5e6 -tolerance 1e-4 -shape [bent_shape]]
+    check tune_shape_reached {dict get $shaped reached} 1
+    check tune_shape_same_code {expr {[dict get $shaped code] == [dict get $plain code]}} 1
+    check tune_shape_error {expr {[dict get $shaped error_pct] <= 0.01}} 1
+    check tune_shape_fewer_runs {expr {[llength $calls] < $plain_runs}} 1
+    set shaped [run bent 2.5e6 -shape [bent_shape]]
+    check tune_shape_one_refinement {llength [lsearch -all -index 0 $calls [dict get $shaped code]]} 3
+    check_error tune_shape_odd {measure::tune [namespace current]::ideal 2.5e6 -shape {0.3 0 3.0}}
+    check_error tune_shape_span {measure::tune [namespace current]::ideal 2.5e6 -shape {0.3 0 2.0 1}}
+    check_error tune_shape_falling {measure::tune [namespace current]::ideal 2.5e6 -shape {0.3 0 1.0 0.6 2.0 0.5 3.0 1}}
+    check_error tune_shape_garbled {measure::tune [namespace current]::ideal 2.5e6 -shape {0.3 0 1.5 x 3.0 1}}
 
     puts "tune: unreachable targets"
     set result [run ideal 1.0e6]

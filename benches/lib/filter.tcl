@@ -11,6 +11,17 @@ namespace eval filter {
     variable vctrl_ohm 10k
     variable pins {ip in qp qn}
     variable probe {outip outin}
+    variable complex_drive {ip {dc 0 ac 0.5 0} in {dc 0 ac 0.5 180} qp {dc 0 ac 0.5 -90} qn {dc 0 ac 0.5 90}}
+    variable tune_sweep "161 0.2e6 8.2e6"
+
+    # The centre against vctrl at code 2, tt, 27 C, as the fraction of its rise from 0.3 to 3.0 V
+    # (one tuning session of 2026-12-24; codes 0 and 7 lie within 0.01 of it). It moves with
+    # temperature and process, which can cost the refinement a second step.
+    variable tune_shape {
+        0.30 0.000  0.45 0.014  0.60 0.034  0.75 0.060  0.90 0.098  1.05 0.152  1.20 0.227
+        1.35 0.332  1.50 0.460  1.65 0.578  1.80 0.670  1.95 0.742  2.10 0.800  2.25 0.847
+        2.40 0.888  2.55 0.923  2.70 0.953  2.85 0.980  3.00 1.000
+    }
 }
 
 # Corner settings
@@ -335,8 +346,8 @@ proc filter::combine {freqs hii hqi hiq hqq} {
 # One AC run with the complex drive gives the signal-side response alone.
 proc filter::centre_plus {name code vctrl fstart fstop points args} {
     variable probe
-    set inputs {ip {dc 0 ac 0.5 0} in {dc 0 ac 0.5 180} qp {dc 0 ac 0.5 -90} qn {dc 0 ac 0.5 90}}
-    set body [fixture -code $code -vctrl $vctrl -inputs $inputs {*}$args]
+    variable complex_drive
+    set body [fixture -code $code -vctrl $vctrl -inputs $complex_drive {*}$args]
     append body "\n" [string map [list @FSTART $fstart @FSTOP $fstop @POINTS $points @P [lindex $probe 0] @N [lindex $probe 1]] {
 .options klu
 .control
@@ -353,25 +364,15 @@ wrdata plus.dat hiplus
 }
 
 
-# Centres at many settings in one ngspice run, each analysis starting from the last bias point.
-# Each setting is {code vctrl}; the bank pins and vctrl are altered between the analyses.
-# Destroy each analysis once its curve is written, because ngspice keeps every node of every
-# analysis, about 330 MB a setting on this netlist.
+# Centres at many settings {code vctrl} in one ngspice run
 proc filter::centres_plus {name settings fstart fstop points} {
-    variable probe
-    set inputs {ip {dc 0 ac 0.5 0} in {dc 0 ac 0.5 180} qp {dc 0 ac 0.5 -90} qn {dc 0 ac 0.5 90}}
+    variable complex_drive
     lassign [lindex $settings 0] code vctrl
-    set body [fixture -code $code -vctrl $vctrl -inputs $inputs]
-    set vdd [vdd]
+    set body [fixture -code $code -vctrl $vctrl -inputs $complex_drive]
     set lines [list ".options klu" .control "set wr_singlescale" "set wr_vecnames"]
     set index 0
     foreach setting $settings {
-        lassign $setting code vctrl
-        for {set bit 0} {$bit < 3} {incr bit} {
-            lappend lines "alter vbank$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
-        }
-        lappend lines "alter vvctrl dc = $vctrl" "ac lin $points $fstart $fstop" \
-            "let hiplus = v([lindex $probe 0]) - v([lindex $probe 1])" "wrdata setting$index.dat hiplus" "destroy all"
+        lappend lines {*}[setting_commands {*}$setting "$points $fstart $fstop" setting$index.dat]
         incr index
     }
     lappend lines .endc
@@ -415,22 +416,113 @@ wrdata noise_q.dat s_out
 
 # Tuning
 
+# The search runs in one ngspice session: the netlist and models are read once, and each setting
+# is an alter of the bank pins and vctrl before an AC run. Skip the direct Newton try that fails
+# on this netlist before gmin stepping (noopiter), which saves about a second a setting.
 proc filter::tune {name args} {
     variable target
-    set command [list [namespace current]::tune_point $name $args]
-    set result [measure::tune $command $target -start_v [expr {[vdd] / 2.0}] {*}[tune_options]]
+    set session [session_open ${name}_tune $args]
+    try {
+        set result [measure::tune [list [namespace current]::session_centre $session] $target {*}[tune_options]]
+    } finally {
+        session_close $session
+    }
     puts [format "tune: chosen code %d vctrl %.3f V centre %.4f MHz" [dict get $result code] \
               [dict get $result vctrl] [expr {[dict get $result centre] / 1e6}]]
     return $result
 }
 
 proc filter::tune_options {} {
-    return {-max_runs 14}
+    variable tune_shape
+    return [list -max_runs 14 -shape $tune_shape]
 }
 
-proc filter::tune_point {name fixture_args code vctrl} {
-    set tag [format "%s_tune_c%d_v%.4f" $name $code $vctrl]
-    return [centre_plus $tag $code $vctrl 0.2e6 8.2e6 161 {*}$fixture_args]
+proc filter::session_open {name fixture_args} {
+    variable sessions
+    variable complex_drive
+    set body [fixture -inputs $complex_drive {*}$fixture_args]
+    append body "\n.options klu noopiter\n.control\nset wr_singlescale\nset wr_vecnames\n.endc"
+    set path [deck $name $body]
+    set dir [file dirname $path]
+    set here [pwd]
+    cd $dir
+    set channel [open [list |ngspice -p $path 2>@1] r+]
+    cd $here
+    fconfigure $channel -buffering line
+    set session [file join $dir $name]
+    dict set sessions $session [dict create channel $channel log [open $session.log w] count 0]
+    puts "run: $name (one ngspice session)"
+    session_send $session {}
+    return $session
+}
+
+# Send commands, then read until the marker that the last one echoes, and stop on any error.
+# In pipe mode ngspice echoes each command after its prompt, so only a line that is exactly
+# the marker ends the reply.
+proc filter::session_send {session commands} {
+    variable sessions
+    set channel [dict get $sessions $session channel]
+    set log [dict get $sessions $session log]
+    set marker "@@ready@@"
+    foreach command [concat $commands [list "echo $marker"]] {
+        puts $channel $command
+    }
+    flush $channel
+    set reply {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            error "filter: ngspice session $session ended before it answered (log $session.log)"
+        }
+        if {[string trim $line] eq $marker} {
+            break
+        }
+        puts $log $line
+        lappend reply $line
+    }
+    flush $log
+    foreach pattern {{\merror\M} {timestep too small} {simulation interrupted} {no such vector} {singular matrix}} {
+        set line [lsearch -inline -regexp -nocase $reply $pattern]
+        if {$line ne ""} {
+            error "filter: ngspice session $session failed: [string trim $line] (log $session.log)"
+        }
+    }
+    return $reply
+}
+
+proc filter::session_close {session} {
+    variable sessions
+    set channel [dict get $sessions $session channel]
+    catch {puts $channel quit; flush $channel}
+    catch {close $channel}
+    close [dict get $sessions $session log]
+    dict unset sessions $session
+}
+
+# Centre of the signal-side response at one setting
+proc filter::session_centre {session code vctrl} {
+    variable sessions
+    variable tune_sweep
+    set count [dict get $sessions $session count]
+    dict set sessions $session count [incr count]
+    set file [format "%s_%02d.dat" [file tail $session] $count]
+    session_send $session [setting_commands $code $vctrl $tune_sweep $file]
+    set plus [table [file dirname $session] $file]
+    set edges [measure::centre [measure::column $plus scale] [measure::magnitudes [measure::column $plus hiplus]]]
+    return [dict get $edges centre]
+}
+
+# Alter the bank pins and vctrl, sweep, write the signal-side output, and drop the analysis,
+# because ngspice keeps every node of every analysis, about 330 MB a setting on this netlist.
+proc filter::setting_commands {code vctrl sweep file} {
+    variable probe
+    set vdd [vdd]
+    set lines {}
+    for {set bit 0} {$bit < 3} {incr bit} {
+        lappend lines "alter vbank$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+    }
+    lappend lines "alter vvctrl dc = $vctrl" "ac lin $sweep" \
+        "let hiplus = v([lindex $probe 0]) - v([lindex $probe 1])" "wrdata $file hiplus" "destroy all"
+    return $lines
 }
 
 # Differential I and Q outputs over a transient, with the time as the scale.
