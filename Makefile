@@ -56,6 +56,7 @@ $(RECORDS): Makefile
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "sensitivity"\ncommand = "tclsh benches/sensitivity.tcl"\ncell = "biquad1"\nminutes = 20\n' > $@
 	printf '\n[[bench]]\nname = "imbalance"\ncommand = "tclsh benches/imbalance.tcl"\ncell = "biquad1"\n' >> $@
 	printf '\n[[bench]]\nname = "model_blocks"\ncommand = "tclsh benches/model_blocks.tcl"\ncell = ["gm_unit", "cap_unit", "cap_half", "cap_switch"]\n' >> $@
+	printf '\n[[bench]]\nname = "model_split"\ncommand = "tclsh benches/model.tcl -split"\ncell = ["gm_unit", "cap_unit", "cap_half", "cap_switch", "biquad1"]\n' >> $@
 
 sensitivity: $(RECORDS) layout
 	signoff sim $(RECORDS) sensitivity --corner tt --samples 0
@@ -69,14 +70,15 @@ mismatch: layout
 	done
 	tclsh benches/mismatch_record.tcl build/mismatch
 
-# Model records: the model, IM3 and imbalance runs, then the model driven at each corner's parameters
+# Model records: the model, IM3, imbalance and IM3 split runs, then the model driven at each corner's parameters
 RECORD_CORNERS := tt slow_cold fast_hot
 MODEL_RUNS := $(foreach corner,$(RECORD_CORNERS),build/records/model.$(corner).done)
 IM3_RUNS := $(foreach corner,$(RECORD_CORNERS),build/records/im3.$(corner).done)
 IMBALANCE_RUN := build/records/imbalance.slow_cold.done
+SPLIT_RUN := build/records/model_split.tt.done
 MONTE_CARLO := build/records/monte_carlo.tt.txt
 
-.PHONY: monte-carlo
+.PHONY: monte-carlo im3-split
 
 # Run one signoff command, then write its command line and finishing time into the stamp.
 # The stamp sits beside the run's folder, because signoff empties the folder that it writes.
@@ -93,6 +95,13 @@ build/records/model.%.done: benches/model.tcl benches/lib/model.tcl benches/lib/
 build/records/im3.%.done: benches/im3.tcl benches/lib/filter.tcl build/layout/biquad1.spice
 	mkdir -p build/records
 	$(call record_run,signoff sim $(CONFIG) im3 --corner $* --out build/records/im3.$* -j 1)
+
+# IM3 split by mechanism and section: the model bench with -split, which CI leaves out
+$(SPLIT_RUN): benches/model.tcl benches/lib/model.tcl benches/lib/filter.tcl model/complex_filter.sv model/bench.sv build/layout/biquad1.spice | $(RECORDS)
+	mkdir -p build/records
+	$(call record_run,signoff sim $(RECORDS) model_split --corner tt --out build/records/model_split.tt -j 1)
+
+im3-split: $(SPLIT_RUN)
 
 # The eight samples share two cores, so run the records with make -j2 at most.
 $(IMBALANCE_RUN): benches/imbalance.tcl benches/lib/filter.tcl build/layout/biquad1.spice | $(RECORDS)
@@ -113,8 +122,8 @@ $(MONTE_CARLO): build/records/model.tt.done build/records/blocks.tt.done build/r
 
 monte-carlo: $(MONTE_CARLO)
 
-records: $(MODEL_RUNS) $(IM3_RUNS) $(IMBALANCE_RUN) $(MONTE_CARLO) benches/model_records.tcl
-	nice -n 10 tclsh benches/model_records.tcl build/records doc/records.md
+records: $(MODEL_RUNS) $(IM3_RUNS) $(IMBALANCE_RUN) $(SPLIT_RUN) $(MONTE_CARLO) benches/model_records.tcl
+	nice -n 10 tclsh benches/model_records.tcl build/records build/records/tables.md
 
 # Datasheet curves from the transistors, outside CI
 CURVES := build/curves.toml

@@ -1,6 +1,13 @@
 # Real-number model against the transistors
 source [file join [file dirname [file normalize [info script]]] lib model.tcl]
 
+# Split IM3 only when asked. The split adds 11 model runs of about 10 s each, so CI runs the bench
+# without it and the records run it with -split.
+if {$argv ni {{} -split}} {
+    error "usage: tclsh benches/model.tcl ?-split?"
+}
+set split [expr {$argv eq "-split"}]
+
 namespace eval model {
     variable supply_offsets {-0.05 0.0 0.05}
     variable tone_peak 1e-3
@@ -68,8 +75,9 @@ proc model::capacitors {definitions cell path map {census {}}} {
     return $census
 }
 
-# Differential capacitance of a net pair: the floating part plus a quarter of each side's load
-proc model::pair_capacitance {census p n} {
+# Differential capacitance of a net pair: the floating part plus a quarter of each side's load,
+# or with common set, its common-mode capacitance: the load of both sides
+proc model::pair_capacitance {census p n {common 0}} {
     set floating 0.0
     set sides 0.0
     dict for {pair value} $census {
@@ -79,6 +87,9 @@ proc model::pair_capacitance {census p n} {
         } elseif {$touches == 1} {
             set sides [expr {$sides + $value}]
         }
+    }
+    if {$common} {
+        return $sides
     }
     return [expr {$floating + $sides / 4.0}]
 }
@@ -91,10 +102,11 @@ proc model::write_parameters {path blocks census counts} {
     set lines {}
     set index 0
     foreach block $blocks {
-        foreach name {supply trip g1 g3 gout cin cout cm cr alpha k2 gcmi gcm switch_on switch_off} {
+        foreach name {supply trip g1 g3 gout gout3 cin cout cm cr alpha k2 k2o gcmi gcm switch_on switch_off
+                      switch_on_cm switch_on_v2 switch_off_cm switch_off_v2 cin_common cout_common switch_on_common switch_off_common} {
             lappend lines "$name $index 0 0 [dict get $block $name]"
         }
-        foreach curve {cu gu ch gh} {
+        foreach curve {cu gu ch gh cu_cm cu_v2 ch_cm ch_v2 cu_common ch_common} {
             set k 0
             foreach value [dict get $block $curve] {
                 lappend lines "$curve $index $k 0 $value"
@@ -105,20 +117,22 @@ proc model::write_parameters {path blocks census counts} {
     }
     lappend lines {*}$counts
 
-    # Wiring, and the rated load on the last integrator
-    set load [expr {[spice_value $filter::load_farad] / 2.0}]
+    # Wiring, and the rated load on the last integrator, differential and common mode
+    set pin_load [spice_value $filter::load_farad]
     foreach {node side p n} $nodes {
         set c [pair_capacitance $census $p $n]
+        set common [pair_capacitance $census $p $n 1]
         if {$node >= 8} {
-            set c [expr {$c + $load}]
+            set c [expr {$c + $pin_load / 2.0}]
+            set common [expr {$common + 2.0 * $pin_load}]
         }
-        lappend lines "wiring $node 0 0 $c"
-        puts [format "model: node %d (%s) wiring %.1f fF" $node $side [expr {$c * 1e15}]]
+        lappend lines "wiring $node 0 0 $c" "common_wiring $node 0 0 $common"
+        puts [format "model: node %d (%s) wiring %.1f fF, common mode %.1f fF" $node $side [expr {$c * 1e15}] [expr {$common * 1e15}]]
     }
     foreach {node prefix} $bank_groups {
         for {set k 0} {$k < 3} {incr k} {
-            set c [pair_capacitance $census ${prefix}_g${k}p ${prefix}_g${k}n]
-            lappend lines "group_wiring $node $k 0 $c"
+            lappend lines "group_wiring $node $k 0 [pair_capacitance $census ${prefix}_g${k}p ${prefix}_g${k}n]" \
+                "group_common_wiring $node $k 0 [pair_capacitance $census ${prefix}_g${k}p ${prefix}_g${k}n 1]"
         }
     }
 
@@ -179,6 +193,53 @@ proc model::cases {parameters code vctrl step} {
     return $result
 }
 
+# IM3 at 15 mV with each distortion term turned off in turn, with the terms of one section alone,
+# and at the output of each section, printed as figures
+proc model::im3_split {parameters code vctrl} {
+    variable im3_tones
+    variable im3_peak
+    variable im3_window_us
+    variable im3_terms
+    variable im3_sections
+    variable section_nodes
+    set dir [filter::setting DIR]
+    set image [modelrun::compile $dir 1.0]
+    lassign $im3_window_us start end
+    set tones [lmap frequency $im3_tones {set line "$frequency $im3_peak 1 0"}]
+    set plusargs [dict create params $parameters code $code vctrl $vctrl vdd [filter::vdd] start_us 0 stop_us [expr {$end + 0.1}]]
+    set reading [list apply {{start end outputs} {
+        measure::im3_dbc [dict get $outputs times] [dict get $outputs vi] [dict get $outputs vq] [expr {$start * 1e-6}] [expr {$end * 1e-6}]
+    }} $start $end]
+
+    # Build the runs
+    set nodes [file join $dir im3_split_nodes.dat]
+    set jobs [list [dict create name im3_all tones $tones plusargs [dict merge $plusargs [dict create nodes $nodes]] measure $reading]]
+    foreach {term label} $im3_terms {
+        lappend jobs [dict create name im3_without_$term tones $tones plusargs [dict merge $plusargs [dict create without_$term 1]] measure $reading]
+    }
+    foreach {section mask} $im3_sections {
+        lappend jobs [dict create name im3_only_$section tones $tones plusargs [dict merge $plusargs [dict create sections $mask]] measure $reading]
+    }
+    puts "model: IM3 split, [llength $jobs] model runs"
+    set results [modelrun::simulate $dir $image 1 $jobs]
+
+    # Read every section's output from the run with all terms
+    set table [measure::read_table $nodes]
+    set times [measure::column $table time]
+    foreach {section pair label} $section_nodes {
+        lassign $pair i q
+        dict set results im3_at_$section [measure::im3_dbc $times [measure::column $table v$i] [measure::column $table v$q] \
+                                              [expr {$start * 1e-6}] [expr {$end * 1e-6}]]
+    }
+
+    # Report
+    foreach {name label} [im3_split_cases] {
+        set value [dict get $results [string range $name 0 end-4]]
+        puts [format "model: IM3 split, %s %.2f dBc" $label $value]
+        filter::figure $name $value
+    }
+}
+
 # Block parameters at three supplies
 set vdd [filter::vdd]
 set blocks {}
@@ -190,8 +251,17 @@ foreach offset $model::supply_offsets {
               [expr {[dict get $block gm] * 1e6}] [expr {[dict get $block g3] * 1e6}] [expr {[dict get $block gout] * 1e6}]]
     puts [format "model: alpha %.2f uS/V k2 %.3f uA/V2 gcmi %.2f uS gcm %.2f uS" \
               {*}[lmap name {alpha k2 gcmi gcm} {expr {[dict get $block $name] * 1e6}}]]
+    puts [format "model: k2o %.3f uA/V2 gout3 %.2f nS/V2" [expr {[dict get $block k2o] * 1e6}] [expr {[dict get $block gout3] * 1e9}]]
+    puts [format "model: common-mode capacitance of the unit's inputs %.2f and outputs %.2f fF, switch on %.1f off %.1f fF" \
+              {*}[lmap name {cin_common cout_common switch_on_common switch_off_common} {expr {[dict get $block $name] * 1e15}}]]
     puts [format "model: cin %.2f cout %.2f cm %.2f cr %.2f switch on %.1f off %.1f fF" \
               {*}[lmap name {cin cout cm cr switch_on switch_off} {expr {[dict get $block $name] * 1e15}}]]
+    puts [format "model: switch on %.2f fF/V %.2f fF/V2, off %.2f fF/V %.2f fF/V2 of plate common mode and differential" \
+              {*}[lmap name {switch_on_cm switch_on_v2 switch_off_cm switch_off_v2} {expr {[dict get $block $name] * 1e15}}]]
+    puts [format "model: at vctrl 2.1 V unit %.2f fF/V %.2f fF/V2, half unit %.2f fF/V %.2f fF/V2 of plate common mode and differential" \
+              {*}[lmap name {cu_cm cu_v2 ch_cm ch_v2} {expr {[model::curve_at [dict get $block $name] 2.1] * 1e15}}]]
+    puts [format "model: at vctrl 2.1 V common-mode capacitance of the unit %.1f fF, half unit %.1f fF" \
+              {*}[lmap name {cu_common ch_common} {expr {[model::curve_at [dict get $block $name] 2.1] * 1e15}}]]
     puts [format "model: unit %.1f to %.1f fF, loss %.1f to %.1f pS; half unit %.1f to %.1f fF, loss %.1f to %.1f pS" \
               {*}[concat {*}[lmap {name scale} {cu 1e15 gu 1e12 ch 1e15 gh 1e12} {
                   list [expr {[lindex [dict get $block $name] 0] * $scale}] [expr {[lindex [dict get $block $name] end] * $scale}]
@@ -226,6 +296,9 @@ set full [model::cases $parameters $code $vctrl 1.0]
 set half [model::cases $parameters $code $vctrl 0.5]
 set changes [lmap name {gain stop_gain im3} {expr {abs([dict get $half $name] - [dict get $full $name])}}]
 puts [format "model: change at half step: gain %.5f dB, at 7.5 MHz %.5f dB, IM3 %.5f dB" {*}$changes]
+if {$split} {
+    model::im3_split $parameters $code $vctrl
+}
 
 # Report
 filter::figure code $code

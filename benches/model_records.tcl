@@ -17,6 +17,9 @@ namespace eval records {
     variable slope_tolerance 0.2
     variable transistor_im3_mv 15
 
+    # IM3 split of the model bench
+    variable split_corner tt
+
     # Centre sensitivity: tone grid in steps of 20 kHz, as first step, last step and stride
     variable grid_hz 20e3
     variable grid_window 50e-6
@@ -82,6 +85,7 @@ proc records::load_runs {folder} {
     variable corners
     variable rejection_corner
     variable monte_carlo_corner
+    variable split_corner
     set runs [dict create]
     foreach corner $corners {
         set dir [file join $folder model.$corner spec model $corner]
@@ -103,6 +107,14 @@ proc records::load_runs {folder} {
                   [dict get $settings vdd] [dict get $settings code] [dict get $settings vctrl_v] \
                   [dict get $settings im3 im3_dbc]]
     }
+
+    # Read the IM3 split
+    set dir [file join $folder model_split.$split_corner spec model_split $split_corner]
+    set split [figures [file join $dir command.log] [concat {code vctrl_v im3_dbc} [dict keys [model::im3_split_cases]]]]
+    dict set split stamp [stamp [file join $folder model_split.$split_corner.done]]
+    dict set runs split $split
+    puts [format "records: IM3 split at %s, code %d vctrl %.4f V, all terms %.2f dBc" $split_corner \
+              [dict get $split code] [dict get $split vctrl_v] [dict get $split im3_all_dbc]]
 
     # Take the sample with the lowest rejection
     set pattern [file join $folder imbalance.$rejection_corner spec imbalance ${rejection_corner}_sample_*]
@@ -468,10 +480,10 @@ proc records::rejection {results case} {
     return [measure::worse_of $values]
 }
 
-# Document
+# Tables
 
 proc records::number {format value} {
-    measure::require_finite $value "figure for the document"
+    measure::require_finite $value "figure for a table"
     return [format $format $value]
 }
 
@@ -479,60 +491,41 @@ proc records::mhz {frequency} {
     return [number %.2f [expr {$frequency / 1e6}]]
 }
 
+proc records::us {seconds} {
+    return [format %g [expr {$seconds * 1e6}]]
+}
+
+# One table as its name, header and rows, kept in the order of the calls
+proc records::add {name header rows} {
+    variable tables
+    if {[dict exists $tables $name]} {
+        error "records: two tables are named $name"
+    }
+    foreach cells $rows {
+        if {[llength $cells] != [llength $header]} {
+            error "records: a row of table $name has [llength $cells] cells, not [llength $header]"
+        }
+    }
+    dict set tables $name [dict create header $header rows $rows]
+}
+
 proc records::row {cells} {
     return "| [join $cells { | }] |"
 }
 
-proc records::table {header rows} {
-    set lines [list [row $header] [row [lrepeat [llength $header] ---]]]
-    foreach cells $rows {
+proc records::format_table {name} {
+    variable tables
+    set lines [list "## $name" "" [row [dict get $tables $name header]] [row [lrepeat [llength [dict get $tables $name header]] ---]]]
+    foreach cells [dict get $tables $name rows] {
         lappend lines [row $cells]
     }
     return [join $lines \n]
 }
 
-proc records::write_document {path results started finished} {
+# Runs behind the records
+proc records::runs_table {started finished script} {
     variable corners
     variable runs
-    variable im3_levels_mv
-    variable im3_windows
-    variable im3_run
-    variable transistor_im3_mv
-    variable slope_tolerance
-    variable nudge
-    variable ripple
-    variable ripple_hz
-    variable carrier
-    variable carrier_peak
-    variable grid_peak
-    variable grid_hz
-    variable fine_spans
-    variable wanted
-    variable wanted_peak
-    variable blocker_cases
-    variable blocker_levels_mv
-    variable band
-    variable line_hz
-    variable rejection_corner
-    variable rejection_peak
-    variable settle
-    variable window
-    variable grid_window
-    set worst [dict get $runs imbalance worst]
-    set lines {}
-
-    # Design and runs
-    lappend lines "# Model records" ""
-    lappend lines "These records drive the real-number model of the filter (model/complex_filter.sv in the testbench model/bench.sv, run in Icarus Verilog at a 1 ns step) at each corner with the block parameters, bank code and vctrl that the model bench found there."
-    lappend lines "The model bench fits the block parameters from transistor runs at the corner and tunes the transistor filter, and the model then runs at the same code and vctrl."
-    lappend lines "Tone levels are differential peak values per tone. A positive frequency is a signal-side tone (Q lags I by 90 degrees) and a negative one an image-side tone." ""
-    lappend lines "## Running the records" ""
-    lappend lines "The records sit outside CI. You make them with `make records` from the project's root, with PDK_ROOT set as for the other targets."
-    lappend lines "It first makes each signoff run that is missing or older than its bench, the model or the extracted core, and leaves a stamp build/records/NAME.done beside the run's folder with the command and its finishing time. Delete a stamp to make that run again."
-    lappend lines "With `make -j2 records` two signoff runs go at once. The imbalance run and the transistor samples of the Monte Carlo share two cores among their eight samples each."
-    lappend lines "The Monte Carlo of the model (`make monte-carlo`, benches/model_monte_carlo.tcl) runs before, from the model bench's run at tt, a block spread run and the transistor samples of the response bench. Its tone files, mismatch files, outputs and logs are in build/records/monte_carlo.tt."
-    lappend lines "Then benches/model_records.tcl drives the model, two runs at a time, and rewrites this file. Its tone files, outputs and logs are in build/records/model_runs. To rewrite this file from the last model runs without running them again, give the script -reuse after its two arguments."
-    lappend lines "Every figure below comes from the runs in the next table." ""
     set rows {}
     foreach corner $corners {
         foreach key {stamp im3_stamp} {
@@ -540,20 +533,23 @@ proc records::write_document {path results started finished} {
             lappend rows [list "`[dict get $stamp command]`" [dict get $stamp finished]]
         }
     }
-    set stamp [dict get $runs imbalance stamp]
-    lappend rows [list "`[dict get $stamp command]`" [dict get $stamp finished]]
+    foreach run {imbalance split} {
+        set stamp [dict get $runs $run stamp]
+        lappend rows [list "`[dict get $stamp command]`" [dict get $stamp finished]]
+    }
     set monte_carlo [dict get $runs monte_carlo]
     foreach run {blocks response} {
         set stamp [dict get $monte_carlo stamps $run]
-        regexp -line {^command = (.+)$} $stamp -> command
-        regexp -line {^finished = (.+)$} $stamp -> done
+        if {![regexp -line {^command = (.+)$} $stamp -> command] || ![regexp -line {^finished = (.+)$} $stamp -> done]} {
+            error "records: the Monte Carlo results hold no stamp of the $run run"
+        }
         lappend rows [list "`$command`" $done]
     }
     lappend rows [list "`[dict get $monte_carlo command]`, the Monte Carlo model runs" \
                       "[dict get $monte_carlo started] to [dict get $monte_carlo finished]"]
-    lappend rows [list "`tclsh benches/model_records.tcl build/records doc/records.md`, the model runs" "$started to $finished"]
-    lappend lines [table {Command Finished} $rows] ""
-    lappend lines "The filter runs of these benches use the extracted first biquad. The imbalance bench (benches/imbalance.tcl) tunes the filter, runs the response bench's sweep and prints rejection_db and the I to Q imbalance at 2.5 MHz, for the same eight fixed-seed mismatch samples as the image rejection row." ""
+    lappend rows [list "`$script`, the model runs" "$started to $finished"]
+    add runs {Command Finished} $rows
+
     set rows {}
     foreach corner $corners {
         set settings [dict get $runs $corner]
@@ -563,18 +559,16 @@ proc records::write_document {path results started finished} {
                           [number %.6f [dict get $settings step_change_db]] \
                           [number %.0f [dict get $settings im3 code]] [number %.4f [dict get $settings im3 vctrl_v]]]
     }
-    lappend lines [table {Corner "vdd (V)" Code "vctrl (V)" "Model gain (dB)" "Transistor gain (dB)" "Largest change at half step (dB)" "Code, im3 run" "vctrl, im3 run (V)"} $rows] ""
-    lappend lines "Gain is the worse of the I and Q gains at 2.5 MHz, as the model bench prints it. The model bench runs the gain at 2.5 and 7.5 MHz and IM3 with two 15 mV tones again at a 0.5 ns step, and prints the largest change of the three as step_change_db, which is the step-halving record. The im3 bench tunes the transistors again, and its code and vctrl are given beside." ""
+    add settings {Corner "vdd (V)" Code "vctrl (V)" "Model gain (dB)" "Transistor gain (dB)" "Largest change at half step (dB)" "Code, im3 run" "vctrl, im3 run (V)"} $rows
+}
 
-    # IM3
-    lappend lines "## IM3 against tone amplitude" ""
-    lassign [dict get $im3_windows early] early_start early_stop
-    lassign [dict get $im3_windows late] late_start late_stop
-    lappend lines [format "Two signal-side tones at 2.2 and 2.8 MHz of equal level drive the model for %g us at each corner." [expr {$im3_run * 1e6}]]
-    lappend lines [format "IM3 is read by measure::im3_dbc over %g to %g us, as benches/im3.tcl reads the transistors. It is the largest of the products at 1.6 and 3.4 MHz on the I and Q outputs against the tone beside each, in dBc." \
-                       [expr {$early_start * 1e6}] [expr {$early_stop * 1e6}]]
-    lappend lines [format "The same runs are read again over %g to %g us, where less of the start-up transient remains. At the lowest levels that transient mixes with the products in the first window, so the two readings part there." \
-                       [expr {$late_start * 1e6}] [expr {$late_stop * 1e6}]] ""
+# IM3 against tone level, IIP3 and the transistor figure at 15 mV
+proc records::im3_tables {results} {
+    variable corners
+    variable runs
+    variable im3_levels_mv
+    variable im3_windows
+    variable transistor_im3_mv
     set rows {}
     foreach level $im3_levels_mv {
         set cells [list $level]
@@ -587,15 +581,14 @@ proc records::write_document {path results started finished} {
     }
     set header [list "Tone (mV)"]
     foreach corner $corners {
-        lappend header [format "IM3 %s, %g to %g us (dBc)" $corner [expr {$early_start * 1e6}] [expr {$early_stop * 1e6}]] \
-            [format "IM3 %s, %g to %g us (dBc)" $corner [expr {$late_start * 1e6}] [expr {$late_stop * 1e6}]]
+        foreach reading {early late} {
+            lassign [dict get $im3_windows $reading] start stop
+            lappend header "IM3 $corner, [us $start] to [us $stop] us (dBc)"
+        }
     }
-    lappend lines [table $header $rows] ""
-    lappend lines [format "IIP3 is the tone level at which a line of slope 2 through the slope-2 part reaches 0 dBc, in mV differential peak per tone. The slope-2 part is the first run of at least three neighbouring levels whose IM3 rises by 2 +/- %.1f dB per dB of tone, and the line is placed by the mean of those points. The fitted slope over the same points is given as a check." $slope_tolerance]
-    lappend lines [format "The transistor IM3 comes from the im3 bench at %d mV, read over %g to %g us, and the difference is the model's figure in the same window less the transistor's." \
-                       $transistor_im3_mv [expr {$early_start * 1e6}] [expr {$early_stop * 1e6}]] ""
+    add im3 $header $rows
+
     set rows {}
-    set differences {}
     foreach corner $corners {
         set cells [list $corner]
         foreach reading {early late} {
@@ -605,33 +598,39 @@ proc records::write_document {path results started finished} {
         }
         set model [dict get $results im3_${corner}_${transistor_im3_mv}mv early]
         set transistor [dict get $runs $corner im3 im3_dbc]
-        lappend differences [expr {$model - $transistor}]
         lappend cells [number %.2f $model] [number %.2f $transistor] [number %+.2f [expr {$model - $transistor}]]
         lappend rows $cells
     }
     set header [list Corner]
     foreach reading {early late} {
         lassign [dict get $im3_windows $reading] start stop
-        set span [format "%g to %g us" [expr {$start * 1e6}] [expr {$stop * 1e6}]]
+        set span "[us $start] to [us $stop] us"
         lappend header "IIP3, $span (mV)" "Points used, $span (mV)" "Fitted slope, $span"
     }
     lappend header "Model IM3 at $transistor_im3_mv mV (dBc)" "Transistor IM3 at $transistor_im3_mv mV (dBc)" "Difference (dB)"
-    lappend lines [table $header $rows] ""
-    lappend lines [format "At %d mV the model's IM3 differs from the transistors' by %s to %s dB over the corners." $transistor_im3_mv \
-                       [number %+.1f [tcl::mathfunc::min {*}$differences]] [number %+.1f [tcl::mathfunc::max {*}$differences]]]
-    lappend lines "Most of the model's IM3 comes from the unit's common-mode terms (doc/model.md). Its capacitor units depend on vctrl and vdd alone and its output conductance is linear, so it leaves out any distortion from signal-dependent capacitance or output conductance."
-    lappend lines [format "The columns amplitude_mv and im3_dbc (read over %g to %g us) of each corner are in build/records/im3.CORNER.dat for plotting." \
-                       [expr {$early_start * 1e6}] [expr {$early_stop * 1e6}]] ""
-    # Centre sensitivity
-    lappend lines "## Centre frequency sensitivity" ""
-    lappend lines [format "The response comes from one run with %d signal-side tones of %.1f mV each at once, with Schroeder phases to keep the peak low. The tones lie on a %d kHz grid from %s to %s MHz and from %s to %s MHz, where the -3 dB frequencies fall, and on a coarser grid from %s to %s MHz elsewhere." \
-                       [llength [grid]] [expr {$grid_peak * 1e3}] [expr {round($grid_hz / 1e3)}] \
-                       [mhz [lindex $fine_spans 0 0]] [mhz [lindex $fine_spans 0 1]] [mhz [lindex $fine_spans 1 0]] \
-                       [mhz [lindex $fine_spans 1 1]] [mhz [lindex [grid] 0]] [mhz [lindex [grid] end]]]
-    lappend lines [format "Each tone is read by measure::complex_amplitude over %g to %g us, which holds whole periods of every tone. The centre is the mean of the two -3 dB frequencies of the signal-side response, taken by measure::centre." \
-                       [expr {$settle * 1e6}] [expr {($settle + $grid_window) * 1e6}]]
-    lappend lines [format "The shift per mV is the change of the centre between vctrl (or vdd) moved by +%d mV and by -%d mV, divided by %d mV. A run stops with an error if a -3 dB frequency falls outside the fine grid." \
-                       [expr {round($nudge * 1e3)}] [expr {round($nudge * 1e3)}] [expr {round(2 * $nudge * 1e3)}]] ""
+    add iip3 $header $rows
+}
+
+# The model's IM3 at 15 mV split by distortion term and by section, beside the transistors
+proc records::split_table {} {
+    variable runs
+    variable split_corner
+    set split [dict get $runs split]
+    set rows {}
+    foreach {name label} [model::im3_split_cases] {
+        lappend rows [list $label [number %.2f [dict get $split $name]]]
+    }
+    lappend rows [list "transistors, im3 bench" [number %.2f [dict get $runs $split_corner im3 im3_dbc]]]
+    add im3_split [list Case [format "IM3 at 15 mV, %s, code %d, vctrl %.4f V (dBc)" $split_corner \
+                                  [dict get $split code] [dict get $split vctrl_v]]] $rows
+}
+
+# Centre against vctrl and vdd, and the sidebands of ripple on them
+proc records::sensitivity_tables {results} {
+    variable corners
+    variable nudge
+    variable carrier
+    variable ripple_hz
     set rows {}
     foreach corner $corners {
         set nominal [dict get $results centre_${corner}_nominal]
@@ -646,13 +645,10 @@ proc records::write_document {path results started finished} {
         lappend rows $cells
     }
     set offset [expr {round($nudge * 1e3)}]
-    lappend lines [table [list Corner "Centre (MHz)" "Lower -3 dB (MHz)" "Upper -3 dB (MHz)" \
-                              "Centre, vctrl -$offset mV (MHz)" "Centre, vctrl +$offset mV (MHz)" "Shift per mV of vctrl (Hz/mV)" \
-                              "Centre, vdd -$offset mV (MHz)" "Centre, vdd +$offset mV (MHz)" "Shift per mV of vdd (Hz/mV)"] $rows] ""
-    lappend lines [format "For the ripple record a %s MHz tone of %.0f mV drives the model while a %g kHz sine of %.0f mV peak rides on vctrl or, in a separate run, on vdd. The sideband level is the output tone at %s MHz or %s MHz against the tone at %s MHz, read by measure::complex_amplitude over %g to %g us. The run without ripple shows the floor of the measurement." \
-                       [mhz $carrier] [expr {$carrier_peak * 1e3}] [expr {$ripple_hz / 1e3}] [expr {$ripple * 1e3}] \
-                       [mhz [expr {$carrier - $ripple_hz}]] [mhz [expr {$carrier + $ripple_hz}]] \
-                       [mhz $carrier] [expr {$settle * 1e6}] [expr {($settle + $window) * 1e6}]] ""
+    add centre [list Corner "Centre (MHz)" "Lower -3 dB (MHz)" "Upper -3 dB (MHz)" \
+                    "Centre, vctrl -$offset mV (MHz)" "Centre, vctrl +$offset mV (MHz)" "Shift per mV of vctrl (Hz/mV)" \
+                    "Centre, vdd -$offset mV (MHz)" "Centre, vdd +$offset mV (MHz)" "Shift per mV of vdd (Hz/mV)"] $rows
+
     set rows {}
     foreach corner $corners {
         foreach supply {none vctrl vdd} {
@@ -660,21 +656,18 @@ proc records::write_document {path results started finished} {
             lappend rows [list $corner $supply [number %.1f $lower] [number %.1f $upper]]
         }
     }
-    lappend lines [table [list Corner "Ripple on" "Sideband at [mhz [expr {$carrier - $ripple_hz}]] MHz (dBc)" \
-                              "Sideband at [mhz [expr {$carrier + $ripple_hz}]] MHz (dBc)"] $rows] ""
+    add ripple [list Corner "Ripple on" "Sideband at [mhz [expr {$carrier - $ripple_hz}]] MHz (dBc)" \
+                    "Sideband at [mhz [expr {$carrier + $ripple_hz}]] MHz (dBc)"] $rows
+}
 
-    # Blocker SFDR
-    lappend lines "## Blocker SFDR" ""
-    lappend lines [format "A wanted tone at +%s MHz of %.0f mV and one blocker at a time drive the model. The wanted tone sits away from +2.5 MHz, where the image of the -2.5 MHz blocker lands." \
-                       [mhz $wanted] [expr {$wanted_peak * 1e3}]]
-    lappend lines "With the image blocker the model carries an I to Q imbalance at its Q input, taken from the worst transistor sample of the imbalance bench as described next." ""
-    lappend lines "### Imbalance of the worst sample" ""
-    lappend lines "The imbalance bench gives three figures for each transistor sample at $rejection_corner."
-    lappend lines "Rejection is the worse over the I and Q outputs of the 2.5 MHz output tone for a signal-side input against that for an image-side input of the same level, as rejection_db of the response bench defines it."
-    lappend lines "The output imbalance comes from the ratio HQplus / (-j HIplus) at 2.5 MHz, which is (1 + gain error) exp(j phase), with the gain error in percent and the phase in degrees."
-    lappend lines "The leak-matched imbalance is the imbalance at the filter input, in the same form, that puts the same share of a -2.5 MHz tone onto the +2.5 MHz output as the sample does. That share is the leak, in dB."
-    lappend lines "The leak-matched imbalance is a calibrated impairment. It is solved from the sample's own leak at -2.5 MHz, so the model's rejection with it matches the sample's by construction, and it checks nothing about the model. It serves only to load the model with a realistic image for the SFDR runs. The Monte Carlo section below is the check of the model's image response."
-    lappend lines "The model's +iq_phase_deg delays Q and so turns the ratio by minus its value, so the script passes the negated phase and the model's Q input carries the ratio as given." ""
+# Imbalance of the transistor samples, the model's rejection with the worst one, and the blocker SFDR
+proc records::blocker_tables {results} {
+    variable corners
+    variable runs
+    variable blocker_cases
+    variable blocker_levels_mv
+    variable rejection_corner
+    set worst [dict get $runs imbalance worst]
     set rows {}
     foreach sample [dict get $runs imbalance samples] {
         lappend rows [list [dict get $sample number] [number %.2f [dict get $sample rejection_db]] \
@@ -682,22 +675,15 @@ proc records::write_document {path results started finished} {
                           [number %.2f [dict get $sample leak_db]] \
                           [number %+.3f [dict get $sample input_gain_error_pct]] [number %+.3f [dict get $sample input_phase_deg]]]
     }
-    lappend lines [table [list "Sample" "Rejection (dB)" "Output gain error (%)" "Output phase (deg)" "Leak (dB)" \
-                              "Leak-matched gain error (%)" "Leak-matched phase (deg)"] $rows] ""
-    lappend lines [format "Sample %d has the lowest rejection. The model's rejection is read at %s with a tone of %.0f mV by measure::tone_amplitude over %g to %g us." \
-                       [dict get $worst number] $rejection_corner [expr {$rejection_peak * 1e3}] [expr {$settle * 1e6}] [expr {($settle + $window) * 1e6}]] ""
-    set rows [list \
-        [list "transistors, sample [dict get $worst number]" [number %.2f [dict get $worst rejection_db]]] \
+    add imbalance [list "Sample" "Rejection (dB)" "Output gain error (%)" "Output phase (deg)" "Leak (dB)" \
+                       "Leak-matched gain error (%)" "Leak-matched phase (deg)"] $rows
+
+    add rejection [list "At $rejection_corner" "Rejection (dB)"] [list \
+        [list "transistors, sample [dict get $worst number] (lowest rejection)" [number %.2f [dict get $worst rejection_db]]] \
         [list "model with the output imbalance" [number %.2f [rejection $results output]]] \
         [list "model with the leak-matched imbalance (calibrated to this sample, no check)" [number %.2f [rejection $results leak]]] \
         [list "model without imbalance" [number %.2f [rejection $results none]]]]
-    lappend lines [table [list "At $rejection_corner" "Rejection (dB)"] $rows] ""
-    lappend lines "### SFDR" ""
-    lappend lines [format "SFDR is the wanted output tone against the largest other line on the signal side from %s to %s MHz, in dB. The lines are read by measure::complex_amplitude on a %d kHz grid over %g to %g us, a window that holds whole periods of every tone and product." \
-                       [mhz [lindex $band 0]] [mhz [lindex $band 1]] [expr {round($line_hz / 1e3)}] \
-                       [expr {$settle * 1e6}] [expr {($settle + $window) * 1e6}]]
-    lappend lines "Every intermodulation product lies on the grid of the largest common divisor of the two tone frequencies. A largest line off that grid is marked floor, because it is the floor of the measurement, and the SFDR beside it is a lower bound."
-    lappend lines "The image blocker runs once with each imbalance of sample [dict get $worst number], at every corner. The other blockers run without imbalance." ""
+
     set rows {}
     foreach {case blocker imbalance} $blocker_cases {
         foreach level $blocker_levels_mv {
@@ -713,26 +699,7 @@ proc records::write_document {path results started finished} {
     foreach corner $corners {
         lappend header "SFDR $corner (dB)" "Largest line $corner (MHz)"
     }
-    lappend lines [table $header $rows] ""
-
-    lappend lines {*}[monte_carlo_lines]
-
-    # Limits
-    lappend lines "## Against the specification" ""
-    lappend lines "Two rows of the specification bear on these records, IM3 of at most -35 dBc with two 15 mV tones and image rejection of at least 30 dB under mismatch. They are judged on the transistors, and the table below only compares the model's figures with them. The run with the leak-matched imbalance is calibrated to the transistors' rejection, so it is left out." ""
-    set rows {}
-    foreach corner $corners {
-        set model [dict get $results im3_${corner}_${transistor_im3_mv}mv early]
-        lappend rows [list "model IM3 at $transistor_im3_mv mV, $corner" "-35 dBc max" [number %.2f $model] [expr {$model <= -35 ? "met" : "unmet"}]]
-    }
-    set model [rejection $results output]
-    lappend rows [list "model rejection with the output imbalance, $rejection_corner" "30 dB min" \
-                      [number %.2f $model] [expr {$model >= 30 ? "met" : "unmet"}]]
-    lappend lines [table {Figure Limit Value Result} $rows]
-
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    add sfdr $header $rows
 }
 
 # Statistics of a list of figures as mean, sigma and the worst one, the smallest or the largest
@@ -752,7 +719,8 @@ proc records::count_below {values limit} {
     return $count
 }
 
-proc records::monte_carlo_lines {} {
+# Monte Carlo of the model against the transistor samples
+proc records::monte_carlo_tables {} {
     variable runs
     variable shown_hz
     variable mismatch_record
@@ -763,28 +731,15 @@ proc records::monte_carlo_lines {} {
     set model [dict get $results model]
     set transistors [dict get $results transistors]
     set count [llength $model]
-    set lines {}
 
-    lappend lines "## Monte Carlo against the transistor samples" ""
-    lappend lines [format "The model runs %d mismatch samples at %s, each at the code %d and vctrl %.4f V of the model bench's run there, and one run without mismatch." \
-                       $count $corner [dict get $results code] [dict get $results vctrl]]
-    lappend lines "Every array of gm units of each path draws its own relative gm error and its own output conductance per unit, and every capacitor array of each integrator (the fixed units, each bank group and the half unit) draws its own relative capacitance error. An array of n units draws sigma / sqrt(n), where sigma is the spread of one unit."
-    lappend lines [format "The sigmas come from %d fixed-seed mismatch samples of the model's block deck (benches/model_blocks.tcl) at %s, as g1 of the transfer fit, gout at 2.5 MHz, and the capacitance of the unit and of the half unit at 2.5 MHz at the model's vctrl." \
-                       [dict get $sigmas samples] $corner]
-    lappend lines "The draws come from Tcl's rand() with the fixed seed [dict get $results seed]. The unit's offsets, its common-mode terms, the switches and the wiring are not drawn." ""
-    lappend lines [table {"Spread of one unit" "Sigma"} [list \
+    add monte_carlo_sigmas {"Spread of one unit" "Sigma"} [list \
         [list "gm (g1)" "[number %.3f [expr {100 * [dict get $sigmas gm]}]] %"] \
         [list "output conductance gout" "[number %.3f [expr {1e9 * [dict get $sigmas gout]}]] nS (mean [number %.3f [expr {1e9 * [dict get $sigmas gout_mean]}]] nS)"] \
         [list "capacitor unit" "[number %.3f [expr {100 * [dict get $sigmas cu]}]] %"] \
-        [list "half unit" "[number %.3f [expr {100 * [dict get $sigmas ch]}]] %"]]] ""
-    lappend lines [format "Each sample runs twice, once with %d signal-side and once with %d image-side complex tones of %.1f mV on a %d kHz grid from %s to %s MHz, with Schroeder phases. Each output tone is read over %g to %g us, which holds whole periods of every tone." \
-                       [llength $frequencies] [llength $frequencies] [expr {[dict get $results peak] * 1e3}] \
-                       [expr {round(([lindex $frequencies 1] - [lindex $frequencies 0]) / 1e3)}] \
-                       [mhz [lindex $frequencies 0]] [mhz [lindex $frequencies end]] \
-                       [expr {[dict get $results settle] * 1e6}] [expr {([dict get $results settle] + [dict get $results window]) * 1e6}]]
-    lappend lines "Rejection is defined as for rejection_db of the response bench, the worse of I and Q at 2.5 MHz. The image response at a frequency f is the output at f for an image-side tone at -f against the same output's signal-side gain at 2.5 MHz, the larger of I and Q."
-    lappend lines [format "The transistor samples are the %d fixed-seed samples of the response bench at %s, the samples of the image rejection row, read from each sample's AC sweep in the same way. Each transistor sample tunes itself, while the model's samples keep the nominal tuning. The transistor record of %d samples is the mismatch record in doc/design_notes.md (section Mismatch record, made by make mismatch), which gives its mean, sigma and worst only." \
-                       [llength $transistors] $corner [dict get $mismatch_record samples]] ""
+        [list "half unit" "[number %.3f [expr {100 * [dict get $sigmas ch]}]] %"] \
+        [list "block samples" [dict get $sigmas samples]] \
+        [list "model samples, seed" "$count, [dict get $results seed]"] \
+        [list "code and vctrl of the model samples" "[dict get $results code], [number %.4f [dict get $results vctrl]] V"]]
 
     # Rejection
     set model_values [lmap sample $model {dict get $sample rejection_db}]
@@ -802,13 +757,13 @@ proc records::monte_carlo_lines {} {
                       "[count_below $transistor_values 30.0] of [llength $transistors]"]
     lappend rows [list "transistors, [dict get $mismatch_record samples] samples of the mismatch record" [dict get $mismatch_record mean] \
                       [dict get $mismatch_record sigma] [dict get $mismatch_record worst] ""]
-    lappend lines [table [list "Rejection at $corner" "Mean (dB)" "Sigma (dB)" "Worst (dB)" "Below 30 dB"] $rows] ""
-    lappend lines "The response bench's own rejection_db of each transistor sample is given beside the value read here, as a check of the reading." ""
+    add monte_carlo_rejection [list "Rejection at $corner" "Mean (dB)" "Sigma (dB)" "Worst (dB)" "Below 30 dB"] $rows
+
     set rows {}
     foreach sample $transistors {
         lappend rows [list [dict get $sample sample] [number %.2f [dict get $sample rejection_db]] [number %.2f [dict get $sample bench_rejection_db]]]
     }
-    lappend lines [table {"Transistor sample" "Rejection read here (dB)" "rejection_db of the bench (dB)"} $rows] ""
+    add monte_carlo_samples {"Transistor sample" "Rejection read here (dB)" "rejection_db of the bench (dB)"} $rows
 
     # Image response
     set rows {}
@@ -830,18 +785,16 @@ proc records::monte_carlo_lines {} {
                           [number %.1f [lindex [dict get $results transistor_nominal image_db] $index]] \
                           [number %.1f [dict get $transistor_image mean]] [number %.1f [dict get $transistor_image sigma]] [number %.1f [dict get $transistor_image worst]]]
     }
-    lappend lines [table [list "Image tone (MHz)" "Model mean (dB)" "Model sigma (dB)" "Model largest (dB)" "Model without mismatch (dB)" \
-                              "Transistors without mismatch (dB)" "Transistor mean (dB)" "Transistor sigma (dB)" "Transistor largest (dB)"] $rows] ""
-    lappend lines {*}[monte_carlo_findings $results $model_rejection $transistor_rejection] ""
-    return $lines
+    add monte_carlo_image [list "Image tone (MHz)" "Model mean (dB)" "Model sigma (dB)" "Model largest (dB)" "Model without mismatch (dB)" \
+                               "Transistors without mismatch (dB)" "Transistor mean (dB)" "Transistor sigma (dB)" "Transistor largest (dB)"] $rows
+    monte_carlo_checks $results $model_rejection $transistor_rejection
 }
 
 # What agrees and what does not: the response without mismatch, the rejection under mismatch, then the image response
-proc records::monte_carlo_findings {results model transistors} {
+proc records::monte_carlo_checks {results model transistors} {
     variable mismatch_record
     set frequencies [dict get $results frequencies]
-    set lines {}
-    lappend lines "No parameter of the model was adjusted to any transistor figure of this section, and the sigmas come from the block runs alone, so every agreement below is a check."
+    set rows {}
 
     # Without mismatch: the band where the two stay within 1 dB from its low end, then the largest gap beyond
     set gaps [lmap model_level [dict get $results nominal image_db] transistor_level [dict get $results transistor_nominal image_db] {
@@ -852,37 +805,30 @@ proc records::monte_carlo_findings {results model transistors} {
         incr last
     }
     set close [tcl::mathfunc::max {*}[lmap gap [lrange $gaps 0 $last] {expr {abs($gap)}}]]
-    set sentence [format "Without mismatch the model's rejection is %s dB against %s dB on the transistors, and its image response lies within %s dB of theirs from -%s to -%s MHz." \
-                      [number %.1f [dict get $results nominal rejection_db]] [number %.1f [dict get $results transistor_nominal rejection_db]] \
-                      [number %.1f $close] [mhz [lindex $frequencies 0]] [mhz [lindex $frequencies $last]]]
+    lappend rows [list "image response without mismatch, largest gap from -[mhz [lindex $frequencies 0]] to -[mhz [lindex $frequencies $last]] MHz" \
+                      "[number %.1f $close] dB"]
     if {$last + 1 < [llength $gaps]} {
         set beyond [lrange $gaps $last+1 end]
         set widest [lindex [lsort -real -decreasing [lmap gap $beyond {expr {abs($gap)}}]] 0]
         set deeper [expr {[tcl::mathfunc::min {*}$beyond] < 0.0}]
         set highest [tcl::mathfunc::max {*}[lrange [dict get $results transistor_nominal image_db] $last+1 end]]
-        append sentence [format " Beyond -%s MHz, where the transistors' image lies %s dB or more below the signal, the two part by up to %s dB, the model's image being the %s." \
-                             [mhz [lindex $frequencies $last]] [number %.0f [expr {-$highest}]] [number %.1f $widest] \
-                             [expr {$deeper ? "lower" : "higher"}]]
+        lappend rows [list "image response without mismatch, largest gap beyond -[mhz [lindex $frequencies $last]] MHz" \
+                          "[number %.1f $widest] dB, model [expr {$deeper ? "lower" : "higher"}]"]
+        lappend rows [list "transistors' image beyond -[mhz [lindex $frequencies $last]] MHz, highest" "[number %.1f $highest] dB"]
     }
-    lappend lines $sentence
 
     # Rejection under mismatch
     set record_mean [dict get $mismatch_record mean]
     set record_sigma [dict get $mismatch_record sigma]
     set mean_gap [expr {[dict get $model mean] - $record_mean}]
-    lappend lines [format "Under mismatch the model's mean rejection is %s dB, %s dB from the %s dB of the %d-sample record and %s dB from the %s dB of the %d response samples. Its sigma is %s dB against %s dB, and the worst of its %d samples is %s dB against %s dB, the worst of the record's %d." \
-                       [number %.1f [dict get $model mean]] [number %+.1f $mean_gap] $record_mean [dict get $mismatch_record samples] \
-                       [number %+.1f [expr {[dict get $model mean] - [dict get $transistors mean]}]] [number %.1f [dict get $transistors mean]] \
-                       [dict get $transistors count] [number %.1f [dict get $model sigma]] $record_sigma \
-                       [llength [dict get $results model]] [number %.1f [dict get $model worst]] [dict get $mismatch_record worst] \
-                       [dict get $mismatch_record samples]]
-    if {abs($mean_gap) <= 1.0 && [dict get $model sigma] >= 0.7 * $record_sigma && [dict get $model sigma] <= 1.4 * $record_sigma} {
-        lappend lines "The rejection at -2.5 MHz under mismatch agrees with the transistors in mean and spread."
-    } else {
-        lappend lines "The rejection at -2.5 MHz under mismatch does not agree with the transistors within 1 dB in mean and 30 % in sigma."
-    }
+    set agrees [expr {abs($mean_gap) <= 1.0 && [dict get $model sigma] >= 0.7 * $record_sigma && [dict get $model sigma] <= 1.4 * $record_sigma}]
+    lappend rows [list "mean rejection, model less the [dict get $mismatch_record samples]-sample record" "[number %+.1f $mean_gap] dB"]
+    lappend rows [list "mean rejection, model less the [dict get $transistors count] response samples" \
+                      "[number %+.1f [expr {[dict get $model mean] - [dict get $transistors mean]}]] dB"]
+    lappend rows [list "sigma of the rejection, model against the record" "[number %.1f [dict get $model sigma]] against $record_sigma dB"]
+    lappend rows [list "rejection agrees within 1 dB in mean and 30 % in sigma" [expr {$agrees ? "yes" : "no"}]]
 
-    # Image response under mismatch, against the eight samples
+    # Image response under mismatch, against the response samples
     set mean_gaps {}
     set narrower 0
     set widest_gap 0.0
@@ -898,15 +844,31 @@ proc records::monte_carlo_findings {results model transistors} {
             set widest_gap [expr {max($widest_gap, $sigma_gap)}]
         }
     }
-    lappend lines [format "Over the image band the model's mean image response lies within %s dB of the mean of the %d response samples. Its sigma is narrower at %d of the %d frequencies, by up to %s dB. A sigma from %d samples is itself uncertain by about %s %%, so that difference is only partly resolved, and it stays open until the transistors' image response is recorded over more samples." \
-                       [number %.1f [tcl::mathfunc::max {*}$mean_gaps]] [llength $transistor_samples] $narrower [llength $frequencies] \
-                       [number %.1f $widest_gap] [llength $transistor_samples] \
-                       [number %.0f [expr {100.0 / sqrt(2.0 * ([llength $transistor_samples] - 1))}]]]
+    set samples [llength $transistor_samples]
+    lappend rows [list "image band, largest gap of the mean image response to the $samples response samples" \
+                      "[number %.1f [tcl::mathfunc::max {*}$mean_gaps]] dB"]
+    lappend rows [list "image band, frequencies where the model's sigma is narrower" "$narrower of [llength $frequencies], by up to [number %.1f $widest_gap] dB"]
+    lappend rows [list "uncertainty of a sigma from $samples samples" "[number %.0f [expr {100.0 / sqrt(2.0 * ($samples - 1))}]] %"]
     set centre [lsearch -exact [lmap frequency $frequencies {expr {round($frequency / 1e5)}}] 25]
     set eight [measure::statistics [lmap sample $transistor_samples {lindex [dict get $sample image_db] $centre}]]
-    lappend lines [format "At -2.5 MHz the sigma of the %d samples is %s dB against %s dB in the %d-sample record, so the few samples read wider there than the larger set." \
-                       [llength $transistor_samples] [number %.1f [dict get $eight sigma]] $record_sigma [dict get $mismatch_record samples]]
-    return $lines
+    lappend rows [list "sigma at -2.5 MHz of the $samples response samples" "[number %.1f [dict get $eight sigma]] dB, record $record_sigma dB"]
+    add monte_carlo_checks {Check Value} $rows
+}
+
+# The model's figures against the rows of the specification that bear on them
+proc records::specification_table {results} {
+    variable corners
+    variable transistor_im3_mv
+    variable rejection_corner
+    set rows {}
+    foreach corner $corners {
+        set model [dict get $results im3_${corner}_${transistor_im3_mv}mv early]
+        lappend rows [list "model IM3 at $transistor_im3_mv mV, $corner" "-35 dBc max" [number %.2f $model] [expr {$model <= -35 ? "met" : "unmet"}]]
+    }
+    set model [rejection $results output]
+    lappend rows [list "model rejection with the output imbalance, $rejection_corner" "30 dB min" \
+                      [number %.2f $model] [expr {$model >= 30 ? "met" : "unmet"}]]
+    add specification {Figure Limit Value Result} $rows
 }
 
 proc records::write_im3_data {folder results} {
@@ -944,9 +906,9 @@ proc records::check_edges {results} {
 # Main
 
 if {$argc < 2 || $argc > 3 || ($argc == 3 && [lindex $argv 2] ne "-reuse")} {
-    error "usage: tclsh benches/model_records.tcl RUNS_FOLDER DOCUMENT ?-reuse?"
+    error "usage: tclsh benches/model_records.tcl RUNS_FOLDER TABLE_FILE ?-reuse?"
 }
-lassign $argv runs_folder document reuse
+lassign $argv runs_folder table_file reuse
 set started [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 
 # Read the signoff runs
@@ -978,7 +940,22 @@ if {$reuse eq ""} {
 }
 records::check_edges $results
 
-# Write the data and the document
+# Build the tables
+set records::tables [dict create]
+records::runs_table $started $finished "tclsh benches/model_records.tcl $runs_folder $table_file"
+records::im3_tables $results
+records::split_table
+records::sensitivity_tables $results
+records::blocker_tables $results
+records::monte_carlo_tables
+records::specification_table $results
+
+# Print them, and write them with the IM3 data for plotting
 records::write_im3_data $runs_folder $results
-records::write_document $document $results $started $finished
-puts "records: wrote $document"
+set text [join [lmap name [dict keys $records::tables] {records::format_table $name}] \n\n]
+puts $text
+set channel [open $table_file w]
+puts $channel "# Model record tables\n\nGenerated by benches/model_records.tcl from the runs in $runs_folder; copy a table into doc/records.md by hand.\n"
+puts $channel $text
+close $channel
+puts "records: wrote $table_file"

@@ -173,6 +173,33 @@ xs2_4 p n g2p g2n sel2 selb2 ref vdd vss cap_switch
         "$filled\n[regsub -all -line {^xs2_.*$} $bank {}]"]}
 }
 
+# Plate terms: change per volt of common mode and per square volt of differential
+namespace eval test_model {
+    puts "model: plate terms"
+    set values {}
+    foreach {name shift diff} $model::plate_points {
+        lappend values [expr {1e-12 + 1e-13 * $shift + 2e-14 * $diff * $diff + 5e-15 * $diff ** 4}]
+    }
+    check plate_common_mode {lindex [model::plate_terms 1e-12 $values] 0} 1e-13 1e-20
+    check plate_square {lindex [model::plate_terms 1e-12 $values] 1} 2e-14 1e-20
+    check_error plate_garbled {model::plate_terms 1e-12 [lreplace $values 3 3 abc]}
+}
+
+# IM3 split: one figure per case, and a plusarg in the model for every term it turns off
+namespace eval test_model {
+    puts "model: IM3 split cases"
+    set cases [model::im3_split_cases]
+    check split_case_count {expr {[llength $cases] / 2}} 16
+    check split_names_unique {dict size $cases} 16
+    check split_names_dbc {llength [lsearch -all -inline -not [dict keys $cases] *_dbc]} 0
+    set channel [open [file join $modelrun::root model complex_filter.sv]]
+    set source [read $channel]
+    close $channel
+    foreach {term label} $model::im3_terms {
+        check split_plusarg_$term {expr {[string first "\$test\$plusargs(\"without_$term\")" $source] >= 0}} 1
+    }
+}
+
 # Monte Carlo draws
 namespace eval test_model {
     puts "model: Monte Carlo draws"

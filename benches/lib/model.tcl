@@ -344,13 +344,217 @@ proc modelrun::image_summary {frequencies centre HIplus HQplus HIminus HQminus} 
     return [dict create rejection_db [measure::worse_of $rejections] image_db $image]
 }
 
+# IM3 split
+
+# Distortion terms as the model's plusargs name them, sections as plusarg masks, and the node pair
+# at each section's output, each with its label in the split's table
+namespace eval model {
+    variable im3_terms {
+        g3 "g3 (unit's cubic)"
+        alpha "alpha (gm against input common mode)"
+        k2 "k2 (common mode from the unit inputs)"
+        k2o "k2o (common mode from the unit outputs)"
+        gout3 "gout3 (output conductance cubic)"
+        cap_cm "Ccm (capacitance against plate common mode)"
+        cap_v2 "Cv2 (capacitance against differential)"
+    }
+    variable im3_sections {preamp 1 biquad1 2 biquad2 4}
+    variable section_nodes {
+        preamp {0 1} "the preamp output"
+        biquad1_v1 {2 3} "biquad1's first node"
+        biquad1 {4 5} "biquad1's output"
+        biquad2_v1 {6 7} "biquad2's first node"
+        biquad2 {8 9} "the filter output"
+    }
+}
+
+# Figure name and label of every case of the split, in the order of its table
+proc model::im3_split_cases {} {
+    variable im3_terms
+    variable im3_sections
+    variable section_nodes
+    set cases [list im3_all_dbc "all terms"]
+    foreach {term label} $im3_terms {
+        lappend cases im3_without_${term}_dbc "without $label"
+    }
+    foreach {section mask} $im3_sections {
+        lappend cases im3_only_${section}_dbc "$section terms alone"
+    }
+    foreach {section pair label} $section_nodes {
+        lappend cases im3_at_${section}_dbc "at $label"
+    }
+    return $cases
+}
+
 # Block simulations
 
-# Unit, group switch, capacitor unit and half unit at one supply: transfer sweep, port figures at 2.5 MHz,
-# capacitance and loss over vctrl
+# Plate bias points of the capacitor distortion: name, common-mode shift and differential (V)
+namespace eval model {
+    variable plate_points {
+        cm_down -0.05 0   cm_up 0.05 0
+        d0 0 -0.3   d1 0 -0.2   d2 0 -0.1   d4 0 0.1   d5 0 0.2   d6 0 0.3
+    }
+    variable plate_differentials {-0.3 -0.2 -0.1 0.0 0.1 0.2 0.3}
+}
+
+# Capacitance of the unit and of the half unit at each plate bias point, into the const plot at index const.k
+proc model::plate_lines {} {
+    variable plate_points
+    variable tone
+    set lines {}
+    foreach {name shift diff} $plate_points {
+        lappend lines "  alter vcc dc = $shift" "  alter vcd dc = $diff" "  ac lin 1 $tone $tone"
+        foreach {kind plus minus} {cu vcp vcn ch vhp vhn} {
+            lappend lines "  let const.${kind}_$name\[const.k\] = real(imag(-(i($plus) - i($minus))/2)/(2*pi*$tone))"
+        }
+    }
+    lappend lines "  alter vcc dc = 0" "  alter vcd dc = 0"
+
+    # both plates driven together for the common-mode capacitance
+    lappend lines {*}[common_drive 1 0] "  ac lin 1 $tone $tone"
+    foreach {kind plus minus} {cu vcp vcn ch vhp vhn} {
+        lappend lines "  let const.${kind}_common\[const.k\] = real(imag(-(i($plus) + i($minus)))/(2*pi*$tone))"
+    }
+    lappend lines {*}[common_drive 0.5 180]
+    return [join $lines \n]
+}
+
+# Set the n plate sources to a magnitude and phase, with the p plates at the same magnitude
+proc model::common_drive {magnitude phase} {
+    set lines {}
+    foreach {plus minus} {vcp vcn vhp vhn vsp vsn vfp vfn} {
+        lappend lines "  alter $plus acmag = $magnitude" "  alter $minus acmag = $magnitude" "  alter $minus acphase = $phase"
+    }
+    return $lines
+}
+
+# Capacitance of the switches at each plate bias point
+proc model::switch_lines {} {
+    variable plate_points
+    variable tone
+    set lines [list "setplot const"]
+    foreach {name shift diff} $plate_points {
+        lappend lines "let switch_on_$name = 0" "let switch_off_$name = 0"
+    }
+    lappend lines "let switch_on_common = 0" "let switch_off_common = 0"
+    foreach {name shift diff} $plate_points {
+        lappend lines "alter vcc dc = $shift" "alter vcd dc = $diff" "ac lin 1 $tone $tone"
+        foreach {kind plus minus} {on vsp vsn off vfp vfn} {
+            lappend lines "let const.switch_${kind}_$name\[0\] = real(imag(-(i($plus) - i($minus))/2)/(2*pi*$tone))"
+        }
+    }
+    lappend lines "alter vcc dc = 0" "alter vcd dc = 0"
+    lappend lines {*}[common_drive 1 0] "ac lin 1 $tone $tone"
+    foreach {kind plus minus} {on vsp vsn off vfp vfn} {
+        lappend lines "let const.switch_${kind}_common\[0\] = real(imag(-(i($plus) + i($minus)))/(2*pi*$tone))"
+    }
+    lappend lines {*}[common_drive 0.5 180]
+    return [join $lines \n]
+}
+
+proc model::plate_vectors {} {
+    variable plate_points
+    variable vctrl_points
+    set lines {}
+    foreach kind {cu ch} {
+        foreach {name shift diff} $plate_points {
+            lappend lines "let ${kind}_$name = vector($vctrl_points)"
+        }
+        lappend lines "let ${kind}_common = vector($vctrl_points)"
+    }
+    return [join $lines \n]
+}
+
+proc model::plate_echoes {} {
+    variable plate_points
+    set lines {}
+    foreach kind {cu ch} {
+        foreach {name shift diff} $plate_points {
+            lappend lines "echo \$&${kind}_$name > ${kind}_$name.txt"
+        }
+        lappend lines "echo \$&${kind}_common > ${kind}_common.txt"
+    }
+    return [join $lines \n]
+}
+
+# Change of a capacitance per volt of plate common mode, and per square volt of differential from an even fit
+proc model::plate_terms {at_zero values} {
+    variable plate_points
+    variable plate_differentials
+    set by_name [dict create d3 $at_zero]
+    foreach {name shift diff} $plate_points value $values {
+        dict set by_name $name $value
+    }
+    set cm [expr {([dict get $by_name cm_up] - [dict get $by_name cm_down]) / 0.1}]
+    set curve [lmap name {d0 d1 d2 d3 d4 d5 d6} {dict get $by_name $name}]
+    set v2 [lindex [measure::even_quartic_fit $plate_differentials $curve] 0]
+    return [list $cm $v2]
+}
+
+# Switches, capacitor unit and half unit at the plate bias points, in a deck of their own, because the
+# units' operating point takes gmin stepping at almost every analysis and would slow the 250 points tenfold
+proc model::plates {index supply trip} {
+    variable vctrl_points
+    variable tone
+    set fix [join [lmap name [filter::well_diode_models cap_half xch] {set name "altermod $name tlevc=1"}] \n]
+    set body [string map [list @SUPPLY $supply @TRIP $trip @POINTS $vctrl_points @F $tone @WELLS $fix \
+                              @PLATES [plate_lines] @SWITCHES [switch_lines] @VECTORS [plate_vectors] @ECHOES [plate_echoes]] {
+vs vdd 0 dc @SUPPLY
+vbias bias 0 dc @TRIP
+
+* plates about the trip point, with a differential and a common-mode shift
+vcc cshift bias dc 0
+vcd cdiff 0 dc 0
+ecp cpx cshift cdiff 0 0.5
+ecn cnx cshift cdiff 0 -0.5
+
+* group switch, on with its group side open, and off with the group side held
+vsp sp cpx dc 0 ac 0.5
+vsn sn cnx dc 0 ac 0.5 180
+xson sp sn sup sun vdd 0 bias vdd 0 cap_switch
+vfp fp cpx dc 0 ac 0.5
+vfn fn cnx dc 0 ac 0.5 180
+xsoff fp fn fup fun 0 vdd bias vdd 0 cap_switch
+
+* capacitor unit and half unit
+vcp cp cpx dc 0 ac 0.5
+vcn cn cnx dc 0 ac 0.5 180
+vc vctrl 0 dc 1.65
+xcu cp cn vctrl 0 cap_unit
+vhp hp cpx dc 0 ac 0.5
+vhn hn cnx dc 0 ac 0.5 180
+xch hp hn vctrl 0 cap_half
+
+.control
+@WELLS
+* switches at each point, kept in the const plot that every analysis leaves in place
+@SWITCHES
+setplot const
+echo $&switch_on_cm_down $&switch_on_cm_up $&switch_on_d0 $&switch_on_d1 $&switch_on_d2 $&switch_on_d4 $&switch_on_d5 $&switch_on_d6 > switch_on.txt
+echo $&switch_off_cm_down $&switch_off_cm_up $&switch_off_d0 $&switch_off_d1 $&switch_off_d2 $&switch_off_d4 $&switch_off_d5 $&switch_off_d6 > switch_off.txt
+echo $&switch_on_common $&switch_off_common > switch_common.txt
+
+* sweep vctrl with every point at each step
+setplot const
+@VECTORS
+let k = 0
+while const.k < @POINTS
+  alter vc dc = 0.3 + 0.1*const.k
+@PLATES
+  let const.k = const.k + 1
+end
+setplot const
+@ECHOES
+.endc}]
+    return [filter::run model_plates$index $body {cap_unit xcu}]
+}
+
+# Unit, group switch, capacitor unit and half unit at one supply: transfer and output sweeps, port figures
+# at 2.5 MHz, capacitance and loss over vctrl, and the change of each capacitance with its plate voltages
 proc model::blocks {index supply} {
     variable vctrl_points
     variable tone
+    variable plate_points
     set fix [join [lmap name [filter::well_diode_models cap_half xch] {set name "altermod $name tlevc=1"}] \n]
     set body [string map [list @SUPPLY $supply @POINTS $vctrl_points @F $tone @WELLS $fix] {
 vs vdd 0 dc @SUPPLY
@@ -360,7 +564,7 @@ xtrip trip trip trip trip vdd 0 gm_unit
 ebias bias 0 trip 0 1
 
 * transfer: differential input about the trip point or a shifted common mode, outputs held at the trip point
-vshift shift bias dc 0
+vshift shift bias dc 0 ac 1
 vdiff diff 0 dc 0 ac 1
 ep gip shift diff 0 0.5
 en gin shift diff 0 -0.5
@@ -378,6 +582,14 @@ xdm dip din dop don vdd 0 gm_unit
 * outputs driven together, inputs at the trip point
 vcmo cmo bias dc 0 ac 1
 xcm bias bias cmo cmo vdd 0 gm_unit
+
+* differential output swept about the trip point, inputs at the trip point
+vodiff odiff 0 dc 0
+eoutp oupx bias odiff 0 0.5
+eoutn ounx bias odiff 0 -0.5
+voutp oup oupx 0
+voutn oun ounx 0
+xout bias bias oup oun vdd 0 gm_unit
 
 * group switch, on with its group side open, and off with the group side held
 vsp sp bias dc 0 ac 0.5
@@ -421,6 +633,12 @@ let common = i(vop) + i(von)
 wrdata transfer_down.dat current common
 alter vshift dc = 0
 
+* sweep the differential output
+dc vodiff -0.3 0.3 0.01
+let current = (i(voutp) - i(voutn))/2
+let common = i(voutp) + i(voutn)
+wrdata output.dat current common
+
 * take the port figures at the signal frequency
 ac lin 1 @F @F
 let gm = real(i(vop) - i(von))/2
@@ -432,7 +650,9 @@ let cr = real(imag(i(vdip) - i(vdin))/(4*pi*@F))
 let switch_on = real(imag(-i(vsp))/(2*pi*@F))
 let switch_off = real(imag(-i(vfp))/(2*pi*@F))
 let gcm = real(-i(vcmo))
-wrdata ports.dat gm cm cin gout cout cr switch_on switch_off gcm
+let cin_common = real(imag(-(i(ep) + i(en)))/(2*pi*@F))
+let cout_common = real(imag(-i(vcmo))/(2*pi*@F))
+wrdata ports.dat gm cm cin gout cout cr switch_on switch_off gcm cin_common cout_common
 
 * sweep vctrl, keeping the values in the const plot that every analysis leaves in place
 setplot const
@@ -480,11 +700,51 @@ echo $&gh > gh.txt
     dict set result alpha [expr {([lindex [dict get $fits transfer_up] 0] - [lindex [dict get $fits transfer_down] 0]) / 0.1}]
     dict set result gcmi [expr {([dict get $fits transfer_up.common] - [dict get $fits transfer_down.common]) / 0.1}]
     set ports [filter::table $dir ports.dat]
-    foreach name {gm cm cin gout cout cr switch_on switch_off gcm} {
+    foreach name {gm cm cin gout cout cr switch_on switch_off gcm cin_common cout_common} {
         dict set result $name [lindex [measure::column $ports $name] 0]
     }
     foreach name {cu gu ch gh} {
         dict set result $name [curve_file [file join $dir $name.txt]]
+    }
+
+    # Output conductance cubic and common-mode current from the output sweep
+    set table [filter::table $dir output.dat]
+    set volts [measure::column $table scale]
+    dict set result gout3 [expr {-[lindex [measure::odd_cubic_fit $volts [measure::column $table current]] 1]}]
+    dict set result k2o [lindex [measure::even_quartic_fit $volts [measure::column $table common]] 0]
+
+    # Distortion of the switches and of the capacitor curves
+    set dir [plates $index $supply [dict get $result trip]]
+    foreach kind {on off} {
+        set values [string trim [modelrun::read_text [file join $dir switch_$kind.txt]]]
+        if {[llength $values] != [llength $plate_points] / 3} {
+            error "model: switch_$kind.txt holds [llength $values] values, not [expr {[llength $plate_points] / 3}]"
+        }
+        measure::require_reals $values "switch_$kind.txt"
+        lassign [plate_terms [dict get $result switch_$kind] $values] cm v2
+        dict set result switch_${kind}_cm $cm
+        dict set result switch_${kind}_v2 $v2
+    }
+    set values [string trim [modelrun::read_text [file join $dir switch_common.txt]]]
+    if {[llength $values] != 2} {
+        error "model: switch_common.txt holds [llength $values] values, not 2"
+    }
+    measure::require_reals $values "switch_common.txt"
+    lassign $values on off
+    dict set result switch_on_common $on
+    dict set result switch_off_common $off
+    foreach kind {cu ch} {
+        set points [lmap {name shift diff} $plate_points {curve_file [file join $dir ${kind}_$name.txt]}]
+        set cm_curve {}
+        set v2_curve {}
+        for {set k 0} {$k < $vctrl_points} {incr k} {
+            lassign [plate_terms [lindex [dict get $result $kind] $k] [lmap curve $points {lindex $curve $k}]] cm v2
+            lappend cm_curve $cm
+            lappend v2_curve $v2
+        }
+        dict set result ${kind}_cm $cm_curve
+        dict set result ${kind}_v2 $v2_curve
+        dict set result ${kind}_common [curve_file [file join $dir ${kind}_common.txt]]
     }
     return $result
 }
