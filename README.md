@@ -99,7 +99,7 @@ The range record of the design notes (`make range`, 2026-12-24) was made before 
 
 The margin goals (IM3 1 dB, noise 3 %, power 2 %, worst of 120 samples 2 dB, 40-sample mean 40 dB, ripple 1 dB) are listed in signoff/pending while unmet and gate nothing.
 
-The real-number model (model/complex_filter.sv, doc/model.md) takes its parameters from block simulations at each corner and agrees with the transistors' gain within 0.059 dB at every corner against the 0.5 dB limit; its long records are in doc/records.md. Its IM3 reads 11.5 to 16 dB lower than the transistors', and its Monte Carlo's mean rejection 2 dB above the 40-sample record, both listed in signoff/pending.
+The real-number model (model/complex_filter.sv, doc/model.md) takes its parameters from block simulations at each corner and agrees with the transistors' gain within 0.059 dB at every corner against the 0.5 dB limit; its long records are in doc/records.md. Its IM3 at 15 mV per tone reads 0.38 dB above the transistors' at tt and 0.52 dB above at tt, -40 C and 3.465 V (model and im3 bench runs of 2026-12-24, doc/model.md), and `make im3-split` splits it by mechanism and by section. Its Monte Carlo's mean rejection reads 2 dB above the 40-sample record, which signoff/pending lists.
 doc/datasheet.md gives every figure per corner with its source and the tuning table.
 Every open item is listed in signoff/pending, which CI prints.
 
@@ -124,7 +124,8 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 | `make monte-carlo` | the model Monte Carlo of image rejection against the transistor samples, outside CI |
 | `make range` | the response, noise and im3 benches at every process with -40 and 85 C and 3.135 and 3.465 V, and cm_step and startup at ss and ff at the same points, outside CI; run it as `make -j6 range`, and benches/range_record.tcl prints the table with each figure's worst point |
 | `make mismatch` | the response and offset benches with 40 mismatch samples at each corner, outside CI |
-| `make records` | the model's records of IM3 against tone level, centre sensitivity to vctrl and vdd, and blocker SFDR, with the signoff runs that they need, outside CI; it rewrites doc/records.md |
+| `make records` | the model's records of IM3 against tone level, centre sensitivity to vctrl and vdd, blocker SFDR and the IM3 split, with the signoff runs that they need, outside CI; it prints their tables into build/records/tables.md, from which doc/records.md takes its figures |
+| `make im3-split` | the model's IM3 at tt split by mechanism and by section, outside CI |
 
 The test command of this project is `make test`, and .ci/run calls it.
 Every filter bench runs on the extracted core. The `--schematic` option of `signoff sim` serves the block benches alone (gm_unit, cap_unit, cap_switch): the neighbours of the first biquad carry wiring estimates taken from its extraction, so a whole filter with a schematic first biquad does not meet at its section boundaries.
