@@ -178,7 +178,7 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
    * - R33
      - IM3 missed at -40 C and 3.465 V on every process (-34.40, -34.56 and -34.64 dBc at tt, ss and ff), a combination that no locked corner reaches. The range record then found -34.42 and -33.51 dBc at tt and ff at -40 C and 3.135 V.
      - high
-     - The tuning search takes the lowest code that reaches the centre, which holds vctrl where the varactors are flatter: IM3 at -40 C and 3.465 V then reads -36.17 dBc at worst. At -40 C and 3.135 V the tt and ff dice still read -34.42 and -34.52 dBc; a third attempt (MIM switched onto the preamp's outputs by the upper bank bits) met the row but stalled transients and was withdrawn, so that point stays unmet and listed. See the design notes, IM3 at cold.
+     - The tuning search takes the lowest code that reaches the centre, which holds vctrl lower (the reason first written, flatter varactors, was wrong; see R51): IM3 at -40 C and 3.465 V then reads -36.17 dBc at worst. At -40 C and 3.135 V the tt and ff dice still read -34.42 and -34.52 dBc; a third attempt (MIM switched onto the preamp's outputs by the upper bank bits) met the row but stalled transients and was withdrawn, so that point stays unmet and listed. See the design notes, IM3 at cold.
      - project rows im3_cold (-40 C, 3.465 V) and im3_cold_low (-40 C, 3.135 V); ``make range``; doc/attempts/im3_cold_1.md to im3_cold_3.md
    * - R34
      - Every binding margin was near zero (IM3, noise at 85 C and 3.135 V, power, image rejection of the worst of 120 samples).

@@ -36,7 +36,7 @@ The design reasons are in doc/design_notes.md.
 
 The signal side is the input where Q lags I by 90 degrees.
 The centre is set by a tuning search that picks the bank code and vctrl, as a master tuning loop would.
-Tune at the lowest code that reaches 2.5 MHz: where two codes reach it, the lower one holds vctrl lower, where the varactors are more linear, and IM3 at -40 C is about 2 dB better there (doc/design_notes.md, IM3 at cold).
+Tune at the lowest code that reaches 2.5 MHz: where two codes reach it, the lower one holds vctrl lower, nearer the steepest part of the varactors' C(V), and IM3 at -40 C is about 2 dB better there (doc/design_notes.md, IM3 at cold).
 
 ## Results
 

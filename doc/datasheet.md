@@ -61,7 +61,7 @@ Keep vctrl at or above 0.3 V, because the varactor wells forward-bias below it.
 The centre frequency follows gm / C, and gm moves with process, supply and temperature, so every die needs its own code and vctrl.
 The filter has no tuning loop of its own: an on-chip master loop, or a calibration at start-up, sets the bank pins and vctrl.
 The benches tune as such a loop would, in one ngspice session for each search. The first response is taken at code 2 with vctrl at 0.3 V, and the bank ratio estimates the code. The search then takes the lowest code whose response at 0.3 V lies at or below 2.5 MHz, reads the same code at 3.0 V, and refines vctrl by regula falsi on the usual shape of the centre against vctrl. A search takes four to six AC runs.
-Use the lowest code that reaches the centre. It holds vctrl lowest, where the varactors are most linear, and IM3 at -40 C is about 2 dB worse with the code above it.
+Use the lowest code that reaches the centre. IM3 at -40 C is about 2 dB worse with the code above it, which holds vctrl farther above the steepest part of the varactors' C(V).
 The centre is the mean of the two -3 dB frequencies of the signal-side response.
 
 ![Tuning map](tuning_map.png)

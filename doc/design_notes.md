@@ -162,8 +162,16 @@ The same run at 3.465 V read 1.75 dB less IM3 at the first biquad's output and a
 | 3 | attempt 2 with 120 fF steps at the preamp output on bits 1 and 2 | -36.80, -38.23, -37.05 dBc | -35.36, -35.60 dBc | 79.71 uVrms | withdrawn: the switched plates stalled transients |
 
 Attempt 2 works through the varactors.
-Above code 0 each code's fine range is wider than the step to the next code, so two codes often reach 2.5 MHz, and the lower one holds vctrl lower, with the wells nearer the gates' level, where C(V) is flatter.
+Above code 0 each code's fine range is wider than the step to the next code, so two codes often reach 2.5 MHz, and the lower one holds vctrl lower.
 Held at code 4, the tt die at -40 C and 3.465 V tunes at 2.05 V and reads -34.40 dBc, and at code 3 it tunes at 1.48 V and reads -36.17 dBc.
+The reason written with attempt 2, that C(V) is flatter at the lower vctrl, is wrong.
+The unit's C(vctrl) with the plates at 1.2 V (cap_unit bench at tt, -40, 27 and 85 C, 2026-12-24) has its inflection, where it falls fastest (0.28 to 0.34 pF/V), at 1.42 to 1.43 V at every temperature, and it bends most near 1.2 V and 1.6 V.
+The varactors follow vctrl less the plates' common mode, the trip point, which the gm_unit bench puts at 1.22, 1.19 and 1.16 V at -40, 27 and 85 C, so the inflection lies near 1.45 V of vctrl at -40 C.
+At -40 C the lower code therefore holds vctrl near the steepest part of C(V), not the flattest.
+The model's split of IM3 (doc/model.md, IM3 by mechanism) fits this.
+The products come from the common-mode current of the units' outputs (k2o), which the units' gm dependence on their input common mode (alpha) turns into differential current in the first biquad, and the varactors' capacitance against the plates' common mode (Ccm), which follows the slope of C(V), partly cancels that path (1.0 dB at tt).
+At code 3 the slope at -40 C is about three times what it is at code 4 (0.32 against 0.11 pF/V), so the cancellation is stronger there.
+The model has not been run at a held code, so this reason rests on the split at tt and the slopes, not on a split at -40 C.
 Attempt 3 works through the swing.
 Under the rule of attempt 2 the typical and hot dice tune at code 0 or 1 and the fast or cold ones at code 2 or 3, so capacitance switched in by bits 1 and 2 lowers the preamp's pole and gain at cold alone.
 At tt, -40 C and 3.135 V the preamp's corner falls from about 6 MHz to 4.0 MHz and its gain at 2.5 MHz to 17.6 dB (preamp bench), and IM3 improves by 0.9 dB.
@@ -179,7 +187,7 @@ The capacitor unit is 0.74 pF at tt, half MIM and half varactor at vctrl = 1.65 
 It was sized so that the typical corner tunes at code 2 with vctrl near mid range, which it did on the schematic.
 On the damped design with the symmetric core the typical corner tunes at code 2, and over the nine points of the tuning row the tuned codes run from 0 (slow at 85 C) to 5 (fast, -40 C) (final CI run of 2026-12-23).
 The slow die at 85 C reaches 2.5 MHz at code 0 with vctrl at 1.75 V, so about 1.45 V of the fine range is left at that end.
-The tuning search takes the lowest code that reaches 2.5 MHz, because that code holds vctrl lowest, where the varactors are most linear (see IM3 at cold).
+The tuning search takes the lowest code that reaches 2.5 MHz, because IM3 at -40 C is better there (see IM3 at cold).
 With it the typical corner tunes at code 1 and 1.20 V, and the nine points use codes 0 to 3 (IM3 attempt 3 runs, 2026-12-24).
 The fixed part of each integrator is three units, two inside cap_bank and one beside it in the biquad.
 The output integrator of the second biquad, which carries the rated load of 0.5 pF per pin, takes a half unit (cap_half) in place of its third unit.

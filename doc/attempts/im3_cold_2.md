@@ -5,6 +5,7 @@
 The tuning search keeps the lowest bank code whose range still holds 2.5 MHz.
 Above code 0 a code's fine range (at least 1.33) is wider than the step to the next code (1.29 down to 1.11), so at most points two codes reach the centre.
 The lower code needs more capacitance per unit, so it holds vctrl lower, with the varactor wells nearer the gates' level, where C(V) is flatter.
+That reason was later found wrong: the lower vctrl lies near the steepest part of C(V) (design notes, IM3 at cold).
 The search brackets as before, then probes the next lower code at 0.3 V and moves down while that code's lowest frequency is still at or below the target; it costs one or two AC runs more.
 The circuits are unchanged.
 
