@@ -80,12 +80,15 @@ MONTE_CARLO := build/records/monte_carlo.tt.txt
 
 .PHONY: monte-carlo im3-split
 
-# Run one signoff command, then write its command line and finishing time into the stamp.
-# The stamp sits beside the run's folder, because signoff empties the folder that it writes.
+# Run one signoff command into the folder beside the stamp, and keep its command, status and finishing time
+# in the stamp. signoff sim exits 1 when a row misses, and a record keeps misses (im3 at -40 C and 3.135 V
+# misses at tt), so only a higher status or a run with no values.csv stops here. A run that broke leaves
+# its figures out of values.csv, and the record stops at the first of them. Remove a stamp to run it again.
 define record_run
 rm -f $@
-nice -n 10 $(1)
-printf 'command = %s\nfinished = %s\n' '$(1)' "$$(date -u '+%Y-%m-%d %H:%M UTC')" > $@
+nice -n 10 $(1); status=$$?; \
+	if [ $$status -gt 1 ] || [ ! -f $(@:.done=)/spec/values.csv ]; then exit 1; fi; \
+	printf 'command = %s\nstatus = %s\nfinished = %s\n' '$(1)' $$status "$$(date -u '+%Y-%m-%d %H:%M UTC')" > $@
 endef
 
 build/records/model.%.done: benches/model.tcl benches/lib/model.tcl benches/lib/filter.tcl model/complex_filter.sv model/bench.sv build/layout/biquad1.spice
@@ -161,24 +164,13 @@ RANGE_SOURCES := benches/lib/filter.tcl measure/measure.tcl $(wildcard circuit/*
 
 .PHONY: range
 
-# Run one signoff command into the folder beside the stamp, and keep its status in the stamp.
-# signoff sim exits 1 when a row misses, and the record keeps misses, so only a higher status
-# or a run with no values.csv stops here. A run that broke leaves its figures out of values.csv,
-# and the record stops at the first of them. Remove that run's stamp to run it again.
-define range_run
-rm -f $@
-nice -n 10 $(1); status=$$?; \
-	if [ $$status -gt 1 ] || [ ! -f $(@:.done=)/spec/values.csv ]; then exit 1; fi; \
-	printf 'command = %s\nstatus = %s\nfinished = %s\n' '$(1)' $$status "$$(date -u '+%Y-%m-%d %H:%M UTC')" > $@
-endef
-
 build/range/%.nominal.done: benches/$$*.tcl $(RANGE_SOURCES)
 	mkdir -p build/range
-	$(call range_run,signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/range/$*.nominal -j 1)
+	$(call record_run,signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/range/$*.nominal -j 1)
 
 build/range/%.done: benches/$$(basename $$*).tcl $(RANGE_SOURCES)
 	mkdir -p build/range
-	$(call range_run,signoff sim $(CONFIG) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) $(RANGE_POINTS) --samples 0 --out build/range/$* -j 1)
+	$(call record_run,signoff sim $(CONFIG) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) $(RANGE_POINTS) --samples 0 --out build/range/$* -j 1)
 
 range: layout $(foreach run,$(RANGE_RUNS),build/range/$(run).done) benches/range_record.tcl
 	tclsh benches/range_record.tcl build/range
