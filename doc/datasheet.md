@@ -127,21 +127,21 @@ The tuning row holds at all nine tuning points with a worst error of 0.19 % (fas
 
 The specification's range is every process with 3.135 to 3.465 V and -40 to 85 C.
 The table gives each binding row's worst figure found over that range on the design as it stands, with its point and the run that made it.
-The range record of the design notes (`make range`, 2026-12-24) was made before the tuning rule; the tuning rule's own runs (IM3 attempt 2, `signoff sim` of 2026-12-24, doc/attempts/im3_cold_2.md) cover the cold points, 85 C at 3.135 V and the nine tuning points, and a whole range record of the design as it stands was not completed.
+The range record is `make -j3 range` of 2026-12-24 (design notes, Whole operating range), which runs the response, noise and im3 benches at every process at -40 and 85 C with 3.135 and 3.465 V, and cm_step and startup at ss and ff at the same points.
 
 | Row | Limit | Worst figure | Margin | Point | Run |
 |---|---|---|---|---|---|
-| IM3 | -35 dBc max | -34.42 dBc, unmet | -0.58 dB | tt, -40 C, 3.135 V | IM3 attempt 2 |
-| IM3 at -40 C and 3.465 V (im3_cold) | -35 dBc max | -36.17 dBc | 1.17 dB | tt | IM3 attempt 2 |
-| noise | 80 uVrms max | 79.65 uVrms | 0.44 % | ss, 85 C, 3.135 V | IM3 attempt 2 |
+| IM3 | -35 dBc max | -34.41 dBc, unmet | -0.59 dB | tt, -40 C, 3.135 V | `make range` |
+| IM3 at -40 C and 3.465 V (im3_cold) | -35 dBc max | -36.21 dBc | 1.21 dB | tt | `make range` |
+| noise | 80 uVrms max | 79.61 uVrms | 0.49 % | ss, 85 C, 3.135 V | `make range` |
 | power | 7.5 mW max | 7.41 mW | 1.2 % | tt | IM3 attempt 2 |
-| gain | 8.5 to 11.5 dB | 9.61 to 10.71 dB | 0.79 dB | ff, -40 C, 3.465 V | IM3 attempt 2 |
+| gain | 8.5 to 11.5 dB | 9.61 to 10.71 dB | 0.79 dB | ff, -40 C, 3.465 V | `make range` |
 | image rejection, 8 samples | 30 dB min | 32.10 dB | 2.1 dB | slow_cold, sample 3 | IM3 attempt 2 |
 | image rejection, 120 samples | 30 dB min | 30.3 dB | 0.3 dB | slow_cold | `make mismatch`, 2026-12-23, design before the tuning rule |
-| centre error | 3 % max | 0.16 % | 2.84 % | tt, 85 C | IM3 attempt 2 |
-| attenuation at 7.5 MHz | 30 dB min | 53.6 dB | 23.6 dB | ff, -40 C, 3.465 V | `make range`, design before the tuning rule |
-| common-mode settling | 500 ns max | 34.1 ns | 93 % | tt, biquad2 | IM3 attempt 2 |
-| start-up | 10 us max | 7.89 us | 21 % | ss, 85 C, 3.465 V | `make range`, design before the tuning rule |
+| centre error | 3 % max | 0.12 % | 2.88 % | tt, -40 C, 3.465 V | `make range` |
+| attenuation at 7.5 MHz | 30 dB min | 53.4 dB | 23.4 dB | ff, -40 C, 3.465 V | `make range` |
+| common-mode settling | 500 ns max | 34.7 ns | 93 % | ff, 85 C, 3.465 V, biquad2 | `make range` |
+| start-up | 10 us max | 7.84 us | 22 % | ss, 85 C, 3.465 V | `make range` |
 
 The margin goals (IM3 1 dB, noise 3 %, power 2 %, worst of 120 samples 2 dB, 40-sample mean 40 dB, ripple 1 dB) are listed in signoff/pending while unmet and gate nothing.
 

@@ -382,54 +382,50 @@ benches/range_record.tcl prints the table below from each run's spec/values.csv,
 The margin is in dB for dB figures and in percent of the limit for the others, and a margin under 1 dB or 5 % is marked near.
 The code column gives one code where the response, noise and im3 benches tuned alike, which they did at every point.
 The ripple limit is the 1 dB passband goal, not a binding row.
-The table below comes from `make -j3 range` of 2026-12-24 (00:07 to 00:58 UTC) on the design before the tuning rule of IM3 attempt 2, so it is the record that the attempts started from.
+The table below comes from `make -j3 range` of 2026-12-24 (06:27 to 06:53 UTC, at nice 10 on a machine shared with other jobs) on the design as it stands, which tunes at the lowest code that reaches 2.5 MHz in one ngspice session per search.
+Every one of its eighteen runs has its command, exit status and finishing time in its stamp under build/range/; the three im3 runs exit 1, because IM3 misses at -40 C and 3.135 V, and the record keeps their figures.
 
 | Point | Code | Centre error (%) | Gain (dB) | Image rejection (dB) | Attenuation (dB) | Ripple (dB) | Noise (uVrms) | IM3 (dBc) | CM settling, preamp (ns) | CM settling, biquad1 (ns) | CM settling, biquad2 (ns) | CM overshoot (%) | Start-up (us) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 3.3 V (tt) | 2 | 0.03036 | 10.28 | 50.19 | 55.01 | 0.8263 | 57.37 | -35.9 | 8.363 | 22.82 | 28.05 | 2.736 | 3.92 |
-| tt, -40 C, 3.135 V | 2 | 0.01588 | 10.5 | 50.28 | 54.48 | 0.6411 | 46.18 | -34.42 | not run | not run | not run | not run | not run |
-| tt, -40 C, 3.465 V | 4 | 0.03101 | 10.67 | 50.33 | 53.86 | 0.806 | 41.92 | -34.41 | not run | not run | not run | not run | not run |
-| tt, 85 C, 3.135 V | 0 | 0.1538 | 9.791 | 49.81 | 56 | 0.9117 | 74.83 | -39.7 | not run | not run | not run | not run | not run |
-| tt, 85 C, 3.465 V | 1 | 0.01374 | 10.05 | 50.06 | 55.37 | 0.7166 | 68.07 | -38.89 | not run | not run | not run | not run | not run |
-| ss, -40 C, 3.135 V (slow_cold) | 1 | 0.01367 | 10.42 | 50.18 | 54.82 | 0.6857 | 49.48 | -35.1 | 8.309 | 27.32 | 32.38 | 2.687 | 5.614 |
-| ss, -40 C, 3.465 V | 3 | 0.02425 | 10.63 | 50.41 | 54.19 | 0.792 | 44.51 | -34.55 | 7.537 | 21.86 | 26.68 | 2.728 | 3.234 |
-| ss, 85 C, 3.135 V | 0 | 0.002335 | 9.612 | 49.68 | 56.34 | 0.8038 | 79.65 | -37.42 | 9.95 | 22.61 | 28.2 | 2.953 | 5.8 |
-| ss, 85 C, 3.465 V | 0 | 0.06129 | 9.993 | 49.86 | 55.62 | 1.038 | 72.3 | -40.43 | 9.236 | 26.72 | 30.9 | 2.454 | 7.888 |
-| ff, -40 C, 3.135 V | 3 | 0.01879 | 10.56 | 50.41 | 54.13 | 0.7069 | 43.27 | -33.51 | 7.552 | 25.37 | 29.88 | 2.6 | 3.552 |
-| ff, -40 C, 3.465 V | 5 | 0.03026 | 10.7 | 50.46 | 53.58 | 0.8083 | 39.59 | -34.64 | 6.948 | 24.08 | 27.99 | 2.29 | 2.175 |
-| ff, 85 C, 3.135 V | 1 | 0.0002485 | 9.863 | 50.02 | 55.66 | 0.7859 | 70.11 | -37.56 | 9.46 | 24.85 | 30.18 | 3.025 | 4.822 |
-| ff, 85 C, 3.465 V (fast_hot) | 2 | 0.04547 | 10.11 | 50.14 | 55.08 | 0.8367 | 64.35 | -39 | 8.615 | 23.54 | 28.2 | 2.958 | 4.121 |
+| tt, 27 C, 3.3 V (tt) | 1 | 0.05226 | 10.3 | 50.13 | 54.87 | 0.7085 | 57.47 | -38.29 | 8.668 | 28.61 | 33.69 | 1.861 | 5.856 |
+| tt, -40 C, 3.135 V | 2 | 0.0103 | 10.5 | 50.28 | 54.48 | 0.6411 | 46.18 | -34.41 | not run | not run | not run | not run | not run |
+| tt, -40 C, 3.465 V | 3 | 0.1194 | 10.68 | 50.46 | 53.89 | 0.6459 | 42 | -36.21 | not run | not run | not run | not run | not run |
+| tt, 85 C, 3.135 V | 0 | 0.06472 | 9.78 | 49.76 | 55.87 | 0.9043 | 74.7 | -39.74 | not run | not run | not run | not run | not run |
+| tt, 85 C, 3.465 V | 1 | 0.03401 | 10.05 | 50.07 | 55.4 | 0.7159 | 68.09 | -38.91 | not run | not run | not run | not run | not run |
+| ss, -40 C, 3.135 V (slow_cold) | 1 | 0.05458 | 10.42 | 50.19 | 54.84 | 0.6863 | 49.5 | -35.09 | 8.326 | 27.09 | 32.33 | 2.757 | 5.621 |
+| ss, -40 C, 3.465 V | 2 | 0.02149 | 10.64 | 50.3 | 54.09 | 0.5709 | 44.58 | -36.9 | 7.543 | 27.32 | 32.11 | 2.636 | 4.677 |
+| ss, 85 C, 3.135 V | 0 | 0.06234 | 9.609 | 49.67 | 56.31 | 0.8055 | 79.61 | -37.41 | 10.44 | 23.71 | 27.94 | 2.442 | 5.796 |
+| ss, 85 C, 3.465 V | 0 | 0.1036 | 9.986 | 49.82 | 55.53 | 1.033 | 72.21 | -40.47 | 9.235 | 25.62 | 31.08 | 2.464 | 7.842 |
+| ff, -40 C, 3.135 V | 2 | 0.002179 | 10.56 | 50.3 | 54.04 | 0.7019 | 43.34 | -34.52 | 7.56 | 28.22 | 34.55 | 2.581 | 5.915 |
+| ff, -40 C, 3.465 V | 3 | 0.104 | 10.71 | 50.42 | 53.4 | 0.5986 | 39.64 | -36.25 | 6.983 | 28.27 | 34.28 | 2.151 | 4.883 |
+| ff, 85 C, 3.135 V | 1 | 0.002548 | 9.863 | 50.02 | 55.67 | 0.7858 | 70.12 | -37.55 | 9.432 | 24.86 | 30.17 | 3.11 | 4.822 |
+| ff, 85 C, 3.465 V (fast_hot) | 1 | 0.01676 | 10.13 | 50.1 | 54.99 | 0.7347 | 64.48 | -41.8 | 8.698 | 29.33 | 34.66 | 2.963 | 6.071 |
 
 | Figure | Rows | Worst | Point | Limit | Margin | Status |
 |---|---|---|---|---|---|---|
-| Centre error | tuning | 0.1538 % | tt, 85 C, 3.135 V | max 3 % | +94.87 % | met |
-| Gain | gain, gain_temps | 10.7 dB | ff, -40 C, 3.465 V | 8.5 to 11.5 dB | +0.80 dB | near |
-| Image rejection | image_rejection, no mismatch | 49.68 dB | ss, 85 C, 3.135 V | min 30 dB | +19.68 dB | met |
-| Attenuation | attenuation | 53.58 dB | ff, -40 C, 3.465 V | min 30 dB | +23.58 dB | met |
-| Ripple | passband goal | 1.038 dB | ss, 85 C, 3.465 V | max 1 dB | -0.04 dB | missed |
-| Noise | noise, noise_hot | 79.65 uVrms | ss, 85 C, 3.135 V | max 80 uVrms | +0.44 % | near |
-| IM3 | im3 | -33.51 dBc | ff, -40 C, 3.135 V | max -35 dBc | -1.49 dB | missed |
-| CM settling, preamp | cm_settle_preamp | 9.95 ns | ss, 85 C, 3.135 V | max 500 ns | +98.01 % | met |
-| CM settling, biquad1 | cm_settle_biquad1 | 27.32 ns | ss, -40 C, 3.135 V (slow_cold) | max 500 ns | +94.54 % | met |
-| CM settling, biquad2 | cm_settle_biquad2 | 32.38 ns | ss, -40 C, 3.135 V (slow_cold) | max 500 ns | +93.52 % | met |
-| CM overshoot | cm_overshoot | 3.025 % | ff, 85 C, 3.135 V | max 20 % | +84.87 % | met |
-| Start-up | startup, startup_hot | 7.888 us | ss, 85 C, 3.465 V | max 10 us | +21.12 % | met |
+| Centre error | tuning | 0.1194 % | tt, -40 C, 3.465 V | max 3 % | +96.02 % | met |
+| Gain | gain, gain_temps | 10.71 dB | ff, -40 C, 3.465 V | 8.5 to 11.5 dB | +0.79 dB | near |
+| Image rejection | image_rejection, no mismatch | 49.67 dB | ss, 85 C, 3.135 V | min 30 dB | +19.67 dB | met |
+| Attenuation | attenuation | 53.4 dB | ff, -40 C, 3.465 V | min 30 dB | +23.40 dB | met |
+| Ripple | passband goal | 1.033 dB | ss, 85 C, 3.465 V | max 1 dB | -0.03 dB | missed |
+| Noise | noise, noise_hot | 79.61 uVrms | ss, 85 C, 3.135 V | max 80 uVrms | +0.48 % | near |
+| IM3 | im3 | -34.41 dBc | tt, -40 C, 3.135 V | max -35 dBc | -0.59 dB | missed |
+| CM settling, preamp | cm_settle_preamp | 10.44 ns | ss, 85 C, 3.135 V | max 500 ns | +97.91 % | met |
+| CM settling, biquad1 | cm_settle_biquad1 | 29.33 ns | ff, 85 C, 3.465 V (fast_hot) | max 500 ns | +94.13 % | met |
+| CM settling, biquad2 | cm_settle_biquad2 | 34.66 ns | ff, 85 C, 3.465 V (fast_hot) | max 500 ns | +93.07 % | met |
+| CM overshoot | cm_overshoot | 3.11 % | ff, 85 C, 3.135 V | max 20 % | +84.45 % | met |
+| Start-up | startup, startup_hot | 7.842 us | ss, 85 C, 3.465 V | max 10 us | +21.58 % | met |
 
-IM3 misses its -35 dBc row at -40 C at every process and both supplies, except at the slow_cold corner itself (-35.10 dBc).
-The worst point is ff at -40 C and 3.135 V (-33.51 dBc), which neither the corners nor a row at -40 C and 3.465 V reach.
-At 3.465 V and -40 C it reads -34.41, -34.55 and -34.64 dBc at tt, ss and ff.
-Noise at ss, 85 C and 3.135 V (79.65 uVrms) and gain at ff, -40 C and 3.465 V (10.70 dB) are within the near band, and both points are already judged by the project rows noise_hot and gain_temps.
-The ripple exceeds its goal by 0.04 dB at ss, 85 C and 3.465 V, where the tuning search picks code 0 at 0.95 V.
+IM3 misses its -35 dBc row at -40 C and 3.135 V on the typical and fast dice (-34.41 and -34.52 dBc), which the project row im3_cold_low judges and signoff/pending lists after three attempts (see IM3 at cold).
+At -40 C and 3.465 V it reads -36.21, -36.90 and -36.25 dBc at tt, ss and ff, so im3_cold is met by 1.2 dB, and the slow_cold corner reads -35.09 dBc.
+Noise at ss, 85 C and 3.135 V (79.61 uVrms) and the gain at ff, -40 C and 3.465 V (10.71 dB) are within the near band, and the project rows noise_hot and gain_temps already judge both points.
+The ripple exceeds its goal by 0.03 dB at ss, 85 C and 3.465 V.
 Every other figure keeps at least 19.6 dB or 21 % of margin over the range.
+The tuned codes run from 0 (85 C) to 3 (-40 C, 3.465 V), and the response, noise and im3 benches tuned to the same code at every point.
 
 cm_step and startup were not run at the four extremes of tt.
-
-With the tuning rule of IM3 attempt 2 (the design as it stands) the cold points read -36.17, -36.91 and -36.20 dBc at tt, ss and ff at 3.465 V and -34.42 and -34.52 dBc at tt and ff at 3.135 V, noise at ss, 85 C and 3.135 V 79.65 uVrms, and the gain 9.61 to 10.71 dB over the nine tuning points (doc/attempts/im3_cold_2.md).
-A range record with a third change (IM3 attempt 3) was run and then set aside with that change, and a whole range record of the design as it stands was not completed; signoff/pending lists it.
-The startup_hot row of the tt run reads 7.21 us at tt, 85 C and 3.135 V, below the 7.89 us of ss at 85 C and 3.465 V.
-The tt run also gives the points of the project rows at 3.3 V, where the centre error reads 0.17 % and the gain 10.59 dB at -40 C.
 Image rejection under mismatch is in the mismatch record, not here.
 
-The table comes from `make -j3 range` on this design, finished on 2026-12-24 at 00:58 UTC.
-Its three im3 runs (`signoff sim signoff/complex_filter.toml im3 --corner CORNER --at temp=-40,85 --at vdd=3.135,3.465 --samples 0 --out build/range/im3.CORNER -j 1`) finished at 00:20 and 00:21 UTC in a first pass of the same commands, which stopped there because `signoff sim` exits 1 when a row misses. Their stamps were written by hand from those runs' values.csv, and `make -j3 range` ran the other fifteen runs and the summary.
-The im3 runs took 13.8 minutes of wall time and 38 CPU minutes, and the rest 34.2 minutes and 92 CPU minutes, at nice 10 on a machine shared with other jobs, so expect about 45 minutes on 3 free cores.
+The first range record (`make -j3 range` of 2026-12-24, 00:07 to 00:58 UTC) was made on the design before the tuning rule, which tuned one or two codes higher at -40 C (codes 2 to 5).
+It read IM3 from -34.41 to -34.64 dBc at -40 C and 3.465 V and -33.51 dBc at ff, -40 C and 3.135 V, the figures that the IM3 attempts started from. Its gain, rejection, attenuation, ripple and noise lay within 0.25 dB or 2 % of the table above, while start-up and common-mode settling moved with the code (start-up 2.2 to 7.9 us then, 4.7 to 7.8 us now).
+Its im3 runs had stopped the target, because `signoff sim` exits 1 when a row misses; the target now keeps a run that exits 1 with its values.csv and records its status.
