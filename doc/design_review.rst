@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed (R1 to R11), a second reading of the plan added two cases (R12 and R13), and R14 was found in simulation.
-Later reviews of the whole filter (R15 to R23), of the drawn core, the model and the datasheet (R24 to R32), and of the filter over its whole operating range and the plan of the on-chip tuning loop (R33 to R41) follow the same form.
+Later reviews of the whole filter (R15 to R23), of the drawn core, the model and the datasheet (R24 to R32), of the filter over its whole operating range and the plan of the on-chip tuning loop (R33 to R41), and of the whole-range work with the loop's plan against it (R42 to R51) follow the same form.
 Each finding below is listed with the fix that was made and the test or run that covers it.
 The runs named here are the benches of signoff/complex_filter.toml under ``signoff run`` or ``signoff sim``.
 
@@ -220,3 +220,53 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
      - medium
      - The IM3 attempts act at cold alone and none changes the units, so noise at ss, 85 C and 3.135 V and power stay within 0.1 uVrms and 0.01 mW of the earlier design. The tuning run's power concerns the loop, not built yet.
      - noise_hot and power rows; doc/attempts/im3_cold_1.md to im3_cold_3.md
+   * - R42
+     - A loop whose bank search runs with the DAC at its top tap keeps the highest code that reaches the centre, which undoes the tuning rule that met IM3 at -40 C and 3.465 V.
+     - high
+     - tune_ctrl searches the bank with the DAC at tap 0 and keeps the lowest code whose slowest setting is at or below the target, the rule of the benches' search. The planted fault logic_highest_code (the search at the top tap, keeping the highest code) fails logic_bench.
+     - logic_bench against an exhaustive lowest-code search of the model master; the fault logic_highest_code; the loop bench's code beside the benches' code, when built
+   * - R43
+     - A bank move in hold leaves the centre a whole bank step off for up to half a second.
+     - high
+     - After every bank move in hold tune_ctrl runs the tap search again at the new code.
+     - logic_bench drift cases
+   * - R44
+     - CI was over its budget, and the tuning search that every filter bench repeats was most of it.
+     - high
+     - Each search runs in one ngspice session (the netlist and models read once, each setting by alter, the direct Newton try skipped before gmin stepping), starts at 0.3 V, where the tuning rule is decided, and refines vctrl by regula falsi on the usual shape of the centre against vctrl. A search takes four or five AC runs of about 2.7 s after one load of about 3.5 s, against eight to eleven runs of about 10 s. The response bench at tt with its three temperatures took 96 s of CPU time against 278 s (runs of 2026-12-24), with the same codes and the centre within 0.1 %.
+     - tuning search tests (tests/test_tune.tcl); .ci/run prints wall and CPU time
+   * - R45
+     - ``make range`` stopped at the first run whose row missed.
+     - medium
+     - Every record run of ``make range`` and ``make records`` keeps a run that exits 1 with its values.csv, and records its exit status in its stamp. The record of the design as it stands was made by one ``make -j3 range`` (2026-12-24).
+     - ``make range``; the range record in the design notes
+   * - R46
+     - Power-up order can latch the default code, or every up-shifter powers up unknown.
+     - high
+     - tune_ctrl is held in reset while power_good is low and retries a timed-out run at the next tick. The up-shifters, the power-good detector and their power-up bench concern blocks that are not built yet.
+     - logic_bench (power_good pulled, retry); the shifter bench, when built
+   * - R47
+     - The controller does not see self_tune, so a half-searched setting can reach the filter.
+     - high
+     - tune_ctrl keeps a trial setting for the master and an applied one for the filter, copied only when a run ends.
+     - logic_bench with self_tune raised during a run, and its check that the applied setting moves only at the end of a search or by one tap in hold
+   * - R48
+     - The loop bench would exceed its CPU share.
+     - high
+     - Concerns the loop bench on transistors, not built yet.
+     - .ci/run CPU time, when built
+   * - R49
+     - A DAC step is about 1 % where the lowest-code rule puts vctrl, and the taps follow the supply.
+     - medium
+     - tune_ctrl counts 128 master cycles for the last two tap steps and in hold, picks the nearer tap at the last step, and holds a dead band of three counts (0.37 %), wider than half the largest tap step of its model (0.29 %). The DAC's taps and window concern a block that is not built yet.
+     - logic_bench; the DAC bench, when built
+   * - R50
+     - Hold keeps the higher of two codes after drift.
+     - medium
+     - tune_ctrl moves the bank down once the tap passes a threshold for each code (DOWN_TAP), so that hold keeps the lowest code that reaches. The thresholds come from the bench's model master and must be set again from the tracking record of the master on transistors.
+     - logic_bench drift cases, each checked against an exhaustive lowest-code search
+   * - R51
+     - The stated reason for the tuning rule, flatter varactors at the lower vctrl, was contradicted by the search's own points.
+     - medium
+     - The reason was rewritten from the unit's C(vctrl) at -40, 27 and 85 C (its inflection lies about 0.23 V above the plates' level, near 1.45 V of vctrl at -40 C) and the model's IM3 split, in which the varactors' capacitance against the plates' common mode, which follows the slope of C(V), partly cancels the products of the first biquad. The rule stays. In the range record the lowest code tunes the typical and slow dice at -40 C at 1.07 to 1.47 V, near the inflection, but the fast die at 0.74 V (3.135 V) and 0.88 V (3.465 V), well below it, where the code above would sit about as far above it. Whether a rule that takes the code nearest the inflection serves IM3 better there was not run: at ff, -40 C and 3.135 V that would be a fourth IM3 attempt at im3_cold_low, which stays listed after three until the whole specification is built.
+     - cap_unit and gm_unit benches at tt, -40 and 85 C (2026-12-24); doc/design_notes.md, IM3 at cold

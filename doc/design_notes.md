@@ -167,7 +167,7 @@ Held at code 4, the tt die at -40 C and 3.465 V tunes at 2.05 V and reads -34.40
 The reason written with attempt 2, that C(V) is flatter at the lower vctrl, is wrong.
 The unit's C(vctrl) with the plates at 1.2 V (cap_unit bench at tt, -40, 27 and 85 C, 2026-12-24) has its inflection, where it falls fastest (0.28 to 0.34 pF/V), at 1.42 to 1.43 V at every temperature, and it bends most near 1.2 V and 1.6 V.
 The varactors follow vctrl less the plates' common mode, the trip point, which the gm_unit bench puts at 1.22, 1.19 and 1.16 V at -40, 27 and 85 C, so the inflection lies near 1.45 V of vctrl at -40 C.
-At -40 C the lower code therefore holds vctrl near the steepest part of C(V), not the flattest.
+At -40 C the lower code therefore holds vctrl of the typical and slow dice near the steepest part of C(V), not the flattest (1.07 to 1.47 V in the range record), while the fast die tunes at 0.74 and 0.88 V, below it.
 The model's split of IM3 (doc/model.md, IM3 by mechanism) fits this.
 The products come from the common-mode current of the units' outputs (k2o), which the units' gm dependence on their input common mode (alpha) turns into differential current in the first biquad, and the varactors' capacitance against the plates' common mode (Ccm), which follows the slope of C(V), partly cancels that path (1.0 dB at tt).
 At code 3 the slope at -40 C is about three times what it is at code 4 (0.32 against 0.11 pF/V), so the cancellation is stronger there.
