@@ -61,15 +61,6 @@ $(RECORDS): Makefile
 sensitivity: $(RECORDS) layout
 	signoff sim $(RECORDS) sensitivity --corner tt --samples 0
 
-# Each bench and corner keeps its own folder, because a run empties the folder it writes.
-mismatch: layout
-	for corner in tt slow_cold fast_hot; do \
-		for bench in response offset; do \
-			signoff sim $(CONFIG) $$bench --corner $$corner --samples 40 --out build/mismatch/$$bench.$$corner || exit 1; \
-		done; \
-	done
-	tclsh benches/mismatch_record.tcl build/mismatch
-
 # Model records: the model, IM3, imbalance and IM3 split runs, then the model driven at each corner's parameters
 RECORD_CORNERS := tt slow_cold fast_hot
 MODEL_RUNS := $(foreach corner,$(RECORD_CORNERS),build/records/model.$(corner).done)
@@ -174,3 +165,14 @@ build/range/%.done: benches/$$(basename $$*).tcl $(RANGE_SOURCES)
 
 range: layout $(foreach run,$(RANGE_RUNS),build/range/$(run).done) benches/range_record.tcl
 	tclsh benches/range_record.tcl build/range
+
+# Mismatch record, outside CI: 40 samples of the response and offset benches at each corner.
+# Each run keeps its own folder and stamp and takes four cores.
+MISMATCH_RUNS := $(foreach corner,tt slow_cold fast_hot,$(foreach bench,response offset,build/mismatch/$(bench).$(corner).done))
+
+build/mismatch/%.done: benches/$$(basename $$*).tcl $(RANGE_SOURCES)
+	mkdir -p build/mismatch
+	$(call record_run,signoff sim $(CONFIG) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --samples 40 --out build/mismatch/$* -j 4)
+
+mismatch: layout $(MISMATCH_RUNS) benches/mismatch_record.tcl
+	tclsh benches/mismatch_record.tcl build/mismatch
