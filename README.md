@@ -105,7 +105,7 @@ Every open item is listed in signoff/pending, which CI prints.
 
 ## Required tools
 
-You need ngspice, Tcl 8.6, GNU make, KLayout, Magic, Icarus Verilog (for the real-number model), Python 3 with the klayout module (for the kit's LVS deck), the IHP SG13G2 PDK under PDK_ROOT and the sign-off command `signoff`.
+You need ngspice, Tcl 8.6, GNU make, KLayout, Magic, Icarus Verilog (for the real-number model and the controller's benches), Yosys and OpenROAD with the OpenROAD flow scripts under FLOW_HOME (for the controller's reset test on the kit's cells and its flow), Python 3 with the klayout module (for the kit's LVS deck), the IHP SG13G2 PDK under PDK_ROOT and the sign-off command `signoff`.
 `make plots` also needs gnuplot with the pngcairo terminal (Debian package gnuplot-nox).
 KLayout has no Tcl binding, so the drawing script of the core is KLayout Python with the kit's PCells; every other script is Tcl.
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
@@ -135,11 +135,12 @@ A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the
 
 | Folder | Contents |
 |---|---|
-| circuit/ | one SPICE subcircuit a file, with the reason for each size beside the device |
+| circuit/ | one SPICE subcircuit a file, with the reason for each size beside the device; circuit/dac.tcl writes the DAC's netlist |
 | layout/ | the drawing script of biquad1, the generator of its extracted netlist and the picture script |
 | benches/ | block decks and the filter's Tcl command benches; benches/lib/filter.tcl holds the fixture, the netlist reader, the runner and the tuning call |
 | measure/ | measurement code: centre, gain, rejection, attenuation, ripple, noise, IM3, settling and the tuning search |
 | tests/ | tests of the measurement code with their cases in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two configurations, the copies of the locked limits and the pending list |
 | model/ | the real-number model of the filter and its testbench |
+| logic/ | the tuning controller tune_ctrl in SystemVerilog, its self-checking bench around a model master, its reset test and its OpenROAD flow script with settings in logic/flow/ |
 | doc/ | the datasheet and its plots with their generator (doc/plots.tcl), the model guide, the records, design notes, crossing runs, the design review table and the notes on design failures |
