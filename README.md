@@ -76,7 +76,7 @@ complex_filter signs off OPEN: every row of the specification is met at its corn
 biquad1 signs off PASS. The drawn core passes DRC with zero errors and matches in LVS (1496 devices), on 0.123 mm2; the four planted faults are caught (three in circuits, one of which moves the model's gain, and one in the layout).
 `make layout` extracts every integrator node at 516 to 542 fF of wiring, with p and n within 1.4 fF and I and Q within 2.2 fF on every pair (design notes, Extracted wiring).
 The passband ripple from 1.3 to 3.7 MHz reads 0.69 to 0.92 dB over the nine tuning points of the same run, against a goal of 1 dB, because the second biquad's output integrator tilts the band against the preamp's output pole.
-The 40-sample mismatch record (`make mismatch`, runs of 2026-12-23 on this design) gives image rejection with a mean of 40.5, 39.3 and 41.4 dB and a worst of 32.1, 30.3 and 32.8 dB at tt, slow_cold and fast_hot, and an offset with a worst of 10.7, 9.9 and 11.4 mV (doc/design_notes.md).
+The 40-sample mismatch record (`make mismatch` of 2026-12-24 on this design) gives image rejection with a mean of 40.5, 39.3 and 41.4 dB and a worst of 32.1, 30.3 and 32.8 dB at tt, slow_cold and fast_hot, and an offset with a worst of 10.6, 9.9 and 11.4 mV (doc/design_notes.md, Mismatch record).
 ### Margins over the whole operating range
 
 The specification's range is every process with 3.135 to 3.465 V and -40 to 85 C.
@@ -91,7 +91,7 @@ The range record is `make -j3 range` of 2026-12-24 (design notes, Whole operatin
 | power | 7.5 mW max | 7.41 mW | 1.2 % | tt | IM3 attempt 2 |
 | gain | 8.5 to 11.5 dB | 9.61 to 10.71 dB | 0.79 dB | ff, -40 C, 3.465 V | `make range` |
 | image rejection, 8 samples | 30 dB min | 32.10 dB | 2.1 dB | slow_cold, sample 3 | IM3 attempt 2 |
-| image rejection, 120 samples | 30 dB min | 30.3 dB | 0.3 dB | slow_cold | `make mismatch`, 2026-12-23, design before the tuning rule |
+| image rejection, 120 samples | 30 dB min | 30.29 dB | 0.29 dB | slow_cold, sample 27 | `make mismatch` |
 | centre error | 3 % max | 0.12 % | 2.88 % | tt, -40 C, 3.465 V | `make range` |
 | attenuation at 7.5 MHz | 30 dB min | 53.4 dB | 23.4 dB | ff, -40 C, 3.465 V | `make range` |
 | common-mode settling | 500 ns max | 34.7 ns | 93 % | ff, 85 C, 3.465 V, biquad2 | `make range` |

@@ -137,7 +137,7 @@ The range record is `make -j3 range` of 2026-12-24 (design notes, Whole operatin
 | power | 7.5 mW max | 7.41 mW | 1.2 % | tt | IM3 attempt 2 |
 | gain | 8.5 to 11.5 dB | 9.61 to 10.71 dB | 0.79 dB | ff, -40 C, 3.465 V | `make range` |
 | image rejection, 8 samples | 30 dB min | 32.10 dB | 2.1 dB | slow_cold, sample 3 | IM3 attempt 2 |
-| image rejection, 120 samples | 30 dB min | 30.3 dB | 0.3 dB | slow_cold | `make mismatch`, 2026-12-23, design before the tuning rule |
+| image rejection, 120 samples | 30 dB min | 30.29 dB | 0.29 dB | slow_cold, sample 27 | `make mismatch` |
 | centre error | 3 % max | 0.12 % | 2.88 % | tt, -40 C, 3.465 V | `make range` |
 | attenuation at 7.5 MHz | 30 dB min | 53.4 dB | 23.4 dB | ff, -40 C, 3.465 V | `make range` |
 | common-mode settling | 500 ns max | 34.7 ns | 93 % | ff, 85 C, 3.465 V, biquad2 | `make range` |

@@ -281,17 +281,17 @@ The image rejection row is met, and the 40 dB stretch row stays open.
 ### Mismatch record
 
 `make mismatch` runs the response and offset benches with 40 fixed-seed samples at each corner on the extracted first biquad, and benches/mismatch_record.tcl summarises them.
-The record below is of the damped design with the one-step extraction and the extra MIM of the passband tilt (runs of 2026-12-23).
-The offset runs were made just before the extra MIM and the one-step extraction, which change capacitors only, and the 8 samples of the later CI run on this design read the same offsets within 0.001 mV (10.245 mV at tt sample 8).
+The record below is of the design as it stands, which tunes at the lowest code that reaches 2.5 MHz (`make mismatch` of 2026-12-24, 07:05 to 07:52 UTC, each of its six runs stamped under build/mismatch/).
 
 | Corner | Image rejection mean | Sigma | Worst | Offset mean | Sigma | Worst |
 |---|---|---|---|---|---|---|
-| tt | 40.5 dB | 4.9 dB | 32.1 dB | 4.6 mV | 2.5 mV | 10.7 mV |
-| slow_cold | 39.3 dB | 5.1 dB | 30.3 dB | 4.3 mV | 2.4 mV | 9.9 mV |
-| fast_hot | 41.4 dB | 4.8 dB | 32.8 dB | 4.9 mV | 2.6 mV | 11.4 mV |
+| tt | 40.49 dB | 4.86 dB | 32.11 dB | 4.59 mV | 2.48 mV | 10.65 mV |
+| slow_cold | 39.29 dB | 5.13 dB | 30.29 dB | 4.34 mV | 2.37 mV | 9.85 mV |
+| fast_hot | 41.42 dB | 4.73 dB | 32.83 dB | 4.90 mV | 2.58 mV | 11.43 mV |
 
-The worst of 120 samples (slow_cold sample 27) is 0.3 dB above the row's 30 dB, and about 10 dB below the 40 dB stretch row.
+The worst of 120 samples (slow_cold sample 27) is 0.29 dB above the row's 30 dB, and about 10 dB below the 40 dB stretch row, which 64 of the 120 samples miss.
 The offset stretch of 10 mV is missed by 4 samples in 120.
+The record of 2026-12-23, made before the tuning rule on the same circuits, read the same means, sigmas and worst samples to the 0.1 dB and 0.1 mV that it gave.
 The record of the design before the damping move read a mean of 41.6, 40.4 and 42.6 dB and a worst of 31.6, 30.7 and 32.1 dB.
 Between the two records the damping move, the wider unit, the corrected extraction and the passband tilt changed together, so the 1 dB lower mean is not assigned to one of them.
 
