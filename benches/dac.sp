@@ -8,15 +8,20 @@ Resistor-string DAC taps, hold current and settling
 vs vdd 0 {vdd}
 
 * run and self-tune controls
+* apply falls at 46 us and opens the vctrl switch, as during a search in hold.
 vfast fast 0 dc 0
 vfastb fastb 0 dc {vdd}
 vself self_tune 0 {vdd}
+vapply apply 0 dc {vdd} pwl(0 {vdd} 46u {vdd} 46.001u 0)
 
 * tap bits, true and complement, a DC level for the operating points
 * In the transient the trial code steps from 0 to 64 at 1 us and the applied code at 6 us,
 * then the trial code goes back to 0 at 26 us and again to 64 at 31 us, onto the applied tap.
-vt6 t6 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 26u {vdd} 26.001u 0 31u 0 31.001u {vdd})
-vtb6 tb6 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.001u 0 26u 0 26.001u {vdd} 31u {vdd} 31.001u 0)
+* With the switch open it does the same again at 47 and 52 us.
+vt6 t6 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 26u {vdd} 26.001u 0 31u 0 31.001u {vdd}
++ 47u {vdd} 47.001u 0 52u 0 52.001u {vdd})
+vtb6 tb6 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.001u 0 26u 0 26.001u {vdd} 31u {vdd} 31.001u 0
++ 47u 0 47.001u {vdd} 52u {vdd} 52.001u 0)
 va6 a6 0 dc 0 pwl(0 0 6u 0 6.001u {vdd})
 vab6 ab6 0 dc {vdd} pwl(0 {vdd} 6u {vdd} 6.001u 0)
 vt5 t5 0 0
@@ -45,7 +50,7 @@ va0 a0 0 0
 vab0 ab0 0 {vdd}
 
 xdac trial vctrl t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0
-+ a6 a5 a4 a3 a2 a1 a0 ab6 ab5 ab4 ab3 ab2 ab1 ab0 fast fastb self_tune vdd 0 dac
++ a6 a5 a4 a3 a2 a1 a0 ab6 ab5 ab4 ab3 ab2 ab1 ab0 fast fastb self_tune apply vdd 0 dac
 
 * Load the trial tap with 30 pF and vctrl with 160 pF of MIM, the wells' capacitance near
 * mid-scale. The varactors themselves would make the transient four times as long.
@@ -160,7 +165,7 @@ while b < 7
   alter vab$&b dc = $&vddv
   let b = b + 1
 end
-tran 10n 46u
+tran 10n 58u
 
 * settle to 0.1 % of each step, against the operating point at code 64
 * A step that has not settled by the end of its window reads as the whole window.
@@ -171,7 +176,7 @@ let shared_tolerance = 1e-3*abs(final_v - shared_start)
 let trial_error = abs(v(trial) - final_v)
 let trial_late = time*(trial_error gt trial_tolerance)*(time lt 6u)
 let vctrl_late = time*(abs(v(vctrl) - final_v) gt vctrl_tolerance)*(time lt 26u)
-let shared_late = time*(trial_error gt shared_tolerance)
+let shared_late = time*(trial_error gt shared_tolerance)*(time lt 46u)
 let trial_settle_us = 1e6*(vecmax(trial_late) - 1u)
 let applied_settle_us = 1e6*(vecmax(vctrl_late) - 6u)
 let shared_settle_us = 1e6*(vecmax(shared_late) - 31u)
@@ -179,11 +184,22 @@ let shared_settle_us = 1e6*(vecmax(shared_late) - 31u)
 * disturbance on vctrl while the trial tree steps, first with the applied tree at code 0, then on its tap
 let vctrl_start = v(vctrl)[0]
 let first_dip = abs(v(vctrl) - vctrl_start)*(time lt 6u)
-let shared_dip = abs(v(vctrl) - final_v)*(time gt 31u)
+let shared_dip = abs(v(vctrl) - final_v)*(time gt 31u)*(time lt 46u)
 let vctrl_dip_mv = 1000*vecmax(first_dip + shared_dip)
 echo "trial_settle_us = $&trial_settle_us"
 echo "applied_settle_us = $&applied_settle_us"
 echo "shared_settle_us = $&shared_settle_us"
 echo "vctrl_dip_mv = $&vctrl_dip_mv"
+
+* switch open: vctrl against its level before the switch opened, and the trial step onto its tap
+meas tran open_start find v(vctrl) at=45.9u
+meas tran open_step_start find v(trial) at=52u
+let open_dip = abs(v(vctrl) - open_start)*(time gt 46u)
+let hold_dip_mv = 1000*vecmax(open_dip)
+let open_tolerance = 1e-3*abs(final_v - open_step_start)
+let open_late = time*(trial_error gt open_tolerance)*(time gt 52u)
+let open_settle_us = 1e6*(vecmax(open_late) - 52u)
+echo "hold_dip_mv = $&hold_dip_mv"
+echo "open_settle_us = $&open_settle_us"
 .endc
 .end

@@ -94,7 +94,7 @@ xp1 high sb6 out vdd sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u
 .ends dac_tree128
 
 .subckt dac trial vctrl t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 a6 a5 a4 a3 a2 a1 a0 ab6
-+ ab5 ab4 ab3 ab2 ab1 ab0 fast fastb self_tune vdd vss
++ ab5 ab4 ab3 ab2 ab1 ab0 fast fastb self_tune apply vdd vss
 
 * slow string, 376 kOhm, 9.2 uA at 3.465 V
 * The end resistors put the taps at 0.0985 and 0.862 of vdd, so they stay inside 0.3 to 3.0 V
@@ -368,11 +368,15 @@ xapplied tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap
 + dac_tree128
 
 * vctrl switch, 0.2 kOhm, small beside the tree in series with 160 pF
-xnst applied self_tune vctrl vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u
-+ pd=16.76u
-xpst applied self_tune_b vctrl vdd sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u
-+ pd=33.52u
-* self_tune complement, minimum inverter
-xninv self_tune_b self_tune vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpinv self_tune_b self_tune vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* It closes while self_tune and apply are both high. The controller drops apply while a search
+* runs, so vctrl holds on the filter's own wells and stays off the string that the trial tree steps.
+xnst applied close vctrl vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xpst applied close_b vctrl vdd sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+* switch drive, a minimum nand of self_tune and apply and an inverter
+xnnand close_b self_tune nand_mid vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnnand_apply nand_mid apply vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpnand close_b self_tune vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpnand_apply close_b apply vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xninv close close_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpinv close close_b vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends dac

@@ -47,6 +47,17 @@ set rtopv [expr {(1-$xtop)*$rtot}]
 set seg {}
 foreach reg $regions { lassign $reg n r; for {set i 0} {$i < $n} {incr i} { lappend seg $r } }
 
+# With -taps, print each tap's fraction of vdd from tap 0 instead, for the logic bench
+if {$argv eq "-taps"} {
+    set below $rbot
+    puts [format %.6f [expr {$below/$rtot}]]
+    foreach r $seg {
+        set below [expr {$below + $r}]
+        puts [format %.6f [expr {$below/$rtot}]]
+    }
+    exit 0
+}
+
 set out {}
 proc emit {s} {
     global out
@@ -104,7 +115,7 @@ for {set b 6} {$b >= 0} {incr b -1} { lappend bits t$b; lappend bitsb tb$b; lapp
 set tsel {}; set asel {}
 for {set b 6} {$b >= 0} {incr b -1} { lappend tsel t$b tb$b; lappend asel a$b ab$b }
 
-emit ".subckt dac trial vctrl [join $bits] [join $bitsb] [join $abits] [join $abitsb] fast fastb self_tune vdd vss"
+emit ".subckt dac trial vctrl [join $bits] [join $bitsb] [join $abits] [join $abitsb] fast fastb self_tune apply vdd vss"
 emit ""
 emit "* slow string, 376 kOhm, 9.2 uA at 3.465 V"
 emit "* The end resistors put the taps at 0.0985 and 0.862 of vdd, so they stay inside 0.3 to 3.0 V"
@@ -161,10 +172,16 @@ emit "* applied tree"
 emit "xapplied [join $taplist] applied [join $asel] vdd vss dac_tree128"
 emit ""
 emit "* vctrl switch, 0.2 kOhm, small beside the tree in series with 160 pF"
-emit "[nmos xnst applied self_tune vctrl 16 2]"
-emit "[pmos xpst applied self_tune_b vctrl 32 4]"
-emit "* self_tune complement, minimum inverter"
-emit "[nmos xninv self_tune_b self_tune vss 1]"
-emit "[pmos xpinv self_tune_b self_tune vdd 2]"
+emit "* It closes while self_tune and apply are both high. The controller drops apply while a search"
+emit "* runs, so vctrl holds on the filter's own wells and stays off the string that the trial tree steps."
+emit "[nmos xnst applied close vctrl 16 2]"
+emit "[pmos xpst applied close_b vctrl 32 4]"
+emit "* switch drive, a minimum nand of self_tune and apply and an inverter"
+emit "[nmos xnnand close_b self_tune nand_mid 1]"
+emit "[nmos xnnand_apply nand_mid apply vss 1]"
+emit "[pmos xpnand close_b self_tune vdd 2]"
+emit "[pmos xpnand_apply close_b apply vdd 2]"
+emit "[nmos xninv close close_b vss 1]"
+emit "[pmos xpinv close close_b vdd 2]"
 emit ".ends dac"
 puts -nonewline $out

@@ -17,15 +17,20 @@ module master_model #(
     localparam real START_NS = 4000.0;
     localparam real SWING_TAU_NS = 5000.0;
     localparam real SWING_ERROR = 0.02;
-    localparam real FAST_TAU_NS = 300.0;
-    localparam real SLOW_TAU_NS = 2500.0;
+
+    // Trial tap into the wells' 30 pF: the DAC bench's slowest trial step, 2.54 us to 0.1 % at
+    // slow_cold, on the fast string, and the slow string's 94 kOhm at mid-scale in hold
+    localparam real FAST_TAU_NS = 370.0;
+    localparam real SLOW_TAU_NS = 2800.0;
 
     // Scale so that the typical die runs at 2.5 MHz at code 1 and 1.20 V, where the benches tune it
     localparam real SCALE_MHZ_PF = 12.756315;
 
-    // Die: gm and MIM against typical; alive clear keeps the oscillator from starting
+    // Die: gm and MIM against typical and the supply of the DAC's string; alive clear keeps the
+    // oscillator from starting
     real gm_scale = 1.0;
     real mim_scale = 1.0;
+    real vdd = 3.3;
     bit alive = 1'b1;
 
     // Unit capacitance at tt (pF) at 0.3 to 3.0 V in 0.1 V steps, half MIM and half varactor
@@ -63,8 +68,28 @@ module master_model #(
         endcase
     endfunction
 
+    // DAC taps as fractions of vdd, read from the file that +dac_taps names
+    // benches/logic.tcl writes that file with circuit/dac.tcl -taps, from the string's own plan.
+    real tap_ratio [128];
+
+    task automatic read_taps();
+        string path;
+        int file;
+        int found;
+        if (!$value$plusargs("dac_taps=%s", path)) $fatal(1, "master_model: no +dac_taps file");
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "master_model: cannot open %s", path);
+        for (int index = 0; index < 128; index++) begin
+            found = $fscanf(file, "%f", tap_ratio[index]);
+            if (found != 1) $fatal(1, "master_model: %s holds fewer than 128 taps", path);
+        end
+        $fclose(file);
+        for (int index = 1; index < 128; index++)
+            if (tap_ratio[index] <= tap_ratio[index - 1]) $fatal(1, "master_model: tap %0d is not above the one below", index);
+    endtask
+
     function automatic real tap_voltage(input int code_tap);
-        tap_voltage = 0.3 + 2.7 * code_tap / 127.0;
+        tap_voltage = vdd * tap_ratio[code_tap];
     endfunction
 
     function automatic real unit_cap(input real volts);
@@ -91,23 +116,36 @@ module master_model #(
     // DAC tap voltage, settling on the fast or the hold string
     real volts_from;
     real volts_to;
+    real step_volts;
     real change_ns;
     real tau_ns;
+    int last_tap;
+    bit ready = 1'b0;
 
     function automatic real dac_volts();
         dac_volts = volts_to + (volts_from - volts_to) * $exp(-($realtime - change_ns) / tau_ns);
     endfunction
 
     initial begin
+        read_taps();
         volts_from = tap_voltage(64);
         volts_to = volts_from;
+        step_volts = 0.0;
+        last_tap = 64;
         change_ns = 0.0;
         tau_ns = SLOW_TAU_NS;
+        ready = 1'b1;
     end
 
-    always @(tap or fast) begin
+    always @(tap or fast or vdd) begin
+        wait (ready);
         volts_from = dac_volts();
         volts_to = tap_voltage(tap);
+        if (tap != last_tap) begin
+            step_volts = volts_to - volts_from;
+            if (step_volts < 0.0) step_volts = -step_volts;
+            last_tap = tap;
+        end
         change_ns = $realtime;
         tau_ns = fast ? FAST_TAU_NS : SLOW_TAU_NS;
     end

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module reset_tb;
-    localparam int OUTPUT_BITS = 25;
+    localparam int OUTPUT_BITS = 26;
 
     logic clk_ref = 1'b0;
     logic rst_n;
@@ -16,6 +16,7 @@ module reset_tb;
     logic master_en;
     logic kick;
     logic fast;
+    logic apply;
     logic done;
     logic tune_error;
 
@@ -25,7 +26,7 @@ module reset_tb;
     tune_ctrl dut (
         .clk_ref(clk_ref), .rst_n(rst_n), .power_good(power_good), .self_tune(self_tune),
         .master(master), .trial_bank(trial_bank), .trial_tap(trial_tap), .bank(bank), .tap(tap),
-        .master_en(master_en), .kick(kick), .fast(fast), .done(done), .tune_error(tune_error)
+        .master_en(master_en), .kick(kick), .fast(fast), .apply(apply), .done(done), .tune_error(tune_error)
     );
 
     // Master at 2.5 MHz while it runs
@@ -41,7 +42,7 @@ module reset_tb;
     logic [OUTPUT_BITS-1:0] unknown = '0;
     int samples = 0;
 
-    assign outputs = {trial_bank, trial_tap, bank, tap, master_en, kick, fast, done, tune_error};
+    assign outputs = {trial_bank, trial_tap, bank, tap, master_en, kick, fast, apply, done, tune_error};
 
     function automatic string bit_name(input int index);
         string names [OUTPUT_BITS];
@@ -49,7 +50,7 @@ module reset_tb;
             "trial_tap[6]", "trial_tap[5]", "trial_tap[4]", "trial_tap[3]", "trial_tap[2]", "trial_tap[1]", "trial_tap[0]",
             "bank[2]", "bank[1]", "bank[0]",
             "tap[6]", "tap[5]", "tap[4]", "tap[3]", "tap[2]", "tap[1]", "tap[0]",
-            "master_en", "kick", "fast", "done", "tune_error"};
+            "master_en", "kick", "fast", "apply", "done", "tune_error"};
         bit_name = names[OUTPUT_BITS - 1 - index];
     endfunction
 

@@ -5,12 +5,13 @@ module tune_ctrl #(
     parameter int TARGET_COUNT = 819,
     parameter int DEAD_BAND = 3,
     parameter int SETTLE_CYCLES = 480,
-    parameter int STEP_CYCLES = 32,
+    parameter int STEP_CYCLES = 64,
+    parameter int APPLY_CYCLES = 192,
     parameter int EDGE_TIMEOUT = 255,
     parameter int KICK_EDGES = 4,
     parameter int TICK_BITS = 17,
     // Bank-down tap of each code, code 7 first; code 0 never moves down.
-    parameter logic [55:0] DOWN_TAP = {7'd46, 7'd48, 7'd50, 7'd53, 7'd56, 7'd60, 7'd66, 7'd127}
+    parameter logic [55:0] DOWN_TAP = {7'd46, 7'd49, 7'd52, 7'd56, 7'd61, 7'd68, 7'd79, 7'd127}
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -24,6 +25,7 @@ module tune_ctrl #(
     output logic       master_en,
     output logic       kick,
     output logic       fast,
+    output logic       apply,
     output logic       done,
     output logic       tune_error
 );
@@ -32,14 +34,18 @@ module tune_ctrl #(
     localparam logic [6:0] RESET_TAP = 7'd64;
     localparam logic signed [16:0] TARGET = TARGET_COUNT;
     localparam logic signed [16:0] BAND = DEAD_BAND;
-    localparam int WAIT_BITS = $clog2((SETTLE_CYCLES > STEP_CYCLES ? SETTLE_CYCLES : STEP_CYCLES) + 1);
+    localparam int LONGEST_WAIT = SETTLE_CYCLES > STEP_CYCLES
+        ? (SETTLE_CYCLES > APPLY_CYCLES ? SETTLE_CYCLES : APPLY_CYCLES)
+        : (STEP_CYCLES > APPLY_CYCLES ? STEP_CYCLES : APPLY_CYCLES);
+    localparam int WAIT_BITS = $clog2(LONGEST_WAIT + 1);
     localparam logic [WAIT_BITS-1:0] SETTLE_WAIT = SETTLE_CYCLES;
     localparam logic [WAIT_BITS-1:0] STEP_WAIT = STEP_CYCLES;
+    localparam logic [WAIT_BITS-1:0] APPLY_WAIT = APPLY_CYCLES;
     localparam logic [7:0] TIMEOUT = EDGE_TIMEOUT;
     localparam logic [2:0] KICK_COUNT = KICK_EDGES;
 
     typedef enum logic [2:0] {
-        START, IDLE, SETTLE, ARM, COUNT, DECIDE
+        START, IDLE, SETTLE, ARM, COUNT, DECIDE, FOLLOW
     } state_t;
 
     typedef enum logic [1:0] {
@@ -220,6 +226,7 @@ module tune_ctrl #(
             master_en <= 1'b0;
             kick <= 1'b0;
             fast <= 1'b0;
+            apply <= 1'b1;
             done <= 1'b0;
             tune_error <= 1'b0;
         end else begin
@@ -267,12 +274,15 @@ module tune_ctrl #(
                     end
                 end
 
+                // A 32-cycle count that already reads slow can only stay slow, so it ends there.
                 COUNT: begin
                     count <= count + 15'd1;
                     if (master_rise) begin
                         edges <= edges + 8'd1;
                         gap <= 8'd0;
                         if (edges + 8'd1 == window_edges) state <= DECIDE;
+                    end else if (!long_window && slow) begin
+                        state <= DECIDE;
                     end else if (gap == TIMEOUT) begin
                         fail();
                     end else begin
@@ -306,7 +316,10 @@ module tune_ctrl #(
                                     bank <= trial_bank;
                                     tap <= chosen_tap;
                                     trial_tap <= chosen_tap;
-                                    finish();
+                                    master_en <= 1'b0;
+                                    apply <= 1'b1;
+                                    wait_count <= APPLY_WAIT;
+                                    state <= FOLLOW;
                                 end
                             end else begin
                                 if (slow) tap_low <= trial_tap;
@@ -317,23 +330,29 @@ module tune_ctrl #(
                             end
                         end
 
+                        // A bank move opens the vctrl switch, and the filter holds its vctrl until the search ends.
                         default: begin
                             if (track_fail) begin
                                 fail();
+                            end else if (move_down || move_up) begin
+                                trial_bank <= move_down ? bank - 3'd1 : bank + 3'd1;
+                                fast <= 1'b1;
+                                apply <= 1'b0;
+                                start_tap_search();
                             end else begin
                                 tap <= track_tap;
                                 trial_tap <= track_tap;
-                                if (move_down || move_up) begin
-                                    trial_bank <= move_down ? bank - 3'd1 : bank + 3'd1;
-                                    fast <= 1'b1;
-                                    start_tap_search();
-                                end else begin
-                                    master_en <= 1'b0;
-                                    state <= IDLE;
-                                end
+                                master_en <= 1'b0;
+                                state <= IDLE;
                             end
                         end
                     endcase
+                end
+
+                // Fast string on while the filter's vctrl follows the new applied tap
+                FOLLOW: begin
+                    if (wait_count == '0) finish();
+                    else wait_count <= wait_count - 1'b1;
                 end
 
                 default: state <= IDLE;
@@ -352,6 +371,7 @@ module tune_ctrl #(
         kick <= 1'b1;
         kick_edges <= 3'd0;
         fast <= 1'b1;
+        apply <= 1'b0;
         done <= 1'b0;
         wait_count <= SETTLE_WAIT;
         state <= SETTLE;
@@ -373,6 +393,7 @@ module tune_ctrl #(
         master_en <= 1'b0;
         kick <= 1'b0;
         fast <= 1'b0;
+        apply <= 1'b1;
         done <= 1'b0;
         tune_error <= 1'b1;
         need_run <= 1'b1;
@@ -380,7 +401,6 @@ module tune_ctrl #(
     endtask
 
     task automatic finish();
-        master_en <= 1'b0;
         fast <= 1'b0;
         done <= 1'b1;
         tune_error <= 1'b0;

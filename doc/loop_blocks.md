@@ -8,7 +8,8 @@ They are schematics with junction areas on every transistor and no wire loads ye
 ## DAC
 
 `dac` (circuit/dac.spice) is a string of 128 taps with two binary tap trees on it.
-The trial tree drives the master's wells alone, and the applied tree drives the filter's vctrl node through a transmission gate that self_tune closes.
+The trial tree drives the master's wells alone, and the applied tree drives the filter's vctrl node through a transmission gate that is closed while self_tune and apply are both high.
+A minimum hv NAND of the two and an inverter drive that gate from the rail.
 Both trees are seven levels of hv transmission gates, the least significant bit at the string, and every select input takes its true and complement 3.3 V levels from a level shifter.
 
 The slow string is 376 kOhm of rppd and stays on all the time, drawing 8.8 uA at 3.3 V.
@@ -35,15 +36,17 @@ The steps allow for a shift of the curve by 0.15 V with the trip point and for 5
 | Port | Direction | Description |
 |---|---|---|
 | trial | output | trial tap, to the master's wells (about 30 pF) |
-| vctrl | output | applied tap through the self_tune switch, to the filter's wells (about 160 pF) |
+| vctrl | output | applied tap through the vctrl switch, to the filter's wells (about 160 pF) |
 | t6 to t0, tb6 to tb0 | input | trial tap code and its complement, 3.3 V levels, t0 the least significant bit |
 | a6 to a0, ab6 to ab0 | input | applied tap code and its complement, 3.3 V levels |
 | fast, fastb | input | fast string on while fast is high, with its complement |
-| self_tune | input | closes the vctrl switch while high, 3.3 V level |
+| self_tune | input | closes the vctrl switch while high together with apply, 3.3 V level |
+| apply | input | from the controller, low while a search runs, which opens the vctrl switch, 3.3 V level |
 | vdd, vss | supply | 3.3 V rail |
 
 benches/dac.sp reads every tap on the string in hold, checks both trees at codes that drive every bit both ways, and then steps the trees with the fast string on.
-The trial tree steps from code 0 to 64 into 30 pF, the applied tree then steps from 0 to 64 into 160 pF, and last the trial tree steps from 0 onto the applied tap.
+The trial tree steps from code 0 to 64 into 30 pF, the applied tree then steps from 0 to 64 into 160 pF, and the trial tree steps from 0 onto the applied tap.
+Last, apply falls, and the trial tree steps from 64 to 0 and back onto the applied tap with the switch open.
 The loads are MIM capacitors of the wells' capacitance near mid-scale, because the varactors themselves make the run four times as long.
 Settling is to 0.1 % of each step.
 
@@ -60,15 +63,19 @@ Settling is to 0.1 % of each step.
 | tap shift with the fast string on (fast_offset_mv) | 0.10 mV | 0.69 mV | 0.68 mV |
 | trial step into 30 pF (trial_settle_us) | 2.23 us | 2.54 us | 1.89 us |
 | applied step into 160 pF (applied_settle_us) | 9.72 us | 10.97 us | 8.38 us |
-| trial step onto the applied tap (shared_settle_us) | 6.17 us | 7.14 us | 5.20 us |
+| trial step onto the applied tap (shared_settle_us) | 6.16 us | 7.14 us | 5.20 us |
 | largest excursion of vctrl while the trial tree steps (vctrl_dip_mv) | 94.0 mV | 95.5 mV | 93.6 mV |
+| trial step onto the applied tap, switch open (open_settle_us) | 1.77 us | 1.98 us | 1.54 us |
+| largest excursion of vctrl from the switch's opening to the end, switch open (hold_dip_mv) | 0.18 mV | 0.11 mV | 0.27 mV |
 
 At tt with the supply at its ends (`--at vdd=3.135,3.465`), the taps span 0.309 to 2.702 V at 3.135 V and 0.341 to 2.987 V at 3.465 V.
 
-The applied tree and the trial tree share the string, so the 160 pF on vctrl takes part in every trial step.
+The applied tree and the trial tree share the string, so while the switch is closed the 160 pF on vctrl takes part in every trial step.
 A trial step onto the tap that holds vctrl shares the master's 30 pF with it, and both recover through the string together.
 That step takes 5.2 to 7.1 us instead of about 2 us, and vctrl moves by about 95 mV meanwhile, which at 558 Hz/mV would move the centre of a filter in use by about 2 %.
-To avoid both, you can open the vctrl switch while a search runs, so that vctrl holds its charge, and close it when the applied setting changes.
+The controller therefore holds apply low while a search runs (doc/tune_ctrl.md), and vctrl holds its charge on the filter's wells.
+With the switch open, the same trial step settles in 1.5 to 2.0 us, and vctrl moves by at most 0.27 mV, which includes the charge that the opening switch leaves on it.
+The bench's loads are MIM capacitors without leakage, so the droop of the wells' junctions over a search in hold is not in that figure.
 
 ## Level shifter
 
@@ -151,6 +158,7 @@ Both selections pass the right level to within 0.14 uV of the rails at every cor
 
 Every figure above comes from `signoff sim signoff/complex_filter.toml BENCH --corner CORNER --samples 0`, run on 2026-12-24 with the four cells and three benches of this page in the configuration.
 The supply points come from the same command with `--corner tt --at vdd=3.135,3.465`, and the mismatch figures from `--corner tt --samples 8`.
+The DAC's figures at the three corners are from runs made after its apply input was added, and its supply points from a run before, which measures only the string's taps.
 The crossings were run with two extra corners in the configuration, ss with bcs resistors at 3.135 V and ff with wcs resistors at 3.465 V, each with `--at temp=-40,85`.
 The resistor crossings of the DAC were not run, because its taps are ratios of one material.
 
