@@ -188,8 +188,8 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
    * - R35
      - The model's IM3 read 11.5 to 16 dB below the transistors' after the damping move, so its IM3 sweeps did not describe the design.
      - medium
-     - Block runs found the term that the model left out (the common-mode current that the unit sources from its output swing), but the model change that adds it was not landed with this design; the item stays open as model_im3 in signoff/pending.
-     - IM3 record of doc/records.md against the im3 bench
+     - Block runs found the term that the model left out, the common-mode current that the unit sources from its output swing (k2o). The model now carries it, the capacitors' terms against plate common mode and differential, and an integrated common-mode network, and reads IM3 at 15 mV 0.24 to 0.39 dB above the im3 bench at the three corners and 0.52 dB above at tt, -40 C and 3.465 V. ``make im3-split`` splits IM3 by mechanism and section.
+     - IM3 record of doc/records.md against the im3 bench (``make records``, 2026-12-24); doc/model.md, IM3 against the transistors
    * - R36
      - The IP cannot tune itself; only a bench's search sets the bank and vctrl.
      - medium

@@ -159,9 +159,9 @@ Its square, integrated from 1.3 to 3.7 MHz, gives 57.3 uVrms, with 29.5 nV/rtHz 
 
 ![IM3 against amplitude](im3.png)
 
-IM3 of two signal-side tones at 2.2 and 2.8 MHz against the amplitude of each tone, from the model with each corner's parameters (`make records`, 2026-12-23; doc/records.md).
-IM3 rises by 2 dB per dB of tone level, and the model's extrapolated input IIP3 is 298 mV (tt), 222 mV (slow_cold) and 362 mV (fast_hot) differential peak per tone.
-At 15 mV the model reads -51.7, -46.6 and -55.1 dBc against -35.9, -35.1 and -39.0 dBc on the transistors, so the model reads IM3 11.5 to 16 dB optimistic on this design and the curve shows its slope, not its level.
+IM3 of two signal-side tones at 2.2 and 2.8 MHz against the amplitude of each tone, from the model with each corner's parameters (`make records`, 2026-12-24; doc/records.md).
+IM3 rises by 2 dB per dB of tone level, and the model's extrapolated input IIP3 is 133 mV (tt), 111 mV (slow_cold) and 165 mV (fast_hot) differential peak per tone.
+At 15 mV the model reads -37.92, -34.70 and -41.57 dBc against -38.29, -35.09 and -41.81 dBc on the im3 bench, 0.24 to 0.39 dB above the transistors.
 The transistors reach the -35 dBc row at 15 mV per tone at the slow corner, so keep each tone at or under 15 mV at the input.
 
 ![Drawn core](biquad1_layout.png)

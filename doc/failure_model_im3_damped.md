@@ -34,7 +34,7 @@ On the present design, which tunes at the lowest code that reaches 2.5 MHz, the 
 | tt, -40 C, 3.465 V | 3, 1.474 V | -35.69 | -36.21 | 0.056 |
 
 The model figures come from `signoff sim signoff/complex_filter.toml model --corner tt --samples 0`, without and with `--at temp=-40 --at vdd=3.465`, and the transistor figures from the rows im3 and im3_cold of `signoff sim signoff/complex_filter.toml im3 --corner tt --samples 0`, all of 2026-12-24 (doc/model.md, section IM3 against the transistors).
-The records at tt, slow_cold and fast_hot read 0.24 to 0.38 dB above the transistors (`make records`, 2026-12-24, on the design with the withdrawn pole capacitors of the third IM3 attempt, doc/records.md).
+The records at tt, slow_cold and fast_hot read 0.24 to 0.39 dB above the transistors (`make records` on the design as it stands, finished 2026-12-24 08:08 UTC, doc/records.md).
 
 The model bench first split IM3 by mechanism in every run, which took 11 more model runs, about 90 s of CPU time, in each of the six model bench runs of CI (three corners and the planted fault cross_pair_wide at each).
 The split now runs only with -split, as the records' bench model_split (`make im3-split`), and its table is in doc/model.md.

@@ -163,13 +163,13 @@ The model's IM3 at 15 mV per tone agrees with the im3 bench within 0.6 dB at the
 
 The model figures come from `signoff sim signoff/complex_filter.toml model --corner tt --samples 0` and the same command with `--at temp=-40 --at vdd=3.465`, and the transistor figures from `signoff sim signoff/complex_filter.toml im3 --corner tt --samples 0`, whose rows im3 and im3_cold give the two points. All three ran on 2026-12-24, each into its own --out folder.
 The model bench at tt took 2 min 21 s of wall time and 123 s of CPU time.
-The IM3 records of doc/records.md were made on the design with the withdrawn pole capacitors of the third IM3 attempt, at code 1 at every corner, and read 0.24 to 0.38 dB above the transistors.
+The IM3 records of doc/records.md (`make records`, finished 2026-12-24 08:08 UTC) were made on the design as it stands, at code 1 at every corner, and read 0.24 to 0.39 dB above the transistors.
 
 ### IM3 by mechanism and by section
 
-The split below comes from `make im3-split`, which ran `signoff sim build/records.toml model_split --corner tt --out build/records/model_split.tt -j 1` (finished 2026-12-24 06:28 UTC). benches/model_records.tcl prints the same table as im3_split.
-IM3 is at 15 mV per tone, in dBc, at code 1 and vctrl 1.1970 V. A term whose removal lowers IM3 the most sets it.
-The transistor row is an im3 bench run at tt of the same day at the same code and vctrl (`signoff sim signoff/complex_filter.toml im3 --corner tt --samples 0`).
+The split below is the table im3_split of doc/records.md. `make records` ran it as `signoff sim build/records.toml model_split --corner tt --out build/records/model_split.tt -j 1` (finished 2026-12-24 07:10 UTC), and `make im3-split` makes the same run alone.
+IM3 is at 15 mV per tone, in dBc, at code 1 and vctrl 1.1972 V. A term whose removal lowers IM3 the most sets it.
+The transistor row is the im3 bench run of the same records at tt, at the same code and vctrl (`signoff sim signoff/complex_filter.toml im3 --corner tt --out build/records/im3.tt -j 1`, finished 2026-12-24 07:04 UTC).
 
 | Case | IM3 at tt (dBc) |
 |---|---|
@@ -189,7 +189,7 @@ The transistor row is an im3 bench run at tt of the same day at the same code an
 | at biquad1's output | -41.71 |
 | at biquad2's first node | -34.30 |
 | at the filter output | -37.92 |
-| transistors, im3 bench | -38.30 |
+| transistors, im3 bench | -38.29 |
 
 The first biquad makes the products, since its terms alone give IM3 within 0.5 dB of all terms.
 Its unit outputs' common mode (k2o), turned into differential current by alpha, gives most of them. Without k2o IM3 falls by 25 dB, and the unit inputs' common mode (k2) adds 2.7 dB.

@@ -13,32 +13,33 @@ The Monte Carlo of the model (`make monte-carlo`, benches/model_monte_carlo.tcl)
 Then benches/model_records.tcl drives the model, two runs at a time, and prints every table of this document to its log and into build/records/tables.md, each under the name given below. Its tone files, outputs and logs are in build/records/model_runs. To print the tables again from the last model runs without running them, give the script -reuse after its two arguments.
 The tables below are copied by hand from that file, and the text around them is kept by hand.
 Each section names the procedures of benches/model_records.tcl that make its runs (the jobs) and its tables.
-Every figure below comes from the runs of the first table (table runs), except the IM3 split, whose run is named in its section.
+Every figure below comes from the runs of the first table (table runs).
 
 | Command | Finished |
 | --- | --- |
-| `signoff sim signoff/complex_filter.toml model --corner tt --out build/records/model.tt -j 1` | 2026-12-24 01:40 UTC |
-| `signoff sim signoff/complex_filter.toml im3 --corner tt --out build/records/im3.tt -j 1` | 2026-12-24 02:08 UTC |
-| `signoff sim signoff/complex_filter.toml model --corner slow_cold --out build/records/model.slow_cold -j 1` | 2026-12-24 01:47 UTC |
-| `signoff sim signoff/complex_filter.toml im3 --corner slow_cold --out build/records/im3.slow_cold -j 1` | 2026-12-24 02:24 UTC |
-| `signoff sim signoff/complex_filter.toml model --corner fast_hot --out build/records/model.fast_hot -j 1` | 2026-12-24 01:56 UTC |
-| `signoff sim signoff/complex_filter.toml im3 --corner fast_hot --out build/records/im3.fast_hot -j 1` | 2026-12-24 02:38 UTC |
-| `signoff sim build/records.toml imbalance --corner slow_cold --samples 8 --out build/records/imbalance.slow_cold -j 2` | 2026-12-24 02:44 UTC |
-| `signoff sim build/records.toml model_blocks --corner tt --samples 100 --out build/records/blocks.tt -j 1` | 2026-12-24 02:57 UTC |
-| `signoff sim signoff/complex_filter.toml response --corner tt --samples 8 --out build/records/response.tt -j 2` | 2026-12-24 03:08 UTC |
-| `tclsh benches/model_monte_carlo.tcl build/records tt build/records/monte_carlo.tt.txt`, the Monte Carlo model runs | 2026-12-24 03:08 UTC to 2026-12-24 03:40 UTC |
-| `tclsh benches/model_records.tcl build/records build/records/tables.md`, the model runs | 2026-12-24 03:40 UTC to 2026-12-24 04:22 UTC |
+| `signoff sim signoff/complex_filter.toml model --corner tt --out build/records/model.tt -j 1` | 2026-12-24 06:39 UTC |
+| `signoff sim signoff/complex_filter.toml im3 --corner tt --out build/records/im3.tt -j 1` | 2026-12-24 07:04 UTC |
+| `signoff sim signoff/complex_filter.toml model --corner slow_cold --out build/records/model.slow_cold -j 1` | 2026-12-24 06:39 UTC |
+| `signoff sim signoff/complex_filter.toml im3 --corner slow_cold --out build/records/im3.slow_cold -j 1` | 2026-12-24 06:50 UTC |
+| `signoff sim signoff/complex_filter.toml model --corner fast_hot --out build/records/model.fast_hot -j 1` | 2026-12-24 06:41 UTC |
+| `signoff sim signoff/complex_filter.toml im3 --corner fast_hot --out build/records/im3.fast_hot -j 1` | 2026-12-24 07:05 UTC |
+| `signoff sim build/records.toml imbalance --corner slow_cold --samples 8 --out build/records/imbalance.slow_cold -j 2` | 2026-12-24 07:07 UTC |
+| `signoff sim build/records.toml model_split --corner tt --out build/records/model_split.tt -j 1` | 2026-12-24 07:10 UTC |
+| `signoff sim build/records.toml model_blocks --corner tt --samples 100 --out build/records/blocks.tt -j 1` | 2026-12-24 07:15 UTC |
+| `signoff sim signoff/complex_filter.toml response --corner tt --samples 8 --out build/records/response.tt -j 2` | 2026-12-24 07:06 UTC |
+| `tclsh benches/model_monte_carlo.tcl build/records tt build/records/monte_carlo.tt.txt`, the Monte Carlo model runs | 2026-12-24 07:15 UTC to 2026-12-24 07:40 UTC |
+| `tclsh benches/model_records.tcl build/records build/records/tables.md`, the model runs | 2026-12-24 07:40 UTC to 2026-12-24 08:08 UTC |
 
 These runs were made on the design that tunes at the lowest code reaching 2.5 MHz (doc/design_notes.md, section IM3 at cold), so every corner tunes at code 1.
-They were made while the preamp's outputs still carried the pole capacitors of the third IM3 attempt, since withdrawn. Bank bits 1 and 2 switch those in, so at code 1 they were out, and each preamp output carried only their six off switches' drains, about 1 fF.
+They replace records made while the preamp's outputs still carried the pole capacitors of the third IM3 attempt, since withdrawn.
 The filter runs of these benches use the extracted first biquad. The imbalance bench (benches/imbalance.tcl) tunes the filter, runs the response bench's sweep and prints rejection_db and the I to Q imbalance at 2.5 MHz, for the same eight fixed-seed mismatch samples as the image rejection row.
 The next table (table settings, records::runs_table) gives each corner's supply, code and vctrl as the model bench found them, with its gain, the transistors' gain and the step-halving record.
 
 | Corner | vdd (V) | Code | vctrl (V) | Model gain (dB) | Transistor gain (dB) | Largest change at half step (dB) | Code, im3 run | vctrl, im3 run (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 3.300 | 1 | 1.1975 | 10.34 | 10.29 | 0.011594 | 1 | 1.1975 |
-| slow_cold | 3.135 | 1 | 1.2429 | 10.46 | 10.41 | 0.011154 | 1 | 1.2429 |
-| fast_hot | 3.465 | 1 | 1.1597 | 10.18 | 10.12 | 0.013662 | 1 | 1.1597 |
+| tt | 3.300 | 1 | 1.1972 | 10.35 | 10.30 | 0.011589 | 1 | 1.1972 |
+| slow_cold | 3.135 | 1 | 1.2407 | 10.47 | 10.42 | 0.011107 | 1 | 1.2407 |
+| fast_hot | 3.465 | 1 | 1.1633 | 10.18 | 10.13 | 0.013744 | 1 | 1.1633 |
 
 Gain is the worse of the I and Q gains at 2.5 MHz, as the model bench prints it. The model bench runs the gain at 2.5 and 7.5 MHz and IM3 with two 15 mV tones again at a 0.5 ns step, and prints the largest change of the three as step_change_db, which is the step-halving record. The im3 bench tunes the transistors again, and its code and vctrl are given beside.
 
@@ -51,33 +52,53 @@ The same runs are read again over 14 to 24 us, where less of the start-up transi
 
 | Tone (mV) | IM3 tt, 4 to 14 us (dBc) | IM3 tt, 14 to 24 us (dBc) | IM3 slow_cold, 4 to 14 us (dBc) | IM3 slow_cold, 14 to 24 us (dBc) | IM3 fast_hot, 4 to 14 us (dBc) | IM3 fast_hot, 14 to 24 us (dBc) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 5 | -56.96 | -57.03 | -53.79 | -53.84 | -60.53 | -60.64 |
-| 10 | -44.97 | -44.99 | -41.77 | -41.79 | -48.58 | -48.61 |
-| 15 | -37.93 | -37.93 | -34.72 | -34.72 | -41.56 | -41.57 |
-| 20 | -32.92 | -32.93 | -29.70 | -29.70 | -36.57 | -36.58 |
-| 30 | -25.87 | -25.87 | -22.63 | -22.63 | -29.57 | -29.57 |
-| 40 | -20.89 | -20.89 | -17.66 | -17.66 | -24.64 | -24.64 |
-| 50 | -17.12 | -17.12 | -13.95 | -13.95 | -20.89 | -20.89 |
-| 60 | -14.18 | -14.18 | -11.17 | -11.17 | -17.92 | -17.92 |
+| 5 | -56.95 | -57.03 | -53.78 | -53.83 | -60.54 | -60.66 |
+| 10 | -44.96 | -44.98 | -41.76 | -41.77 | -48.59 | -48.62 |
+| 15 | -37.92 | -37.93 | -34.70 | -34.71 | -41.57 | -41.58 |
+| 20 | -32.91 | -32.92 | -29.69 | -29.69 | -36.59 | -36.59 |
+| 30 | -25.86 | -25.86 | -22.62 | -22.62 | -29.58 | -29.58 |
+| 40 | -20.89 | -20.89 | -17.65 | -17.65 | -24.65 | -24.65 |
+| 50 | -17.11 | -17.11 | -13.94 | -13.94 | -20.89 | -20.89 |
+| 60 | -14.17 | -14.18 | -11.17 | -11.17 | -17.93 | -17.93 |
 
 IIP3 is the tone level at which a line of slope 2 through the slope-2 part reaches 0 dBc, in mV differential peak per tone. The slope-2 part is the first run of at least three neighbouring levels whose IM3 rises by 2 +/- 0.2 dB per dB of tone, and the line is placed by the mean of those points. The fitted slope over the same points is given as a check.
 The transistor IM3 comes from the im3 bench at 15 mV, read over 4 to 14 us, and the difference is the model's figure in the same window less the transistor's.
 
 | Corner | IIP3, 4 to 14 us (mV) | Points used, 4 to 14 us (mV) | Fitted slope, 4 to 14 us | IIP3, 14 to 24 us (mV) | Points used, 14 to 24 us (mV) | Fitted slope, 14 to 24 us | Model IM3 at 15 mV (dBc) | Transistor IM3 at 15 mV (dBc) | Difference (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 133.5 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.99 | 133.6 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.99 | -37.93 | -38.30 | +0.37 |
-| slow_cold | 110.7 | 5, 10, 15, 20, 30, 40, 50 | 2.00 | 110.8 | 5, 10, 15, 20, 30, 40, 50 | 2.00 | -34.72 | -35.10 | +0.38 |
-| fast_hot | 164.9 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.98 | 165.1 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.98 | -41.56 | -41.80 | +0.24 |
+| tt | 133.4 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.99 | 133.5 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.99 | -37.92 | -38.29 | +0.37 |
+| slow_cold | 110.7 | 5, 10, 15, 20, 30, 40, 50 | 2.00 | 110.7 | 5, 10, 15, 20, 30, 40, 50 | 2.00 | -34.70 | -35.09 | +0.39 |
+| fast_hot | 165.0 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.98 | 165.3 | 5, 10, 15, 20, 30, 40, 50, 60 | 1.98 | -41.57 | -41.81 | +0.24 |
 
-At 15 mV the model's IM3 lies 0.24 to 0.38 dB above the transistors' at the three corners, and its IIP3 is 111 to 165 mV, with the slope at 2 up to 50 or 60 mV.
+At 15 mV the model's IM3 lies 0.24 to 0.39 dB above the transistors' at the three corners, and its IIP3 is 111 to 165 mV, with the slope at 2 up to 50 or 60 mV.
 The model carries the common mode of the unit outputs as well as of its inputs, the capacitors' change with plate common mode and differential, and the common-mode capacitance of each node.
-The columns amplitude_mv and im3_dbc (read over 4 to 14 us) of each corner are in build/records/im3.CORNER.dat for plotting, and doc/im3.png draws them.
+The columns amplitude_mv and im3_dbc (read over 4 to 14 us) of each corner are in build/records/im3.CORNER.dat for plotting. doc/im3.png was drawn from these files on 2026-12-24 at 08:10 UTC by the IM3 part of doc/plots.tcl alone, and the other plots were not redrawn.
 
 ### IM3 by mechanism
 
 Table im3_split (records::split_table) gives the model's IM3 at 15 mV at tt with each distortion term turned off in turn, with the terms of each section alone and at the output of each section, beside the im3 bench's figure.
 It comes from the model bench run with -split, the bench model_split of build/records.toml, which `make records` makes with the other runs and `make im3-split` makes alone.
-The split is not part of the runs of the first table. It was made alone on the present design with `make im3-split` (`signoff sim build/records.toml model_split --corner tt --out build/records/model_split.tt -j 1`, finished 2026-12-24 06:28 UTC), and its table and its reading are in doc/model.md (section IM3 by mechanism and by section).
+Its run is the model_split row of the runs table, and the transistor row is the im3 run at tt of the same table. The reading of the split is in doc/model.md (section IM3 by mechanism and by section).
+
+| Case | IM3 at 15 mV, tt, code 1, vctrl 1.1972 V (dBc) |
+| --- | --- |
+| all terms | -37.92 |
+| without g3 (unit's cubic) | -37.46 |
+| without alpha (gm against input common mode) | -47.43 |
+| without k2 (common mode from the unit inputs) | -40.61 |
+| without k2o (common mode from the unit outputs) | -63.01 |
+| without gout3 (output conductance cubic) | -37.95 |
+| without Ccm (capacitance against plate common mode) | -36.96 |
+| without Cv2 (capacitance against differential) | -37.32 |
+| preamp terms alone | -56.53 |
+| biquad1 terms alone | -38.41 |
+| biquad2 terms alone | -59.43 |
+| at the preamp output | -56.17 |
+| at biquad1's first node | -42.97 |
+| at biquad1's output | -41.71 |
+| at biquad2's first node | -34.30 |
+| at the filter output | -37.92 |
+| transistors, im3 bench | -38.29 |
 
 ## Centre frequency sensitivity
 
@@ -88,23 +109,23 @@ The shift per mV is the change of the centre between vctrl (or vdd) moved by +20
 
 | Corner | Centre (MHz) | Lower -3 dB (MHz) | Upper -3 dB (MHz) | Centre, vctrl -20 mV (MHz) | Centre, vctrl +20 mV (MHz) | Shift per mV of vctrl (Hz/mV) | Centre, vdd -20 mV (MHz) | Centre, vdd +20 mV (MHz) | Shift per mV of vdd (Hz/mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.5151 | 1.0468 | 3.9834 | 2.5057 | 2.5263 | +514.8 | 2.4929 | 2.5371 | +1104.2 |
-| slow_cold | 2.5144 | 1.0456 | 3.9833 | 2.5033 | 2.5256 | +558.6 | 2.4856 | 2.5430 | +1434.7 |
-| fast_hot | 2.5127 | 1.0479 | 3.9775 | 2.5028 | 2.5226 | +493.7 | 2.4949 | 2.5303 | +884.4 |
+| tt | 2.5151 | 1.0470 | 3.9833 | 2.5057 | 2.5263 | +514.2 | 2.4929 | 2.5371 | +1104.3 |
+| slow_cold | 2.5134 | 1.0452 | 3.9815 | 2.5022 | 2.5245 | +557.8 | 2.4845 | 2.5419 | +1435.3 |
+| fast_hot | 2.5147 | 1.0489 | 3.9804 | 2.5047 | 2.5245 | +495.4 | 2.4968 | 2.5321 | +882.9 |
 
 For the ripple record a 2.50 MHz tone of 5 mV drives the model while a 100 kHz sine of 10 mV peak rides on vctrl or, in a separate run, on vdd. The sideband level is the output tone at 2.40 MHz or 2.60 MHz against the tone at 2.50 MHz, read by measure::complex_amplitude over 6 to 26 us. The run without ripple shows the floor of the measurement.
 
 | Corner | Ripple on | Sideband at 2.40 MHz (dBc) | Sideband at 2.60 MHz (dBc) |
 | --- | --- | --- | --- |
 | tt | none | -143.6 | -142.8 |
-| tt | vctrl | -45.7 | -45.3 |
+| tt | vctrl | -45.7 | -45.4 |
 | tt | vdd | -38.5 | -38.2 |
 | slow_cold | none | -143.4 | -142.6 |
 | slow_cold | vctrl | -44.8 | -44.5 |
 | slow_cold | vdd | -36.2 | -36.0 |
-| fast_hot | none | -144.0 | -143.2 |
+| fast_hot | none | -144.1 | -143.2 |
 | fast_hot | vctrl | -45.8 | -45.5 |
-| fast_hot | vdd | -40.4 | -40.1 |
+| fast_hot | vdd | -40.4 | -40.2 |
 
 ## Blocker SFDR
 
@@ -123,23 +144,23 @@ The model's +iq_phase_deg delays Q and so turns the ratio by minus its value, so
 
 | Sample | Rejection (dB) | Output gain error (%) | Output phase (deg) | Leak (dB) | Leak-matched gain error (%) | Leak-matched phase (deg) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 49.24 | -0.158 | +0.043 | -61.56 | -0.078 | +0.085 |
-| 2 | 46.14 | +0.352 | -0.146 | -53.40 | -0.419 | +0.045 |
-| 3 | 33.38 | +0.369 | -0.115 | -34.36 | +3.760 | +0.579 |
-| 4 | 41.70 | -0.051 | +0.229 | -44.07 | -1.044 | -0.390 |
-| 5 | 47.94 | +0.379 | -0.035 | -58.51 | -0.210 | +0.063 |
-| 6 | 41.89 | -0.006 | -0.085 | -45.16 | +1.092 | +0.114 |
-| 7 | 32.95 | +0.023 | -0.006 | -33.71 | +3.676 | +1.144 |
-| 8 | 34.34 | +0.008 | +0.002 | -35.40 | -3.116 | -0.704 |
+| 1 | 45.49 | +0.069 | -0.059 | -51.26 | +0.538 | +0.061 |
+| 2 | 45.36 | +0.053 | -0.058 | -47.55 | -0.413 | -0.418 |
+| 3 | 32.11 | -0.063 | +0.000 | -32.91 | +4.379 | +0.830 |
+| 4 | 46.74 | +0.008 | +0.169 | -51.99 | -0.388 | -0.183 |
+| 5 | 38.26 | -0.408 | +0.111 | -40.06 | +1.912 | +0.345 |
+| 6 | 37.97 | -0.336 | -0.091 | -39.66 | +1.980 | +0.396 |
+| 7 | 42.18 | +0.017 | +0.004 | -44.81 | -0.977 | -0.343 |
+| 8 | 48.56 | +0.448 | +0.028 | -60.46 | +0.175 | -0.043 |
 
 The sample with the lowest rejection loads the model. The model's rejection is read at slow_cold with a tone of 5 mV by measure::tone_amplitude over 6 to 26 us.
 
 | At slow_cold | Rejection (dB) |
 | --- | --- |
-| transistors, sample 7 (lowest rejection) | 32.95 |
-| model with the output imbalance | 50.36 |
-| model with the leak-matched imbalance (calibrated to this sample, no check) | 32.91 |
-| model without imbalance | 50.72 |
+| transistors, sample 3 (lowest rejection) | 32.11 |
+| model with the output imbalance | 50.32 |
+| model with the leak-matched imbalance (calibrated to this sample, no check) | 32.06 |
+| model without imbalance | 50.73 |
 
 ### SFDR
 
@@ -149,20 +170,20 @@ The image blocker runs once with each imbalance of the worst sample, at every co
 
 | Blocker (MHz) | Imbalance | Blocker (mV) | SFDR tt (dB) | Largest line tt (MHz) | SFDR slow_cold (dB) | Largest line slow_cold (MHz) | SFDR fast_hot (dB) | Largest line fast_hot (MHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -2.5 | output | 5 | 73.1 | 2.50 | 73.2 | 2.50 | 73.1 | 2.50 |
-| -2.5 | output | 15 | 58.0 | 3.00 | 55.1 | 3.00 | 59.3 | 3.00 |
+| -2.5 | output | 5 | 71.2 | 2.50 | 71.2 | 2.50 | 71.3 | 2.50 |
+| -2.5 | output | 15 | 58.0 | 3.00 | 55.2 | 3.00 | 59.3 | 3.00 |
 | -2.5 | output | 50 | 36.2 | 3.00 | 32.8 | 3.00 | 37.9 | 3.00 |
-| -2.5 | leak-matched, calibrated | 5 | 33.4 | 2.50 | 33.4 | 2.50 | 33.4 | 2.50 |
-| -2.5 | leak-matched, calibrated | 15 | 23.9 | 2.50 | 23.9 | 2.50 | 23.9 | 2.50 |
-| -2.5 | leak-matched, calibrated | 50 | 13.4 | 2.50 | 13.4 | 2.50 | 13.5 | 2.50 |
+| -2.5 | leak-matched, calibrated | 5 | 32.6 | 2.50 | 32.6 | 2.50 | 32.6 | 2.50 |
+| -2.5 | leak-matched, calibrated | 15 | 23.1 | 2.50 | 23.1 | 2.50 | 23.1 | 2.50 |
+| -2.5 | leak-matched, calibrated | 50 | 12.7 | 2.50 | 12.7 | 2.50 | 12.7 | 2.50 |
 | +7.5 | none | 5 | 139.9 | 3.70 (floor) | 139.7 | 3.70 (floor) | 140.3 | 3.70 (floor) |
-| +7.5 | none | 15 | 139.0 | 3.70 (floor) | 138.9 | 3.70 (floor) | 139.2 | 3.70 (floor) |
-| +7.5 | none | 50 | 121.8 | 3.70 (floor) | 121.8 | 3.70 (floor) | 122.1 | 3.70 (floor) |
+| +7.5 | none | 15 | 139.0 | 3.70 (floor) | 138.9 | 3.70 (floor) | 139.3 | 3.70 (floor) |
+| +7.5 | none | 50 | 121.8 | 3.70 (floor) | 121.7 | 3.70 (floor) | 122.2 | 3.70 (floor) |
 | -7.5 | none | 5 | 80.2 | 3.50 | 77.4 | 3.50 | 81.7 | 3.50 |
 | -7.5 | none | 15 | 70.7 | 3.50 | 67.8 | 3.50 | 72.1 | 3.50 |
 | -7.5 | none | 50 | 59.8 | 3.50 | 56.7 | 3.50 | 61.5 | 3.50 |
 
-Sample 7 has the lowest rejection in this run of the imbalance bench, so its imbalances load the image blocker.
+Sample 3 has the lowest rejection in this run of the imbalance bench, so its imbalances load the image blocker.
 
 ## Monte Carlo against the transistor samples
 
@@ -180,44 +201,44 @@ The draws come from Tcl's rand() with the fixed seed given in the table. The uni
 | half unit | 0.106 % |
 | block samples | 100 |
 | model samples, seed | 100, 1 |
-| code and vctrl of the model samples | 1, 1.1975 V |
+| code and vctrl of the model samples | 1, 1.1972 V |
 
 Each sample runs twice, once with 25 signal-side and once with 25 image-side complex tones of 0.1 mV on a 100 kHz grid from 1.30 to 3.70 MHz, with Schroeder phases. Each output tone is read over 6 to 16 us, which holds whole periods of every tone.
 Rejection is defined as for rejection_db of the response bench, the worse of I and Q at 2.5 MHz. The image response at a frequency f is the output at f for an image-side tone at -f against the same output's signal-side gain at 2.5 MHz, the larger of I and Q.
-The transistor samples are the 8 fixed-seed samples of the response bench at tt, the samples of the image rejection row, read from each sample's AC sweep in the same way. Each transistor sample tunes itself, while the model's samples keep the nominal tuning. The transistor record of 40 samples is the mismatch record in doc/design_notes.md (section Mismatch record, made by make mismatch), which gives its mean, sigma and worst only.
+The transistor samples are the 8 fixed-seed samples of the response bench at tt, the samples of the image rejection row, read from each sample's AC sweep in the same way. Each transistor sample tunes itself, while the model's samples keep the nominal tuning. The transistor record of 40 samples is the mismatch record in doc/design_notes.md (section Mismatch record, made by `make mismatch` on 2026-12-24), which gives its mean, sigma and worst only.
 
 | Rejection at tt | Mean (dB) | Sigma (dB) | Worst (dB) | Below 30 dB |
 | --- | --- | --- | --- | --- |
-| model, 100 samples | 42.5 | 4.4 | 31.4 | 0 of 100 |
+| model, 100 samples | 42.4 | 4.4 | 31.4 | 0 of 100 |
 | model without mismatch | 50.7 |  |  |  |
 | transistors without mismatch | 50.1 |  |  |  |
-| transistors, 8 samples of the response bench | 39.4 | 3.8 | 33.9 | 0 of 8 |
+| transistors, 8 samples of the response bench | 42.8 | 5.4 | 32.8 | 0 of 8 |
 | transistors, 40 samples of the mismatch record | 40.5 | 4.9 | 32.1 |  |
 
 The response bench's own rejection_db of each transistor sample is given beside the value read here, as a check of the reading.
 
 | Transistor sample | Rejection read here (dB) | rejection_db of the bench (dB) |
 | --- | --- | --- |
-| 1 | 39.26 | 39.26 |
-| 2 | 44.73 | 44.73 |
-| 3 | 38.17 | 38.17 |
-| 4 | 38.47 | 38.47 |
-| 5 | 42.68 | 42.68 |
-| 6 | 42.86 | 42.86 |
-| 7 | 33.89 | 33.89 |
-| 8 | 35.41 | 35.41 |
+| 1 | 46.49 | 46.49 |
+| 2 | 44.39 | 44.39 |
+| 3 | 32.82 | 32.82 |
+| 4 | 48.36 | 48.36 |
+| 5 | 38.85 | 38.85 |
+| 6 | 40.32 | 40.32 |
+| 7 | 42.17 | 42.17 |
+| 8 | 48.63 | 48.63 |
 
 | Image tone (MHz) | Model mean (dB) | Model sigma (dB) | Model largest (dB) | Model without mismatch (dB) | Transistors without mismatch (dB) | Transistor mean (dB) | Transistor sigma (dB) | Transistor largest (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -1.3 | -37.3 | 2.2 | -29.7 | -40.3 | -40.2 | -35.8 | 2.5 | -31.9 |
-| -1.6 | -39.2 | 2.6 | -30.5 | -43.2 | -43.2 | -37.1 | 2.8 | -32.5 |
-| -1.9 | -39.9 | 3.4 | -30.5 | -46.0 | -45.6 | -37.3 | 3.0 | -32.5 |
-| -2.2 | -41.0 | 4.0 | -30.9 | -48.5 | -47.8 | -38.1 | 3.3 | -33.1 |
-| -2.5 | -42.5 | 4.4 | -31.4 | -50.7 | -50.1 | -39.4 | 3.8 | -33.9 |
-| -2.8 | -43.9 | 4.7 | -31.9 | -52.8 | -52.9 | -40.6 | 3.9 | -34.6 |
-| -3.1 | -44.0 | 5.1 | -31.9 | -55.0 | -53.9 | -40.5 | 4.0 | -34.5 |
-| -3.4 | -44.5 | 5.4 | -32.4 | -57.4 | -54.8 | -41.0 | 3.9 | -35.1 |
-| -3.7 | -45.2 | 5.7 | -32.7 | -58.7 | -56.4 | -41.6 | 4.1 | -35.5 |
+| -1.3 | -37.3 | 2.2 | -29.7 | -40.3 | -40.2 | -37.2 | 2.9 | -31.0 |
+| -1.6 | -39.2 | 2.6 | -30.5 | -43.2 | -43.2 | -39.1 | 3.5 | -32.1 |
+| -1.9 | -39.9 | 3.4 | -30.5 | -46.0 | -45.6 | -39.8 | 4.1 | -31.9 |
+| -2.2 | -41.0 | 4.0 | -30.9 | -48.5 | -47.8 | -41.1 | 4.7 | -32.2 |
+| -2.5 | -42.4 | 4.4 | -31.4 | -50.7 | -50.1 | -42.8 | 5.4 | -32.8 |
+| -2.8 | -43.9 | 4.7 | -31.9 | -52.8 | -52.9 | -44.4 | 6.0 | -33.4 |
+| -3.1 | -44.0 | 5.1 | -31.9 | -55.0 | -53.9 | -44.8 | 6.7 | -33.5 |
+| -3.4 | -44.5 | 5.4 | -32.4 | -57.4 | -54.8 | -45.3 | 6.7 | -34.1 |
+| -3.7 | -45.2 | 5.7 | -32.7 | -58.7 | -56.4 | -46.3 | 7.2 | -34.4 |
 
 No parameter of the model was adjusted to any transistor figure of this section, and the sigmas come from the block runs alone, so every agreement in the next table is a check. The rejection is taken to agree when the model's mean lies within 1 dB of the 40-sample record and its sigma within 30 % of the record's.
 
@@ -226,18 +247,20 @@ No parameter of the model was adjusted to any transistor figure of this section,
 | image response without mismatch, largest gap from -1.30 to -3.00 MHz | 0.6 dB |
 | image response without mismatch, largest gap beyond -3.00 MHz | 2.7 dB, model lower |
 | transistors' image beyond -3.00 MHz, highest | -53.9 dB |
-| mean rejection, model less the 40-sample record | +2.0 dB |
-| mean rejection, model less the 8 response samples | +3.0 dB |
+| mean rejection, model less the 40-sample record | +1.9 dB |
+| mean rejection, model less the 8 response samples | -0.3 dB |
 | sigma of the rejection, model against the record | 4.4 against 4.9 dB |
 | rejection agrees within 1 dB in mean and 30 % in sigma | no |
-| image band, largest gap of the mean image response to the 8 response samples | 3.5 dB |
-| image band, frequencies where the model's sigma is narrower | 4 of 25, by up to 0.3 dB |
+| image band, largest gap of the mean image response to the 8 response samples | 1.2 dB |
+| image band, frequencies where the model's sigma is narrower | 25 of 25, by up to 1.6 dB |
 | uncertainty of a sigma from 8 samples | 27 % |
-| sigma at -2.5 MHz of the 8 response samples | 3.8 dB, record 4.9 dB |
+| sigma at -2.5 MHz of the 8 response samples | 5.4 dB, record 4.9 dB |
 
 Without mismatch the model's rejection is 50.7 dB against 50.1 dB on the transistors, and its image response lies within 0.6 dB of theirs from -1.30 to -3.00 MHz. Beyond -3.00 MHz, where the transistors' image lies 54 dB or more below the signal, the model's image is up to 2.7 dB lower.
-Under mismatch the model's mean rejection is 42.5 dB, 2.0 dB above the 40-sample record and 3.0 dB above the 8 response samples of this run, so the rejection does not agree within 1 dB in mean, and over the image band the model's mean image response lies up to 3.5 dB below the samples' mean.
-The 8 response samples come from the present design, which tunes at the lowest code that reaches the centre, while the 40-sample record was made before it. The model draws no mismatch of its common-mode and distortion terms, so that item stays open.
+Under mismatch the model's mean rejection is 42.4 dB, 1.9 dB above the 40-sample record (40.49 dB) and 0.3 dB below the 8 response samples of this run (42.8 dB), so the rejection does not agree within 1 dB in mean. Its sigma of 4.4 dB lies within 30 % of the record's 4.86 dB, and its worst of 100 samples, 31.4 dB, lies 0.7 dB below the record's worst of 40 (32.11 dB).
+Over the image band the model's mean image response lies within 1.2 dB of the 8 samples' mean, and the model's sigma is narrower than theirs at all 25 frequencies, by up to 1.6 dB.
+Both transistor sets come from the design as it stands. The mean of the 8 response samples lies 2.3 dB above that of the 40-sample record, and the model's mean lies near the former.
+The model draws no mismatch of its common-mode and distortion terms, so that item stays open.
 
 ## Against the specification
 
@@ -246,7 +269,7 @@ Two rows of the specification bear on these records, IM3 of at most -35 dBc with
 
 | Figure | Limit | Value | Result |
 | --- | --- | --- | --- |
-| model IM3 at 15 mV, tt | -35 dBc max | -37.93 | met |
-| model IM3 at 15 mV, slow_cold | -35 dBc max | -34.72 | unmet |
-| model IM3 at 15 mV, fast_hot | -35 dBc max | -41.56 | met |
-| model rejection with the output imbalance, slow_cold | 30 dB min | 50.36 | met |
+| model IM3 at 15 mV, tt | -35 dBc max | -37.92 | met |
+| model IM3 at 15 mV, slow_cold | -35 dBc max | -34.70 | unmet |
+| model IM3 at 15 mV, fast_hot | -35 dBc max | -41.57 | met |
+| model rejection with the output imbalance, slow_cold | 30 dB min | 50.32 | met |
