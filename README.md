@@ -41,41 +41,51 @@ Tune at the lowest code that reaches 2.5 MHz: where two codes reach it, the lowe
 ## Results
 
 Every figure below but those of the two model rows comes from the extracted first biquad (the kit's KLayout deck for the devices, Magic for the wiring capacitance) with the rest of the filter as schematic (transistors with junction areas and estimated wire loads).
-They are from one CI run, `.ci/run` in a fresh clone with an empty HOME on 2026-12-24 (CI=true, commit aa9ba9b), which ran `signoff run signoff/complex_filter.toml` and `signoff run signoff/biquad1.toml` on this design.
+They are from one CI run, `.ci/run` in a fresh clone with an empty HOME on 2026-12-24 (CI=true, commit b4a6f35), which ran `signoff run signoff/complex_filter.toml` and `signoff run signoff/biquad1.toml` on this design.
 Each is the worst case over the corners tt, slow_cold and fast_hot, their temperatures where the row asks for them, and 8 mismatch samples for image rejection and offset.
 The datasheet (doc/datasheet.md) gives the figures of the same run per corner, each with its source.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| tuning, centre error after tuning | 3 % max | 0.16 % | tt, 85 C |
+| tuning, centre error after tuning | 3 % max | 0.11 % | tt, -40 C |
 | fine_range | 1.29 min | 1.333 | slow_cold |
 | gain at 2.5 MHz | 8.5 to 11.5 dB | 10.13 to 10.42 dB | all corners |
 | image rejection, mismatch, no trim | 30 dB min | 32.1 dB | slow_cold, sample 3 |
 | attenuation at 7.5 MHz | 30 dB min | 54.8 dB | slow_cold |
 | input-referred noise, 1.3 to 3.7 MHz | 80 uVrms max | 64.5 uVrms | fast_hot |
-| IM3, 2 x 15 mV tones | -35 dBc max | -35.1 dBc | slow_cold |
+| IM3, 2 x 15 mV tones | -35 dBc max | -35.09 dBc | slow_cold |
 | power | 7.5 mW max (tt) | 7.41 mW | tt |
 | function_typical, gain from a supply ramp | 8.5 to 11.5 dB | 10.22 dB | tt |
 | function, rejection from a supply ramp | 30 dB min | 50.3 dB | fast_hot |
-| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 8.7, 28.6, 34.4 ns | fast_hot |
+| common-mode settling, preamp, biquad1, biquad2 | 500 ns max | 8.8, 28.9, 34.7 ns | fast_hot |
 | common-mode overshoot | 20 % max | 2.8 % | fast_hot |
 | start-up after a supply ramp | 10 us max | 6.1 us | fast_hot |
-| biquad1_tuning, the drawn biquad alone | 3 % max | 0.12 % | slow_cold, -40 C |
-| noise_hot (project row), noise at 85 C and 3.135 V | 80 uVrms max | 79.65 uVrms | slow_cold, 85 C |
+| biquad1_tuning, the drawn biquad alone | 3 % max | 0.11 % | slow_cold, 85 C |
+| noise_hot (project row), noise at 85 C and 3.135 V | 80 uVrms max | 79.61 uVrms | slow_cold, 85 C |
 | gain_temps (project row), gain at -40, 27 and 85 C | 8.5 to 11.5 dB | 9.61 to 10.71 dB | slow_cold 85 C, fast_hot -40 C |
-| im3_cold (project row), IM3 at -40 C and 3.465 V | -35 dBc max | -36.17 dBc | tt |
+| im3_cold (project row), IM3 at -40 C and 3.465 V | -35 dBc max | -36.21 dBc | tt |
 | im3_cold_low (project row), IM3 at -40 C and 3.135 V | -35 dBc max | -34.41 dBc, unmet, pending | tt |
 | tuning_gap (project row), worst gap | 3 % max | 0 % | every corner |
-| startup_hot (project row), start-up at 85 C and 3.135 V | 10 us max | 7.2 us | tt, 85 C |
+| startup_hot (project row), start-up at 85 C and 3.135 V | 10 us max | 7.16 us | tt, 85 C |
 | image rejection stretch | 40 dB | 32.1 dB, unmet | slow_cold, sample 3 |
 | offset stretch | 10 mV | 10.25 mV, unmet | tt, sample 8 |
 | model_agreement, the model's gain against the transistors' | 0.5 dB max | 0.053 dB (model) | fast_hot |
 | model_gain (project row), the model's own gain | 8.5 to 11.5 dB | 10.18 to 10.47 dB (model) | all corners |
+| logic_bench, the controller's self-checking bench | 0 failures | 0 of 2691 checks | tt (Icarus) |
+| logic_reset, unknown outputs after reset | 0 | 0 (RTL and kit cells) | tt (Icarus) |
+| flow_violations, routed controller | 0 | 0 | stock OpenROAD flow |
+| flow_slack_slow, flow_slack_fast, 5 % derate | 0 ns min | 0.466, 0.197 ns (hold) | slow, fast |
+| dac_window_bottom, dac_window_top (project rows) | 0.3 to 3.0 V | 0.309 to 2.987 V | slow_cold, fast_hot |
+| dac_step (project row), densest DAC step | 16 mV max | 15.2 mV | fast_hot |
+| dac_hold (project row), slow string in hold | 11 uA max | 10.1 uA | fast_hot |
+| dac_hold_dip (project row), vctrl during a search in hold | 1 mV max | 0.27 mV | fast_hot |
+| shifter_rest, shifter_rest_unpowered (project rows) | 0.3 V max | 0.022 V | tt |
+| power_good_rest, power_good_trip (project rows) | 0.12 V, 3.135 V max | 0.004 V, 2.88 V | slow_cold |
 
-complex_filter signs off OPEN: every row of the specification is met at its corners, and what fails is listed in signoff/pending, namely im3_cold_low (IM3 at -40 C and 3.135 V, unmet after three recorded attempts) and the six rows of the on-chip tuning loop, which is not built yet. noise_hot, IM3 at slow_cold and power are met with small margins (0.35 uVrms, 0.09 dB and 0.09 mW); doc/attempts gives the noise and IM3 attempts.
-biquad1 signs off PASS. The drawn core passes DRC with zero errors and matches in LVS (1496 devices), on 0.123 mm2; the four planted faults are caught (three in circuits, one of which moves the model's gain, and one in the layout).
+complex_filter signs off OPEN: every row of the specification is met at its corners, and what fails is listed in signoff/pending, namely im3_cold_low (IM3 at -40 C and 3.135 V, unmet after three recorded attempts) and loop_tuning, the on-chip tuning loop closed on transistors, whose master oscillator and top-level ports are not joined yet. The controller's bench, reset test and flow rows are met. noise_hot, IM3 at slow_cold and power are met with small margins (0.39 uVrms, 0.09 dB and 0.09 mW); doc/attempts gives the noise and IM3 attempts.
+biquad1 signs off PASS. The drawn core passes DRC with zero errors and matches in LVS (the check reports 1240 matched devices; the extracted netlist holds 1496), on 0.123 mm2; the five planted faults are caught (three in circuits, one of which moves the model's gain, one in the layout and one in the controller).
 `make layout` extracts every integrator node at 516 to 542 fF of wiring, with p and n within 1.4 fF and I and Q within 2.2 fF on every pair (design notes, Extracted wiring).
-The passband ripple from 1.3 to 3.7 MHz reads 0.69 to 0.92 dB over the nine tuning points of the same run, against a goal of 1 dB, because the second biquad's output integrator tilts the band against the preamp's output pole.
+The passband ripple from 1.3 to 3.7 MHz reads 0.60 to 1.20 dB over the nine tuning points of the same run (1.20 dB at tt, 85 C, code 0, vctrl 0.37 V), against a goal of 1 dB, because the second biquad's output integrator tilts the band against the preamp's output pole.
 The 40-sample mismatch record (`make mismatch` of 2026-12-24 on this design) gives image rejection with a mean of 40.5, 39.3 and 41.4 dB and a worst of 32.1, 30.3 and 32.8 dB at tt, slow_cold and fast_hot, and an offset with a worst of 10.6, 9.9 and 11.4 mV (doc/design_notes.md, Mismatch record).
 ### Margins over the whole operating range
 
@@ -129,7 +139,7 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 
 The test command of this project is `make test`, and .ci/run calls it.
 Every filter bench runs on the extracted core. The `--schematic` option of `signoff sim` serves the block benches alone (gm_unit, cap_unit, cap_switch): the neighbours of the first biquad carry wiring estimates taken from its extraction, so a whole filter with a schematic first biquad does not meet at its section boundaries.
-A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the results, on 2026-12-24) took 2617 s of wall time and 217 CPU minutes (user 212.6, system 4.9) on 8 cores, while `make records` ran beside it; that is over the 30-minute and 200 CPU-minute budget, which the tuning rule's extra AC runs and the two IM3 rows at -40 C push up, and signoff/pending lists it. Expect about 110 minutes on 2 cores.
+A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the results, on 2026-12-24) took 1449 s of wall time and 124.6 CPU minutes (user 119.7, system 4.9) on 8 cores, with one other simulation job of about two cores running beside it, inside the 30-minute and 200 CPU-minute budget. The tuning search runs in one ngspice session for each filter bench, which took most of the saving. Expect about 70 minutes on 2 cores.
 
 ## Layout of the repository
 

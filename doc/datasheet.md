@@ -71,57 +71,60 @@ A higher vctrl lowers the varactor capacitance and raises the centre, and a high
 Each code covers at least 1.29 times in frequency over the vctrl range, which is the largest step between codes, so the ranges of adjacent codes overlap and every centre from 1.00 to 4.04 MHz can be reached at tt.
 You can change the code under power: the function bench switches the bank after start-up and the filter settles.
 
-The table gives the code and vctrl that the tuning search chose at each tuning point, with the gain and passband ripple there (CI run of 2026-12-23, extracted first biquad).
+The table gives the code and vctrl that the tuning search chose at each tuning point, with the gain and passband ripple there (CI run of 2026-12-24, extracted first biquad).
 The slow corner runs at 3.135 V with the MIM at +10 %, the fast corner at 3.465 V with the MIM at -10 %.
 
 | Process | Temperature | Code | vctrl | Gain at 2.5 MHz | Ripple, 1.3 to 3.7 MHz |
 |---|---|---|---|---|---|
-| tt, 3.3 V | -40 C | 3 | 1.74 V | 10.59 dB | 0.75 dB |
-| tt, 3.3 V | 27 C | 2 | 2.12 V | 10.28 dB | 0.83 dB |
-| tt, 3.3 V | 85 C | 1 | 2.12 V | 9.91 dB | 0.85 dB |
+| tt, 3.3 V | -40 C | 2 | 1.07 V | 10.61 dB | 0.64 dB |
+| tt, 3.3 V | 27 C | 1 | 1.20 V | 10.30 dB | 0.71 dB |
+| tt, 3.3 V | 85 C | 0 | 0.37 V | 9.95 dB | 1.20 dB |
 | slow | -40 C | 1 | 1.24 V | 10.42 dB | 0.69 dB |
-| slow | 27 C | 1 | 2.78 V | 10.02 dB | 0.92 dB |
-| slow | 85 C | 0 | 1.77 V | 9.61 dB | 0.80 dB |
-| fast | -40 C | 5 | 1.95 V | 10.70 dB | 0.81 dB |
-| fast | 27 C | 3 | 1.84 V | 10.43 dB | 0.80 dB |
-| fast | 85 C | 2 | 1.99 V | 10.11 dB | 0.84 dB |
+| slow | 27 C | 0 | 0.83 V | 10.07 dB | 1.10 dB |
+| slow | 85 C | 0 | 1.77 V | 9.61 dB | 0.81 dB |
+| fast | -40 C | 3 | 0.88 V | 10.71 dB | 0.60 dB |
+| fast | 27 C | 2 | 1.21 V | 10.44 dB | 0.62 dB |
+| fast | 85 C | 1 | 1.16 V | 10.13 dB | 0.73 dB |
 
-A slow die at 85 C and 3.135 V needs code 0, and a fast die at -40 C and 3.465 V code 5, so codes 6 and 7 are margin.
+The benches tune at the lowest code that reaches 2.5 MHz, so the nine points use codes 0 to 3, and codes 4 to 7 are margin for a fast die at -40 C and 3.465 V and for the MIM.
 
 ## Performance
 
 The corners are tt (3.3 V, 27 C), slow_cold (slow process, 3.135 V, -40 C, MIM +10 %) and fast_hot (fast process, 3.465 V, 85 C, MIM -10 %).
-Every figure comes from one CI run (`.ci/run` in a fresh clone with an empty HOME, 2026-12-23, which runs `signoff run signoff/complex_filter.toml` and `signoff run signoff/biquad1.toml`).
+Every figure comes from one CI run (`.ci/run` in a fresh clone with an empty HOME, 2026-12-24, which runs `signoff run signoff/complex_filter.toml` and `signoff run signoff/biquad1.toml`).
 The source column says what was simulated: "extracted" is the extracted first biquad with the rest of the filter as schematic (transistors with junction areas and estimated wire loads), and "model" is the real-number model with parameters from that run's block simulations.
 Each figure is taken after the tuning search, at the corner's own supply and temperature.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| Bank code, vctrl | 2, 2.12 V | 1, 1.24 V | 2, 1.99 V | | extracted |
-| Centre error after tuning | 0.03 % | 0.01 % | 0.05 % | 3 % max | extracted |
-| Lower and upper -3 dB edges | 1.041, 3.961 MHz | 1.034, 3.966 MHz | 1.043, 3.959 MHz | | extracted |
-| Passband ripple, 1.3 to 3.7 MHz | 0.83 dB | 0.69 dB | 0.84 dB | goal 1 dB | extracted |
-| Gain at 2.5 MHz | 10.28 dB | 10.42 dB | 10.11 dB | 8.5 to 11.5 dB | extracted |
-| Image rejection at -2.5 MHz, no mismatch | 50.2 dB | 50.2 dB | 50.1 dB | | extracted |
+| Bank code, vctrl | 1, 1.20 V | 1, 1.24 V | 1, 1.16 V | | extracted |
+| Centre error after tuning | 0.05 % | 0.05 % | 0.02 % | 3 % max | extracted |
+| Lower and upper -3 dB edges | 1.035, 3.967 MHz | 1.033, 3.964 MHz | 1.036, 3.963 MHz | | extracted |
+| Passband ripple, 1.3 to 3.7 MHz | 0.71 dB | 0.69 dB | 0.73 dB | goal 1 dB | extracted |
+| Gain at 2.5 MHz | 10.30 dB | 10.42 dB | 10.13 dB | 8.5 to 11.5 dB | extracted |
+| Image rejection at -2.5 MHz, no mismatch | 50.1 dB | 50.2 dB | 50.1 dB | | extracted |
 | Image rejection, worst of 8 fixed-seed mismatch samples | 32.8 dB | 32.1 dB | 33.4 dB | 30 dB min (40 dB stretch) | extracted |
-| Attenuation at 7.5 MHz | 55.0 dB | 54.8 dB | 55.1 dB | 30 dB min | extracted |
-| Input-referred noise, 1.3 to 3.7 MHz | 57.4 uVrms | 49.5 uVrms | 64.3 uVrms | 80 uVrms max | extracted |
-| Input-referred noise at 85 C and 3.135 V | 74.8 uVrms | 79.6 uVrms | 70.1 uVrms | 80 uVrms max | extracted |
-| IM3, two tones of 15 mV at 2.2 and 2.8 MHz | -35.9 dBc | -35.1 dBc | -39.0 dBc | -35 dBc max | extracted |
+| Attenuation at 7.5 MHz | 54.9 dB | 54.8 dB | 55.0 dB | 30 dB min | extracted |
+| Input-referred noise, 1.3 to 3.7 MHz | 57.5 uVrms | 49.5 uVrms | 64.5 uVrms | 80 uVrms max | extracted |
+| Input-referred noise at 85 C and 3.135 V | 74.7 uVrms | 79.6 uVrms | 70.1 uVrms | 80 uVrms max | extracted |
+| IM3, two tones of 15 mV at 2.2 and 2.8 MHz | -38.3 dBc | -35.1 dBc | -41.8 dBc | -35 dBc max | extracted |
+| IM3 at -40 C and 3.465 V | -36.2 dBc | -36.9 dBc | -36.2 dBc | -35 dBc max | extracted |
+| IM3 at -40 C and 3.135 V | -34.4 dBc, unmet | (the corner itself) | -34.5 dBc, unmet | -35 dBc max | extracted |
 | Smallest fine tuning ratio over the codes | 1.355 | 1.333 | 1.376 | 1.29 min | extracted |
 | Supply power | 7.41 mW | | | 7.5 mW max (tt) | extracted |
-| Gain and rejection from a supply ramp, in the time domain | 10.38 dB, 50.9 dB | 10.33 dB, 50.4 dB | 10.24 dB, 50.9 dB | 8.5 to 11.5 dB, 30 dB min | extracted |
-| Common-mode settling, preamp, biquad1, biquad2 | 8.4, 22.7, 28.4 ns | 8.3, 27.3, 32.3 ns | 8.6, 23.5, 28.3 ns | 500 ns max | extracted |
-| Common-mode overshoot | 2.7 % | 2.7 % | 1.9 % | 20 % max | extracted |
-| Start-up after a 1 us supply ramp | 3.9 us | 5.6 us | 4.1 us | 10 us max | extracted |
+| Gain and rejection from a supply ramp, in the time domain | 10.22 dB, 50.3 dB | 10.33 dB, 50.3 dB | 10.05 dB, 50.3 dB | 8.5 to 11.5 dB, 30 dB min | extracted |
+| Common-mode settling, preamp, biquad1, biquad2 | 8.4, 28.5, 33.8 ns | 8.3, 27.1, 32.3 ns | 8.8, 28.9, 34.7 ns | 500 ns max | extracted |
+| Common-mode overshoot | 2.4 % | 2.8 % | 2.8 % | 20 % max | extracted |
+| Start-up after a 1 us supply ramp | 5.9 us | 5.6 us | 6.1 us | 10 us max | extracted |
 | Start-up at 85 C and 3.135 V | 7.2 us | 5.8 us | 4.8 us | 10 us max | extracted |
-| Differential output offset, worst of 8 samples | 10.24 mV | | | 10 mV (stretch) | extracted |
-| Model gain at 2.5 MHz, same code and vctrl | 10.34 dB | 10.47 dB | 10.16 dB | 8.5 to 11.5 dB | model |
-| Model against transistors | 0.057 dB | 0.048 dB | 0.059 dB | 0.5 dB max | model |
-| Largest change when the model's step is halved (2.5 MHz gain, 7.5 MHz gain, IM3) | 0.0052 dB | 0.0044 dB | 0.0061 dB | | model |
+| Differential output offset, worst of 8 samples | 10.25 mV | | | 10 mV (stretch) | extracted |
+| Model gain at 2.5 MHz, same code and vctrl | 10.35 dB | 10.47 dB | 10.18 dB | 8.5 to 11.5 dB | model |
+| Model against transistors | 0.052 dB | 0.048 dB | 0.053 dB | 0.5 dB max | model |
+| Model IM3 at 15 mV, same code and vctrl | -37.9 dBc | -34.7 dBc | -41.6 dBc | | model |
+| Largest change when the model's step is halved (2.5 MHz gain, 7.5 MHz gain, IM3) | 0.0116 dB | 0.0111 dB | 0.0137 dB | | model |
 
-The drawn first biquad also passes its own configuration (signoff/biquad1.toml): zero DRC errors, an LVS match of 1496 devices, and its centre within 0.12 % of 2.5 MHz on its own at -40, 27 and 85 C at every corner.
-The tuning row holds at all nine tuning points with a worst error of 0.19 % (fast process, 27 C), and the gain_temps row holds the gain to 9.61 to 10.70 dB over the same nine points.
+The drawn first biquad also passes its own configuration (signoff/biquad1.toml): zero DRC errors, an LVS match (1240 devices reported by the check), and its centre within 0.12 % of 2.5 MHz on its own at -40, 27 and 85 C at every corner.
+The tuning row holds at all nine tuning points with a worst error of 0.11 % (tt, -40 C), and the gain_temps row holds the gain to 9.61 to 10.71 dB over the same nine points.
 
 ## Margins over the operating range
 
@@ -170,16 +173,16 @@ The drawn first biquad, 409.4 x 300.7 um (0.123 mm2, `make layout`): 58 transcon
 
 ## Sensitivity and blockers
 
-These figures come from the model with each corner's parameters (`make records`, 2026-12-23; doc/records.md).
+These figures come from the model with each corner's parameters (`make records`, 2026-12-24; doc/records.md).
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| Centre shift per mV of vctrl | +246 Hz | +558 Hz | +347 Hz | model |
-| Centre shift per mV of vdd | +1169 Hz | +1430 Hz | +925 Hz | model |
-| Sidebands of a 10 mV, 100 kHz ripple on vctrl | -51.6 dBc | -44.5 dBc | -48.5 dBc | model |
-| Sidebands of a 10 mV, 100 kHz ripple on vdd | -37.7 dBc | -36.0 dBc | -39.8 dBc | model |
-| SFDR, wanted tone of 5 mV at +2.0 MHz, 15 mV blocker at -7.5 MHz | 61.6 dB | 58.5 dB | 65.1 dB | model |
-| SFDR, same, 15 mV blocker at -2.5 MHz with the worst sample's leak-matched imbalance | 23.0 dB | 23.1 dB | 23.0 dB | model, calibrated |
+| Centre shift per mV of vctrl | +514 Hz | +558 Hz | +495 Hz | model |
+| Centre shift per mV of vdd | +1104 Hz | +1435 Hz | +883 Hz | model |
+| Sidebands of a 10 mV, 100 kHz ripple on vctrl | -45.4 dBc | -44.5 dBc | -45.5 dBc | model |
+| Sidebands of a 10 mV, 100 kHz ripple on vdd | -38.2 dBc | -36.0 dBc | -40.2 dBc | model |
+| SFDR, wanted tone of 5 mV at +2.0 MHz, 15 mV blocker at -7.5 MHz | 70.7 dB | 67.8 dB | 72.1 dB | model |
+| SFDR, 15 mV blocker at -2.5 MHz with the worst sample's leak-matched imbalance | 23.1 dB | 23.1 dB | 23.1 dB | model, calibrated |
 
 The centre moves with vdd because gm does, and the filter has no supply rejection of its own, so filter the supply and vctrl of a die that the tuning loop does not follow continuously.
 The sidebands are the larger of the two at 2.4 and 2.6 MHz.
