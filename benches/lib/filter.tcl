@@ -4,7 +4,7 @@ source [file join [file dirname [file dirname [file dirname [file normalize [inf
 
 namespace eval filter {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable blocks {gm_unit gm_dummy cap_unit cap_half cap_dummy cap_switch switch_dummy bank_driver cap_bank bank_wiring preamp biquad1 biquad2 complex_filter}
+    variable blocks {gm_unit gm_dummy cap_unit cap_half cap_dummy cap_switch switch_dummy bank_driver cap_bank bank_wiring preamp biquad1 biquad2 complex_filter squarer master_amplitude master}
     variable target 2.5e6
     variable source_ohm 1k
     variable load_farad 0.5p
