@@ -198,8 +198,8 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
    * - R37
      - Nothing sets the master oscillator's amplitude, and at full swing it does not run at gx / C.
      - high
-     - Concerns the tuning loop, not built yet.
-     - the loop's tracking row, when built
+     - One unit on each node switches between negative and positive conductance from a peak detector and comparator, both nodes together, which holds the swing at 0.11 to 0.17 V differential peak; the period grows by about 13.5 % times the square of the peak (doc/master.md). The master's ratio to the filter's centre stays within 0.45 % of its typical value at the nine tuning points.
+     - project row tracking (master bench at the nine tuning points)
    * - R38
      - A bank search at a mid-scale DAC leaves a hole at code 0.
      - high
@@ -243,8 +243,8 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
    * - R46
      - Power-up order can latch the default code, or every up-shifter powers up unknown.
      - high
-     - tune_ctrl is held in reset while power_good is low and retries a timed-out run at the next tick. The up-shifters, the power-good detector and their power-up bench concern blocks that are not built yet.
-     - logic_bench (power_good pulled, retry); the shifter bench, when built
+     - tune_ctrl is held in reset while power_good is low and retries a timed-out run at the next tick. The level shifter has a keeper that brings it up off whenever vdd_logic is at 0 V, and the power-good detector holds its output low until the 3.3 V rail passes about 2.7 to 2.9 V.
+     - logic_bench (power_good pulled, retry); rows shifter_rest, shifter_rest_unpowered, power_good_rest and power_good_trip (shifters bench)
    * - R47
      - The controller does not see self_tune, so a half-searched setting can reach the filter.
      - high
@@ -258,8 +258,8 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
    * - R49
      - A DAC step is about 1 % where the lowest-code rule puts vctrl, and the taps follow the supply.
      - medium
-     - tune_ctrl counts 128 master cycles for the last two tap steps and in hold, picks the nearer tap at the last step, and holds a dead band of three counts (0.37 %), wider than half the largest tap step of its model (0.29 %). The DAC's taps and window concern a block that is not built yet.
-     - logic_bench; the DAC bench, when built
+     - tune_ctrl counts 128 master cycles for the last two tap steps and in hold, picks the nearer tap at the last step, and holds a dead band of three counts (0.37 %), wider than half the largest tap step. The DAC's 128 taps lie at 0.0985 to 0.862 of vdd, denser (14.5 mV at 3.3 V) from 0.89 to 1.91 V where the centre moves most, and the logic bench's model master uses those taps.
+     - logic_bench; rows dac_window_bottom, dac_window_top, dac_step and dac_hold (DAC bench)
    * - R50
      - Hold keeps the higher of two codes after drift.
      - medium
