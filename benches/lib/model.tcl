@@ -399,24 +399,42 @@ namespace eval model {
 
 # Capacitance of the unit and of the half unit at each plate bias point, into the const plot at index const.k
 proc model::plate_lines {} {
+    return [join [bias_point_lines {cu vcp vcn ch vhp vhn} "" const.k "  "] \n]
+}
+
+# Capacitance of the switches at each plate bias point
+proc model::switch_lines {} {
+    variable plate_points
+    set lines [list "setplot const"]
+    foreach {name shift diff} $plate_points {
+        lappend lines "let switch_on_$name = 0" "let switch_off_$name = 0"
+    }
+    lappend lines "let switch_on_common = 0" "let switch_off_common = 0"
+    lappend lines {*}[bias_point_lines {on vsp vsn off vfp vfn} switch_ 0 ""]
+    return [join $lines \n]
+}
+
+# Read each {kind plus minus} pair's differential capacitance at every plate bias point, then its
+# common-mode capacitance with both plates driven together, into const.PREFIXKIND_POINT[INDEX]
+proc model::bias_point_lines {kinds prefix index indent} {
     variable plate_points
     variable tone
     set lines {}
     foreach {name shift diff} $plate_points {
-        lappend lines "  alter vcc dc = $shift" "  alter vcd dc = $diff" "  ac lin 1 $tone $tone"
-        foreach {kind plus minus} {cu vcp vcn ch vhp vhn} {
-            lappend lines "  let const.${kind}_$name\[const.k\] = real(imag(-(i($plus) - i($minus))/2)/(2*pi*$tone))"
+        lappend lines "${indent}alter vcc dc = $shift" "${indent}alter vcd dc = $diff" "${indent}ac lin 1 $tone $tone"
+        foreach {kind plus minus} $kinds {
+            lappend lines "${indent}let const.$prefix${kind}_$name\[$index\] = real(imag(-(i($plus) - i($minus))/2)/(2*pi*$tone))"
         }
     }
-    lappend lines "  alter vcc dc = 0" "  alter vcd dc = 0"
+    lappend lines "${indent}alter vcc dc = 0" "${indent}alter vcd dc = 0"
 
     # both plates driven together for the common-mode capacitance
-    lappend lines {*}[common_drive 1 0] "  ac lin 1 $tone $tone"
-    foreach {kind plus minus} {cu vcp vcn ch vhp vhn} {
-        lappend lines "  let const.${kind}_common\[const.k\] = real(imag(-(i($plus) + i($minus)))/(2*pi*$tone))"
+    lappend lines {*}[common_drive 1 0] "${indent}ac lin 1 $tone $tone"
+    foreach {kind plus minus} $kinds {
+        lappend lines "${indent}let const.$prefix${kind}_common\[$index\] = real(imag(-(i($plus) + i($minus)))/(2*pi*$tone))"
     }
     lappend lines {*}[common_drive 0.5 180]
-    return [join $lines \n]
+    return $lines
 }
 
 # Set the n plate sources to a magnitude and phase, with the p plates at the same magnitude
@@ -426,30 +444,6 @@ proc model::common_drive {magnitude phase} {
         lappend lines "  alter $plus acmag = $magnitude" "  alter $minus acmag = $magnitude" "  alter $minus acphase = $phase"
     }
     return $lines
-}
-
-# Capacitance of the switches at each plate bias point
-proc model::switch_lines {} {
-    variable plate_points
-    variable tone
-    set lines [list "setplot const"]
-    foreach {name shift diff} $plate_points {
-        lappend lines "let switch_on_$name = 0" "let switch_off_$name = 0"
-    }
-    lappend lines "let switch_on_common = 0" "let switch_off_common = 0"
-    foreach {name shift diff} $plate_points {
-        lappend lines "alter vcc dc = $shift" "alter vcd dc = $diff" "ac lin 1 $tone $tone"
-        foreach {kind plus minus} {on vsp vsn off vfp vfn} {
-            lappend lines "let const.switch_${kind}_$name\[0\] = real(imag(-(i($plus) - i($minus))/2)/(2*pi*$tone))"
-        }
-    }
-    lappend lines "alter vcc dc = 0" "alter vcd dc = 0"
-    lappend lines {*}[common_drive 1 0] "ac lin 1 $tone $tone"
-    foreach {kind plus minus} {on vsp vsn off vfp vfn} {
-        lappend lines "let const.switch_${kind}_common\[0\] = real(imag(-(i($plus) + i($minus)))/(2*pi*$tone))"
-    }
-    lappend lines {*}[common_drive 0.5 180]
-    return [join $lines \n]
 }
 
 proc model::plate_vectors {} {
