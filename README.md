@@ -81,6 +81,7 @@ The datasheet (doc/datasheet.md) gives the figures of the same run per corner, e
 | dac_hold_dip (project row), vctrl during a search in hold | 1 mV max | 0.27 mV | fast_hot |
 | shifter_rest, shifter_rest_unpowered (project rows) | 0.3 V max | 0.022 V | tt |
 | power_good_rest, power_good_trip (project rows) | 0.12 V, 3.135 V max | 0.004 V, 2.88 V | slow_cold |
+| tracking (project row), master over filter against its typical ratio | 0.5 % max | 0.45 % | slow_cold, 85 C (run of commit bb4905c) |
 
 complex_filter signs off OPEN: every row of the specification is met at its corners, and what fails is listed in signoff/pending, namely im3_cold_low (IM3 at -40 C and 3.135 V, unmet after three recorded attempts) and loop_tuning, the on-chip tuning loop closed on transistors, whose master oscillator and top-level ports are not joined yet. The controller's bench, reset test and flow rows are met. noise_hot, IM3 at slow_cold and power are met with small margins (0.39 uVrms, 0.09 dB and 0.09 mW); doc/attempts gives the noise and IM3 attempts.
 biquad1 signs off PASS. The drawn core passes DRC with zero errors and matches in LVS (the check reports 1240 matched devices; the extracted netlist holds 1496), on 0.123 mm2; the five planted faults are caught (three in circuits, one of which moves the model's gain, one in the layout and one in the controller).
@@ -139,7 +140,7 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 
 The test command of this project is `make test`, and .ci/run calls it.
 Every filter bench runs on the extracted core. The `--schematic` option of `signoff sim` serves the block benches alone (gm_unit, cap_unit, cap_switch): the neighbours of the first biquad carry wiring estimates taken from its extraction, so a whole filter with a schematic first biquad does not meet at its section boundaries.
-A whole CI run (.ci/run in a fresh clone with an empty HOME, the same run as the results, on 2026-12-24) took 1449 s of wall time and 124.6 CPU minutes (user 119.7, system 4.9) on 8 cores, with one other simulation job of about two cores running beside it, inside the 30-minute and 200 CPU-minute budget. The tuning search runs in one ngspice session for each filter bench, which took most of the saving. Expect about 70 minutes on 2 cores.
+A whole CI run (.ci/run in a fresh clone with an empty HOME on 2026-12-24, commit bb4905c, on an otherwise idle machine) took 1450 s of wall time and 144.5 CPU minutes (user 139.4, system 5.1) on 8 cores, inside the 30-minute and 200 CPU-minute budget; the rows compared with the results table (tuning, im3, im3_cold, noise_hot, power, gain_temps) read within 0.01 dB, 0.01 uVrms and 0.001 % of it. Each filter bench's tuning search runs in one ngspice session, which took most of the saving. Expect about 80 minutes on 2 cores.
 
 ## Layout of the repository
 
