@@ -263,8 +263,8 @@ The runs named here are the benches of signoff/complex_filter.toml under ``signo
    * - R50
      - Hold keeps the higher of two codes after drift.
      - medium
-     - tune_ctrl moves the bank down once the tap passes a threshold for each code (DOWN_TAP), so that hold keeps the lowest code that reaches. The thresholds come from the bench's model master and must be set again from the tracking record of the master on transistors.
-     - logic_bench drift cases, each checked against an exhaustive lowest-code search
+     - tune_ctrl moves the bank down once the tap passes each code's DOWN_TAP. The table comes from the bench's behavioural master, whose bank steps are smaller than the filter's, so on the filter at tt hold toggles between two codes. It must be set from the built master's tuning map.
+     - logic_bench drift cases against the behavioural master only; loop_integration in signoff/pending
    * - R51
      - The stated reason for the tuning rule, flatter varactors at the lower vctrl, was contradicted by the search's own points.
      - medium

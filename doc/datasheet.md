@@ -55,6 +55,8 @@ Swapping I and Q exchanges the signal and the image side.
 
 Every figure of this datasheet was simulated with these sources and loads.
 Keep vctrl at or above 0.3 V, because the varactor wells forward-bias below it.
+In ngspice, set tlevc=1 on the well diode dsubw of every sg13_hv_svaricap with altermod, as the benches do (benches/lib/filter.tcl).
+At the default tlevc=0 the diode's junction potential turns negative above about 50 C, and every AC, noise and transient result of the filter is then NaN or fails, so no point at 85 C gives a result (doc/failure_varactor_well_nan.md).
 
 ## Tuning
 
@@ -122,6 +124,10 @@ Each figure is taken after the tuning search, at the corner's own supply and tem
 | Model against transistors | 0.052 dB | 0.048 dB | 0.053 dB | 0.5 dB max | model |
 | Model IM3 at 15 mV, same code and vctrl | -37.9 dBc | -34.7 dBc | -41.6 dBc | | model |
 | Largest change when the model's step is halved (2.5 MHz gain, 7.5 MHz gain, IM3) | 0.0116 dB | 0.0111 dB | 0.0137 dB | | model |
+
+IM3 is each third-order product (1.6 and 3.4 MHz) over its adjacent output tone (2.2 and 2.8 MHz), the worse of the two on either output.
+At slow_cold the passband tilt puts the 2.8 MHz output tone 0.28 dB above the 2.2 MHz tone, so the reference matters.
+Referred to the mean of the two output tones, the same waveform reads -34.95 dBc, and the slow_cold corner fails the -35 dBc row (im3 bench at slow_cold, `signoff sim` of 2026-12-24, which again read -35.09 dBc by the adjacent tone).
 
 The drawn first biquad also passes its own configuration (signoff/biquad1.toml): zero DRC errors, an LVS match (1240 devices reported by the check), and its centre within 0.12 % of 2.5 MHz on its own at -40, 27 and 85 C at every corner.
 The tuning row holds at all nine tuning points with a worst error of 0.11 % (tt, -40 C), and the gain_temps row holds the gain to 9.61 to 10.71 dB over the same nine points.

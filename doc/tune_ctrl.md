@@ -2,7 +2,7 @@
 
 logic/tune_ctrl.sv is the controller of the on-chip master tuning loop, in synthesisable SystemVerilog.
 It runs on clk_ref (16 MHz) from vdd_logic (1.2 V) and counts reference cycles over a number of cycles of the master oscillator, which runs at the filter's shift frequency at the same bank code and vctrl.
-From those counts it finds the lowest bank code that reaches the target and the DAC tap nearest to it, applies that setting to the filter, and then keeps it on target while the die warms or the supply moves.
+From those counts it finds the lowest bank code that reaches the target and the DAC tap nearest to it, applies that setting to the filter, and then tracks the tap in hold while the die warms or the supply moves.
 
 It keeps two settings.
 The trial code and tap drive the master alone, and the controller moves them during a search.
@@ -88,7 +88,7 @@ If the count lies more than DEAD_BAND from the target, the applied tap moves one
 A dead band of three counts (0.37 %) is wider than half the largest tap step (0.27 %, half of 0.543 % in the logic bench's model over MIM and supply), so hold does not toggle between two taps.
 
 The bank moves up one code when the tap sits at 0 and the master is still fast.
-It moves down one code once the tap passes the code's DOWN_TAP entry, so that hold keeps the lowest code that reaches, as a run would.
+It moves down one code once the tap passes the code's DOWN_TAP entry.
 After either move the controller drops apply and runs the tap search again at the new code with fast high.
 The filter keeps its applied setting and holds its vctrl on its own wells until that search ends, and then vctrl follows the new applied tap as at the end of a run.
 With the switch closed, a trial step would move vctrl by about 95 mV through the shared string, about 2 % of the centre, and with it open the DAC bench reads at most 0.27 mV.
@@ -98,16 +98,18 @@ The crossing of code c is the lowest tap at which code c runs as fast as code c 
 The DAC's taps are fractions of vdd, so the crossings move with the supply as well as with the MIM, and the highest crossing lies five to eight taps above the one at 3.3 V and MIM 1.0.
 Each DOWN_TAP entry is two taps above the highest crossing over MIM 0.9 to 1.1 and vdd 3.135 to 3.465 V, in the behavioural model of the logic bench with the DAC's taps and the capacitor unit's C(vctrl) at tt.
 Below the crossing, a move down would find the lower code still fast at tap 0 and move back up at the next tick.
-With two taps of margin, every move down happens at least three taps above the crossing, where the lower code tunes above tap 0.
 
 | Code | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|
-| Crossing at MIM 1.0 and 3.3 V | 69 | 59 | 53 | 48 | 45 | 41 | 39 |
-| Highest crossing | 77 | 66 | 59 | 54 | 50 | 47 | 44 |
+| Crossing at MIM 1.0 and 3.3 V, behavioural model | 69 | 59 | 53 | 48 | 45 | 41 | 39 |
+| Highest crossing, behavioural model | 77 | 66 | 59 | 54 | 50 | 47 | 44 |
 | DOWN_TAP | 79 | 68 | 61 | 56 | 52 | 49 | 46 |
 
-At 3.3 V and MIM 1.0 hold therefore keeps the higher code for up to ten taps above its crossing (about 145 mV of vctrl), where a run would take the lower one.
-Set the table from the built master's tuning map.
+The DOWN_TAP table comes from the behavioural master, whose bank steps are smaller than the filter's.
+On the filter at tt the crossing of code 1 lies far above DOWN_TAP[1].
+In the tuning map (datasheet, Tuning, `make curves` of 2026-12-23) code 1 reaches the centre of code 0 at 0.3 V only near 2.1 V of vctrl, about tap 98, while DOWN_TAP[1] is tap 79 (1.78 V at 3.3 V).
+As shipped, hold therefore moves down to a code that cannot reach the target, moves back up and toggles between the two codes, with the filter off centre at the lower code between the moves.
+Set the table from the built master's tuning map before the loop is closed.
 
 While self_tune is low, the ticks do nothing and the master stays off.
 
@@ -146,7 +148,7 @@ The behavioural master (logic/master_model.sv) runs at f = k gm / ((3.5 + code) 
 k puts the typical die at 2.5 MHz at code 1 and 1.20 V, where the benches tune it, and the fixed 1.2 pF gives code 0 a fine range of 1.36 over 0.3 to 3.0 V.
 The tap voltages are the DAC's own.
 benches/logic.tcl runs `tclsh circuit/dac.tcl -taps`, which prints each tap's fraction of vdd from the string plan that writes circuit/dac.spice (end ratios 0.0985 and 0.862 and the five step regions), and the model multiplies them by the die's supply.
-A change to the string plan therefore reaches the model at the next run, and the DOWN_TAP check below tells you whether the table still fits.
+A change to the string plan therefore reaches the model at the next run, and the DOWN_TAP check below tells you whether the table still fits the model.
 Its nine dies take the gm of the gm_unit bench at -40, 27 and 85 C at each corner against tt at 27 C (0.695 to 1.510), with the MIM and the supply of their corner: 1.0 and 3.3 V for tt, 1.1 and 3.135 V for ss, 0.9 and 3.465 V for ff.
 Its trial tap settles with 0.37 us on the fast string and 2.8 us on the hold string, and the filter's vctrl follows the applied tap with 1.59 us on the fast string and 15 us on the hold string while apply and self_tune are high, and holds while either is low.
 The fast time constants are the DAC bench's settling times at slow_cold over ln(1000).
